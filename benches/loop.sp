@@ -1,0 +1,92 @@
+vouchop loop gain with the capacitive network, choppers held straight
+
+* include
+.include $ROOT/cells/vouchop_amp.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vocm vocm 0 0.6
+iib ib 0 5u
+
+* logic pins: amplifying, choppers straight, code at mid-scale
+vclk clk_chop 0 {vdd}
+vcal cal 0 0
+vbal bal 0 0
+vstb strobe 0 0
+vt5 trim5 0 {vdd}
+vt4 trim4 0 0
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+* input, 350 mV common mode through 1 kOhm, AC in the closed-loop run
+vip sp 0 dc 0.35 ac 0
+vin sn 0 dc 0.35 ac 0
+rsp sp inp 1k
+rsn sn inn 1k
+
+* loop broken at the OTA input joints
+* The capnet side drives the gates through 8.5 pF against about 0.1 pF, so voltage injection here reads the loop gain to about 1 %.
+vjp gp_ota gp_net dc 0 ac 0.5
+vjn gn_net gn_ota dc 0 ac 0.5
+
+* DUT
+xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 cmp pok
++ gp_net gp_ota gn_net gn_ota vdd 0 vouchop_amp
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.nodeset v(gp_net)=0.6 v(gn_net)=0.6 v(gp_ota)=0.6 v(gn_ota)=0.6 v(outp)=0.6 v(outn)=0.6
+
+.control
+set num_threads=1
+save outp outn gp_net gn_net gp_ota gn_ota
+op
+
+* loop gain, sign taken at 1 kHz
+ac dec 20 1k 100meg
+let vf = v(gp_ota) - v(gn_ota)
+let vr = v(gp_net) - v(gn_net)
+let tl = -vr/vf
+let ph = cph(tl)
+let ph0 = ph[0]
+if ph0 > 1.5708
+  let ph = ph - 2*pi
+end
+if ph0 < -1.5708
+  let ph = ph + 2*pi
+end
+let sign_dc = real(tl[0])
+let tdb = db(tl)
+meas ac fc when tdb=0 fall=1
+meas ac phc find ph when tdb=0 fall=1
+let pm = 180 + phc*180/pi
+if sign_dc < 0
+  * a positive loop: phase counted from -180 at 1 kHz
+  let pm = pm - 360
+end
+meas ac tmag10k find tdb at=10k
+let vo = v(outp) - v(outn)
+let bmag = abs(vr/vo)
+meas ac beta find bmag at=10k
+echo "loop_gain_db = $&tmag10k"
+echo "crossing_hz = $&fc"
+echo "pm_deg = $&pm"
+echo "beta = $&beta"
+let gcm_err = (v(gp_net)[0] + v(gn_net)[0])/2 - 0.6
+
+* closed-loop response with the joints at zero
+alter vjp acmag=0
+alter vjn acmag=0
+alter vip acmag=0.5
+alter vin acmag=-0.5
+ac dec 20 1 1meg
+let hcl = abs(v(outp) - v(outn))
+meas ac gain_held_vv find hcl at=10k
+let hlow = gain_held_vv/sqrt(2)
+meas ac hp_hz when hcl=hlow rise=1
+echo "gain_held_vv = $&gain_held_vv"
+echo "hp_hz = $&hp_hz"
+.endc
+.end

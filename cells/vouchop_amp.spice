@@ -1,0 +1,45 @@
+* vouchop amplifier, every block and the wiring, OTA input joints brought out
+.subckt vouchop_amp inp inn outp outn vocm ib clk_chop cal bal strobe
++ trim5 trim4 trim3 trim2 trim1 trim0 cmp pok gp_net gp_ota gn_net gn_ota vdd vss
+
+* bias and phases
+xbias ib vbn vcn vcp vbt pok vdd vss vouchop_bias
+xphase clk_chop cal phs phx c1_aa c1_bb c1_ab c1_ba tie part vdd vss vouchop_phases
+
+* input chopper and feedback network
+* Four quads in parallel charge the 8 pF of Cin in about 30 ns, so the gain loses 0.3 % to each chopper edge rather than 1 %.
+xch1a inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
+xch1b inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
+xch1c inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
+xch1d inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
+xnet cinp cinn gp_net gn_net ch2p ch2n vocm tie part vbt vdd vss vouchop_capnet
+xch2 outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
+
+* first stage and trim
+xs1 gp_ota gn_ota o1 o2 f1 f2 vbn ib vcn vcp vcmfb vdd vss vouchop_stage1
+xdac f1 f2 trim5 trim4 trim3 trim2 trim1 trim0 vbt vdd vss vouchop_trimdac
+
+* demodulator and second stage
+xch3 o1 o2 g1 g2 phs phs phx phx vss vouchop_chopper
+xs2 g1 g2 outp outn bal ib vdd vss vouchop_stage2
+xcm outp outn vocm vcmfb vbn vdd vss vouchop_cmfb
+
+* comparator
+xlat outp outn strobe cmp vdd vss vouchop_latch
+
+* estimated wire load
+cw1 gp_ota vss 10f
+cw2 gn_ota vss 10f
+cw3 o1 vss 10f
+cw4 o2 vss 10f
+cw5 g1 vss 10f
+cw6 g2 vss 10f
+cw7 outp vss 20f
+cw8 outn vss 20f
+cw9 ch2p vss 10f
+cw10 ch2n vss 10f
+cw11 cinp vss 20f
+cw12 cinn vss 20f
+cw13 phs vss 20f
+cw14 phx vss 20f
+.ends vouchop_amp

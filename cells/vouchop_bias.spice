@@ -1,0 +1,39 @@
+* vouchop bias network
+.subckt vouchop_bias ib vbn vcn vcp vbt pok vdd vss
+
+* reference diode, ib drawn out of the pin
+xmpb ib ib vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=3.4p ad=3.4p ps=22.8u pd=22.8u
+* NMOS reference, 5 uA
+xmpn vbn ib vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=3.4p ad=3.4p ps=22.8u pd=22.8u
+xmnb vbn vbn vss vss sg13_lv_nmos w=16u l=4u ng=2 as=2.72p ad=2.72p ps=18.8u pd=18.8u
+
+* NMOS cascode gate: narrow long diode, about 0.2 V above a cascode VGS
+xmpc vcn ib vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=3.4p ad=3.4p ps=22.8u pd=22.8u
+xmb6 vcn vcn vss vss sg13_lv_nmos w=1.4u l=4u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+
+* PMOS cascode gate: narrow long diode from vdd
+xmb3 vcp vcp vdd vdd sg13_lv_pmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnc vcp vbn vss vss sg13_lv_nmos w=16u l=4u ng=2 as=2.72p ad=2.72p ps=18.8u pd=18.8u
+
+* trim DAC reference, ib/4 into 32 unit widths
+xmpt vbt ib vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=11.36u pd=11.36u
+xmnt vbt vbt vss vss sg13_lv_nmos w=16u l=8u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u
+
+* bias detector
+* The copy wins over the weak pull-down only once ib flows, so pok stays low while the pin is open.
+xmpk pk ib vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=11.36u pd=11.36u
+xmnk pk vdd vss vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmi1p pkb pk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi1n pkb pk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmi2p pok pkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi2n pok pkb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* estimated wire load
+cw1 ib vss 10f
+cw2 vbn vss 10f
+cw3 vcn vss 5f
+cw4 vcp vss 5f
+cw5 vbt vss 5f
+cw6 pk vss 2f
+cw7 pok vss 2f
+.ends vouchop_bias

@@ -1,0 +1,80 @@
+* vouchop feedback network
+.subckt vouchop_capnet cinp cinn gp gn ch2p ch2n vocm tie part vbt vdd vss
+
+* input capacitors, 16 units a side
+* One 0.49 pF unit is shared with Cfb so that the gain of 16 is a ratio of equal units.
+xcinp00 cinp gp cap_cmim w=18u l=18u
+xcinp01 cinp gp cap_cmim w=18u l=18u
+xcinp02 cinp gp cap_cmim w=18u l=18u
+xcinp03 cinp gp cap_cmim w=18u l=18u
+xcinp04 cinp gp cap_cmim w=18u l=18u
+xcinp05 cinp gp cap_cmim w=18u l=18u
+xcinp06 cinp gp cap_cmim w=18u l=18u
+xcinp07 cinp gp cap_cmim w=18u l=18u
+xcinp08 cinp gp cap_cmim w=18u l=18u
+xcinp09 cinp gp cap_cmim w=18u l=18u
+xcinp10 cinp gp cap_cmim w=18u l=18u
+xcinp11 cinp gp cap_cmim w=18u l=18u
+xcinp12 cinp gp cap_cmim w=18u l=18u
+xcinp13 cinp gp cap_cmim w=18u l=18u
+xcinp14 cinp gp cap_cmim w=18u l=18u
+xcinp15 cinp gp cap_cmim w=18u l=18u
+xcinn00 cinn gn cap_cmim w=18u l=18u
+xcinn01 cinn gn cap_cmim w=18u l=18u
+xcinn02 cinn gn cap_cmim w=18u l=18u
+xcinn03 cinn gn cap_cmim w=18u l=18u
+xcinn04 cinn gn cap_cmim w=18u l=18u
+xcinn05 cinn gn cap_cmim w=18u l=18u
+xcinn06 cinn gn cap_cmim w=18u l=18u
+xcinn07 cinn gn cap_cmim w=18u l=18u
+xcinn08 cinn gn cap_cmim w=18u l=18u
+xcinn09 cinn gn cap_cmim w=18u l=18u
+xcinn10 cinn gn cap_cmim w=18u l=18u
+xcinn11 cinn gn cap_cmim w=18u l=18u
+xcinn12 cinn gn cap_cmim w=18u l=18u
+xcinn13 cinn gn cap_cmim w=18u l=18u
+xcinn14 cinn gn cap_cmim w=18u l=18u
+xcinn15 cinn gn cap_cmim w=18u l=18u
+
+* feedback capacitors, crossed: outp returns to gn
+* The unit is large because the input pair's gate current must flow through the pseudo-resistors.
+xcfbp fbp gn cap_cmim w=18u l=18u
+xcfbn fbn gp cap_cmim w=18u l=18u
+
+* part switches, Cfb free plate to CH2 or to vocm
+xpartbp partb part vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpartbn partb part vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsfp ch2p partb fbp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsfn ch2n partb fbn vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsvp vocm part fbp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsvn vocm part fbn vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ties, OTA inputs to vocm
+* L = 1 um keeps 150 mV of overdrive at ss_cold where a short switch would be near threshold.
+xtp vocm tie gp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtn vocm tie gn vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* pseudo-resistors across Cfb, gate from the replica
+* Two long devices in series give a few GOhm that follows the replica, so the DC shift from the pair's gate current stays small at -40 C.
+xrp1 fbp vgr rp1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrp2 rp1 vgr gn vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrn1 fbn vgr rn1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrn2 rn1 vgr gp vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* replica, about 1 nA from vocm
+* Its W/L is 1400 times the pseudo-resistor's, so about 25 GOhm at 27 C, which rises with T as Ut/I does.
+xrep vgr vgr vocm vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xrsk1 vgr vbt rs1 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrsk2 rs1 vbt rs2 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrsk3 rs2 vbt vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* estimated wire load
+cw1 cinp vss 20f
+cw2 cinn vss 20f
+cw3 gp vss 20f
+cw4 gn vss 20f
+cw5 fbp vss 5f
+cw6 fbn vss 5f
+cw7 vgr vss 5f
+cw8 partb vss 2f
+.ends vouchop_capnet

@@ -1,0 +1,53 @@
+* vouchop trim DAC, six binary-weighted units steered between the fold nodes
+.subckt vouchop_trimdac f1 f2 trim5 trim4 trim3 trim2 trim1 trim0 vbt vdd vss
+
+* units, 2^k widths of 0.5/8 um, about 39 nA each
+xu5 d5 vbt vss vss sg13_lv_nmos w=16u l=8u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u
+xu4 d4 vbt vss vss sg13_lv_nmos w=8u l=8u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
+xu3 d3 vbt vss vss sg13_lv_nmos w=4u l=8u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
+xu2 d2 vbt vss vss sg13_lv_nmos w=2u l=8u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
+xu1 d1 vbt vss vss sg13_lv_nmos w=1u l=8u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
+xu0 d0 vbt vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* steering, a set bit sends its unit to f2 so that outp - outn falls
+xs5a f2 trim5 d5 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs5b f1 trimb5 d5 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs4a f2 trim4 d4 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs4b f1 trimb4 d4 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs3a f2 trim3 d3 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs3b f1 trimb3 d3 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs2a f2 trim2 d2 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs2b f1 trimb2 d2 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs1a f2 trim1 d1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs1b f1 trimb1 d1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs0a f2 trim0 d0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs0b f1 trimb0 d0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bit complements
+xi5p trimb5 trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi5n trimb5 trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi4p trimb4 trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi4n trimb4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi3p trimb3 trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi3n trimb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi2p trimb2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi2n trimb2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi1p trimb1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi1n trimb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi0p trimb0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi0n trimb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* estimated wire load
+cwd5 d5 vss 2f
+cwb5 trimb5 vss 2f
+cwd4 d4 vss 2f
+cwb4 trimb4 vss 2f
+cwd3 d3 vss 2f
+cwb3 trimb3 vss 2f
+cwd2 d2 vss 2f
+cwb2 trimb2 vss 2f
+cwd1 d1 vss 2f
+cwb1 trimb1 vss 2f
+cwd0 d0 vss 2f
+cwb0 trimb0 vss 2f
+.ends vouchop_trimdac

@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+# Figures of the vouchop chip and trim benches from ngspice wrdata files
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+NOMINAL_VDD = 1.2
+CHIP_COLUMNS = ("outp", "outn", "inp", "inn", "clk_chop", "clk_cal", "en", "ready",
+                "trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+TRIM_COLUMNS = ("outp", "outn", "en", "clk_cal", "ready", "bal", "vos")
+TRIM_BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+MIN_BAL_PULSES = 6
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Reader
+
+def bare_name(name):
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def read_waves(path, columns):
+    try:
+        with open(path) as handle:
+            lines = [(number, line.split()) for number, line in enumerate(handle, 1) if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path} is not a text file")
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    header = lines[0][1]
+    names = [bare_name(name) for name in header]
+    if names[0] != "time":
+        raise MeasureError(f"{path}: the first column is {header[0]!r}, not time")
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+
+    for number, fields in rows:
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields under {len(header)} names")
+    try:
+        data = np.array([fields for _, fields in rows], dtype=float)
+        garbled = not np.all(np.isfinite(data))
+    except ValueError:
+        garbled = True
+    if garbled:
+        for number, fields in rows:
+            for field in fields:
+                try:
+                    value = float(field)
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise MeasureError(f"{path} line {number}: {field!r} is not a finite number")
+        raise MeasureError(f"{path}: numbers that cannot be read")
+
+    waves = {}
+    for name in ("time",) + tuple(columns):
+        if name not in names:
+            raise MeasureError(f"{path}: no column {name}")
+        waves[name] = data[:, names.index(name)]
+    if np.any(np.diff(waves["time"]) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    return waves
+
+
+# Edges
+
+def edges(t, v, vdd=None, rising=True):
+    # A column that never gets above half the nominal supply has no edges. Without this,
+    # half of a flat low line's own peak would turn its numerical noise into edges.
+    peak = float(v.max())
+    if peak < (vdd or NOMINAL_VDD) / 2:
+        return np.empty(0)
+    threshold = vdd / 2 if vdd else peak / 2
+
+    high = v >= threshold
+    if rising:
+        i = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        i = np.flatnonzero(high[:-1] & ~high[1:])
+    a, b = i, i + 1
+
+    # Interpolate from the sample that may sit on the threshold, so that it gives its own time exactly
+    if rising:
+        return t[b] - (v[b] - threshold) / (v[b] - v[a]) * (t[b] - t[a])
+    return t[a] + (v[a] - threshold) / (v[a] - v[b]) * (t[b] - t[a])
+
+
+def first_rise(waves, name, vdd, after=-math.inf, since=""):
+    times = edges(waves["time"], waves[name], vdd)
+    times = times[times > after]
+    if times.size == 0:
+        raise MeasureError(f"{name} never rises{since}")
+    return float(times[0])
+
+
+def startup(waves, vdd):
+    enable = first_rise(waves, "en", vdd)
+    ready = first_rise(waves, "ready", vdd, after=enable, since=" after en")
+    clock = edges(waves["time"], waves["clk_cal"], vdd)
+    cycles = int(np.count_nonzero((clock > enable) & (clock <= ready)))
+    return enable, ready, cycles
+
+
+# Windowed mean
+
+def window(t, y, start, stop):
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.9g} s to {stop:.9g} s is empty or not inside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return times, values
+
+
+def integral(t, y, start, stop):
+    times, values = window(t, y, start, stop)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+
+def mean(t, y, start, stop):
+    return integral(t, y, start, stop) / (stop - start)
+
+
+# Chip mode
+
+def measure_chip(waves, flip, periods, discard, vdd=None):
+    if not 0 <= discard < periods:
+        raise MeasureError(f"--discard {discard} must be at least 0 and below --periods {periods}")
+    t = waves["time"]
+    enable, ready, cycles = startup(waves, vdd)
+
+    chop = edges(t, waves["clk_chop"], vdd)
+    if chop.size < 2 * periods + 1:
+        raise MeasureError(f"{chop.size} clk_chop edges, too few for two windows of {periods} periods")
+    period = float(np.median(np.diff(chop)))
+
+    # Look a quarter period early, so that a flip on an edge, or a hair either side, picks that edge
+    k0 = int(np.searchsorted(chop, flip - period / 4))
+    if k0 - periods < 0 or k0 + periods >= chop.size:
+        raise MeasureError(f"too few clk_chop edges around the flip at {flip:.9g} s "
+                           f"for {periods} periods on each side")
+    if chop[k0 - periods] < ready:
+        raise MeasureError(f"the plus window starts at {chop[k0 - periods]:.9g} s, "
+                           f"before ready rises at {ready:.9g} s")
+    plus = (chop[k0 - periods + discard], chop[k0])
+    minus = (chop[k0 + discard], chop[k0 + periods])
+
+    output = waves["outp"] - waves["outn"]
+    source = waves["inp"] - waves["inn"]
+    common = (waves["outp"] + waves["outn"]) / 2
+    out_plus, out_minus = mean(t, output, *plus), mean(t, output, *minus)
+    in_plus, in_minus = mean(t, source, *plus), mean(t, source, *minus)
+    if in_plus == in_minus:
+        raise MeasureError("the input does not change across the flip")
+    gain = (out_plus - out_minus) / (in_plus - in_minus)
+    if gain == 0:
+        raise MeasureError("the output does not change across the flip")
+    offset = (out_plus + out_minus) / (2 * gain) - (in_plus + in_minus) / 2
+    ripple = max(np.ptp(window(t, output, *span)[1]) for span in (plus, minus))
+    out_cm = ((integral(t, common, *plus) + integral(t, common, *minus))
+              / (plus[1] - plus[0] + minus[1] - minus[0]))
+
+    # Trim code at the end of the plus window
+    level = vdd or NOMINAL_VDD
+    code = 0
+    for bit in TRIM_BITS:
+        value = float(np.interp(plus[1], t, waves[bit]))
+        if 0.1 * level < value < 0.9 * level:
+            raise MeasureError(f"{bit} is at {value:.4g} V at {plus[1]:.9g} s, not a clean logic level")
+        code = 2 * code + (value > level / 2)
+
+    return {
+        "gain_vv": gain,
+        "offset_uv": offset * 1e6,
+        "ripple_mvpp": ripple * 1e3,
+        "out_cm_mv": out_cm * 1e3,
+        "ready_cycles": cycles,
+        "code": code,
+    }
+
+
+# Trim mode
+
+def measure_trim(waves, before, after, vdd=None):
+    t = waves["time"]
+    enable, ready, cycles = startup(waves, vdd)
+
+    falls = edges(t, waves["bal"], vdd, rising=False)
+    falls = falls[falls > enable]
+    if falls.size < MIN_BAL_PULSES:
+        raise MeasureError(f"{falls.size} bal pulses after en rises, at least {MIN_BAL_PULSES} needed")
+    balance = np.abs(np.interp(falls, t, waves["outp"] - waves["outn"])).max()
+
+    return {
+        "offset_before_mv": mean(t, waves["vos"], *before) * 1e3,
+        "offset_after_mv": mean(t, waves["vos"], *after) * 1e3,
+        "ready_cycles": cycles,
+        "balance_mv": float(balance) * 1e3,
+    }
+
+
+# Main
+
+def format_figure(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.7g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the vouchop chip and trim benches.")
+    modes = parser.add_subparsers(dest="mode", required=True)
+
+    chip = modes.add_parser("chip", help="gain, offset, ripple, common mode, ready time and trim code")
+    chip.add_argument("file", help="wrdata file of the chip bench")
+    chip.add_argument("--flip", type=float, required=True, metavar="T",
+                      help="time of the +2 mV to -2 mV input step, on a rising clk_chop edge (s)")
+    chip.add_argument("--periods", type=int, default=11,
+                      help="chopping periods in each window, the discarded ones included (default 11)")
+    chip.add_argument("--discard", type=int, default=1,
+                      help="periods dropped at the start of each window (default 1)")
+
+    trim = modes.add_parser("trim", help="offset before and after calibration, ready time, balance")
+    trim.add_argument("file", help="wrdata file of the trim bench")
+    trim.add_argument("--before", type=float, nargs=2, required=True, metavar=("T1", "T2"),
+                      help="window for the offset before calibration (s)")
+    trim.add_argument("--after", type=float, nargs=2, required=True, metavar=("T3", "T4"),
+                      help="window for the offset after calibration (s)")
+
+    for mode in (chip, trim):
+        mode.add_argument("--vdd", type=float,
+                          help="supply (V): logic threshold vdd/2 instead of half of each column's peak")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.vdd is not None and not (math.isfinite(args.vdd) and args.vdd > 0):
+            raise MeasureError(f"--vdd {args.vdd} is not a positive supply")
+        if args.mode == "chip":
+            if not math.isfinite(args.flip):
+                raise MeasureError(f"--flip {args.flip} is not a time")
+            waves = read_waves(args.file, CHIP_COLUMNS)
+            figures = measure_chip(waves, args.flip, args.periods, args.discard, args.vdd)
+        else:
+            waves = read_waves(args.file, TRIM_COLUMNS)
+            figures = measure_trim(waves, args.before, args.after, args.vdd)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {format_figure(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,424 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "measure.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import measure  # noqa: E402
+
+VDD = 1.2
+RAMP = 1e-9
+CHOP = 20e-6
+CAL = 1e-6
+US = 1e-6
+TRIM_BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+
+
+# Synthetic records
+
+class Record:
+    """Waveforms on one irregular time grid that holds every corner of every signal."""
+
+    def __init__(self, stop, seed=1):
+        self.stop = stop
+        self.knots = [0.0, stop]
+        self.signals = {}
+        self.rng = np.random.default_rng(seed)
+
+    def pwl(self, name, times, values):
+        times = np.asarray(times, dtype=float)
+        self.knots.extend(times[(times > 0) & (times < self.stop)])
+        self.signals[name] = (times, np.asarray(values, dtype=float))
+
+    def curve(self, name, function):
+        self.signals[name] = function
+
+    def dense(self, start, stop, step):
+        self.knots.extend(np.arange(start, stop, step))
+
+    def grid(self):
+        fill = np.cumsum(self.rng.uniform(20e-9, 400e-9, size=int(self.stop / 20e-9)))
+        points = np.concatenate((self.knots, fill[fill < self.stop]))
+        return np.unique(points[(points >= 0) & (points <= self.stop)])
+
+    def values(self, t):
+        columns = {"time": t}
+        for name, signal in self.signals.items():
+            if callable(signal):
+                columns[name] = signal(t, columns)
+            else:
+                times, values = signal
+                columns[name] = np.interp(t, times, values)
+        return columns
+
+    def write(self, path, order, wrap=True):
+        columns = self.values(self.grid())
+        names = ["time"] + [f"v({name})" if wrap else name for name in order]
+        table = np.column_stack([columns["time"]] + [columns[name] for name in order])
+        with open(path, "w") as handle:
+            handle.write(" ".join(names) + "\n")
+            for row in table:
+                handle.write(" ".join(f"{x:.17g}" for x in row) + "\n")
+        return path
+
+
+def rise(at, low=0.0, high=VDD):
+    """A ramp that passes the threshold exactly at the sample at `at`."""
+    return [at - RAMP / 2, at, at + RAMP / 2], [low, (low + high) / 2, high]
+
+
+def step_up(at):
+    times, values = rise(at)
+    return [0.0] + times, [0.0] + values
+
+
+def clock_knots(edges, period, stop):
+    times, values = [0.0], [0.0]
+    for edge in edges:
+        up_times, up_values = rise(edge)
+        down_times, down_values = rise(edge + period / 2, VDD, 0.0)
+        times += up_times + down_times
+        values += up_values + down_values
+    return times + [stop], values + [0.0]
+
+
+def add_startup(record, en_at, ready_at, stop, ready_glitch=False):
+    cal_edges = CAL * np.arange(1, int(stop / CAL) - 1)
+    record.pwl("en", *step_up(en_at))
+    record.pwl("clk_cal", *clock_knots(cal_edges, CAL, stop))
+    if ready_at is None:
+        record.pwl("ready", [0.0], [0.0])
+    elif ready_glitch:
+        times, values = step_up(ready_at)
+        record.pwl("ready", [0.0, 0.5 * US, 0.5 * US + RAMP, 2 * US, 2 * US + RAMP] + times[1:],
+                   [0.0, 0.0, VDD, VDD, 0.0] + values[1:])
+    else:
+        record.pwl("ready", *step_up(ready_at))
+
+
+def chop_edge(k):
+    return 50 * US + k * CHOP
+
+
+def chip_record(path, gain=15.9, offset=37e-6, plus=2e-3, minus=-2e-3, ripple=(0.75e-3, 0.9e-3),
+                common=0.6012, drift=50.0, flip_edge=13, chop_edges=27, code=41, tau=None,
+                en_at=5.3 * US, ready_at=40 * US + 5e-9, bit_levels=None):
+    """Chip bench: clk_chop rises at 50 us + k * 20 us and the input steps at edge `flip_edge`."""
+    stop = chop_edge(chop_edges) - CHOP / 4
+    flip = chop_edge(flip_edge)
+    start = 45 * US
+    record = Record(stop)
+
+    add_startup(record, en_at, ready_at, stop)
+    record.pwl("clk_chop", *clock_knots(chop_edge(np.arange(chop_edges)), CHOP, stop))
+    record.pwl("ripple", [0.0, flip, flip + RAMP], [ripple[0], ripple[0], ripple[1]])
+    record.pwl("input", [0.0, start, start + RAMP, flip, flip + RAMP], [0.0, 0.0, plus, plus, minus])
+    record.pwl("inp", [0.0, start, start + RAMP, flip, flip + RAMP],
+               [0.5, 0.5, 0.5 + plus / 2, 0.5 + plus / 2, 0.5 + minus / 2])
+    record.pwl("inn", [0.0, start, start + RAMP, flip, flip + RAMP],
+               [0.5, 0.5, 0.5 - plus / 2, 0.5 - plus / 2, 0.5 - minus / 2])
+
+    # Output follows the input with an optional first-order lag
+    def differential(t, columns):
+        if tau is None:
+            settled = columns["input"]
+        else:
+            settled = np.zeros_like(t)
+            for at, step in ((start, plus), (flip, minus - plus)):
+                late = t > at
+                settled[late] += step * (1 - np.exp(-(t[late] - at) / tau))
+        square = columns["ripple"] * (2 * columns["clk_chop"] / VDD - 1)
+        return gain * (settled + offset) + square
+
+    record.curve("diff", differential)
+    record.curve("outp", lambda t, c: common + drift * t + c["diff"] / 2)
+    record.curve("outn", lambda t, c: common + drift * t - c["diff"] / 2)
+    if tau is not None:
+        record.dense(start, start + 20 * tau, tau / 50)
+        record.dense(flip, flip + 20 * tau, tau / 50)
+
+    # Trim bits walk through a search before ready and hold the code after it
+    for i, bit in enumerate(TRIM_BITS):
+        final = VDD * ((code >> (5 - i)) & 1)
+        if bit_levels and bit in bit_levels:
+            final = bit_levels[bit]
+        trial = 12 * US + 4 * i * US
+        record.pwl(bit, [0.0, trial, trial + RAMP, trial + 4 * US, trial + 4 * US + RAMP],
+                   [0.0, 0.0, VDD, VDD, final])
+
+    order = ["outp", "outn", "inp", "inn", "clk_chop", "clk_cal", "en", "ready"] + list(TRIM_BITS)
+    record.write(path, order)
+    return flip
+
+
+def chip_expected(gain, offset, plus, minus, ripple, common, drift, flip_edge):
+    plus_window = (chop_edge(flip_edge - 10), chop_edge(flip_edge))
+    minus_window = (chop_edge(flip_edge + 1), chop_edge(flip_edge + 11))
+    cm = common + drift * (sum(plus_window) + sum(minus_window)) / 4
+    return {"gain_vv": gain, "offset_uv": offset * 1e6, "ripple_mvpp": 2 * max(ripple) * 1e3,
+            "out_cm_mv": cm * 1e3}
+
+
+def trim_record(path, en_at=5.3 * US, ready_at=12 * US, ready_glitch=False,
+                balance=(0.3e-3, -1.7e-3, 0.9e-3, 1.1e-3, -0.4e-3, 0.2e-3),
+                before=(3.0e-3, 3.4e-3), after=(0.10e-3, 0.20e-3), wrap=True):
+    """Trim bench: bal pulses fall at 20 us + 4 us * i, vos ramps over 1-4 us and 50-58 us."""
+    stop = 60 * US
+    record = Record(stop)
+    add_startup(record, en_at, ready_at, stop, ready_glitch)
+
+    # One early pulse before en, with a large output, which must not count
+    falls = [3 * US] + [20 * US + 4 * US * i for i in range(len(balance))]
+    outputs = [9e-3] + list(balance)
+    bal_times, bal_values, out_times, out_values = [0.0], [0.0], [0.0], [0.0]
+    for fall, value in zip(falls, outputs):
+        bal_times += [fall - 2 * US, fall - 2 * US + RAMP, fall, fall + RAMP]
+        bal_values += [0.0, VDD, VDD, 0.0]
+        out_times += [fall - 1 * US, fall + 1 * US]
+        out_values += [value, value]
+    record.pwl("bal", bal_times + [stop], bal_values + [0.0])
+    record.pwl("outd", out_times + [stop], out_values + [0.0])
+    record.curve("outp", lambda t, c: 0.6 + c["outd"] / 2)
+    record.curve("outn", lambda t, c: 0.6 - c["outd"] / 2)
+    record.pwl("strobe", [0.0], [0.0])
+
+    # Offset ramps, sampled much more densely in their first fifth
+    record.pwl("vos", [0.0, 1 * US, 4 * US, 50 * US, 58 * US, stop],
+               [before[0], before[0], before[1], after[0], after[1], after[1]])
+    record.dense(1 * US, 1.6 * US, 2e-9)
+    record.dense(50 * US, 51.6 * US, 2e-9)
+
+    record.write(path, ["outp", "outn", "en", "clk_cal", "ready", "bal", "strobe", "vos"], wrap)
+
+
+TRIM_WINDOWS = ["--before", "1e-6", "4e-6", "--after", "50e-6", "58e-6"]
+
+
+# Running the script
+
+def run(*args):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(*args):
+    result = run(*args)
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def fails(*args):
+    result = run(*args)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip()
+    return result.stderr
+
+
+# Chip mode
+
+@pytest.mark.parametrize("offset", [37e-6, -37e-6])
+def test_chip_figures(tmp_path, offset):
+    settings = dict(gain=15.9, offset=offset, plus=2e-3, minus=-2e-3, ripple=(0.75e-3, 0.9e-3),
+                    common=0.6012, drift=50.0, flip_edge=13)
+    flip = chip_record(tmp_path / "chip.txt", **settings)
+    got = figures("chip", tmp_path / "chip.txt", "--flip", flip)
+    want = chip_expected(**settings)
+
+    assert got["gain_vv"] == pytest.approx(want["gain_vv"], rel=1e-6)
+    assert got["offset_uv"] == pytest.approx(want["offset_uv"], abs=1e-3)
+    assert got["ripple_mvpp"] == pytest.approx(want["ripple_mvpp"], rel=1e-6)
+    assert got["out_cm_mv"] == pytest.approx(want["out_cm_mv"], abs=1e-4)
+    assert got["ready_cycles"] == 35
+    assert got["code"] == 41
+
+
+def test_chip_gain_comes_from_the_inputs(tmp_path):
+    settings = dict(gain=16.2, offset=-12e-6, plus=1.1e-3, minus=-0.9e-3, ripple=(0.2e-3, 0.1e-3),
+                    common=0.59, drift=0.0, flip_edge=14)
+    flip = chip_record(tmp_path / "chip.txt", code=6, **settings)
+    got = figures("chip", tmp_path / "chip.txt", "--flip", flip)
+
+    assert got["gain_vv"] == pytest.approx(16.2, rel=1e-6)
+    assert got["offset_uv"] == pytest.approx(-12.0, abs=1e-3)
+    assert got["ripple_mvpp"] == pytest.approx(0.4, rel=1e-6)
+    assert got["out_cm_mv"] == pytest.approx(590.0, abs=1e-4)
+    assert got["code"] == 6
+
+
+def test_chip_flip_a_hair_off_the_edge(tmp_path):
+    flip = chip_record(tmp_path / "chip.txt")
+    on_edge = figures("chip", tmp_path / "chip.txt", "--flip", flip)
+    for shift in (-3e-9, 3e-9, 4 * US, -14 * US):
+        assert figures("chip", tmp_path / "chip.txt", "--flip", flip + shift) == on_edge
+
+    # Past a quarter period the next edge is taken, and the plus window then holds the step
+    late = figures("chip", tmp_path / "chip.txt", "--flip", flip + 6 * US)
+    assert late["ripple_mvpp"] > 10 * on_edge["ripple_mvpp"]
+
+
+def test_chip_window_shift_by_one_period(tmp_path):
+    flip = chip_record(tmp_path / "early.txt", tau=1 * US, flip_edge=13)
+    early = figures("chip", tmp_path / "early.txt", "--flip", flip)
+    flip = chip_record(tmp_path / "late.txt", tau=1 * US, flip_edge=14)
+    late = figures("chip", tmp_path / "late.txt", "--flip", flip)
+
+    assert abs(late["offset_uv"] - early["offset_uv"]) < 1.0
+    assert abs(late["gain_vv"] / early["gain_vv"] - 1) < 5e-4
+
+
+def test_chip_discard_removes_the_settling_bias(tmp_path):
+    flip = chip_record(tmp_path / "chip.txt", tau=1 * US, offset=37e-6, gain=15.9)
+    kept = figures("chip", tmp_path / "chip.txt", "--flip", flip, "--discard", 1)
+    raw = figures("chip", tmp_path / "chip.txt", "--flip", flip, "--discard", 0)
+
+    kept_error = abs(kept["offset_uv"] - 37.0)
+    raw_error = abs(raw["offset_uv"] - 37.0)
+    assert kept_error < 0.1
+    assert raw_error > 5.0
+    assert abs(kept["gain_vv"] / 15.9 - 1) < 1e-4
+    assert abs(raw["gain_vv"] / 15.9 - 1) > 3e-3
+
+
+def test_chip_bit_between_levels_fails(tmp_path):
+    flip = chip_record(tmp_path / "chip.txt", bit_levels={"trim2": 0.6})
+    assert "trim2" in fails("chip", tmp_path / "chip.txt", "--flip", flip)
+
+
+# Ready count
+
+@pytest.mark.parametrize("en_at, ready_at, ready_glitch, cycles", [
+    (5.3 * US, 12 * US, False, 7),
+    (5.3 * US, 12 * US + 5e-9, False, 7),
+    (5.3 * US, 12 * US - 5e-9, False, 6),
+    (6 * US, 12 * US, False, 6),
+    (5.3 * US, 40 * US, False, 35),
+    (5.3 * US, 12 * US, True, 7),
+])
+def test_ready_cycles(tmp_path, en_at, ready_at, ready_glitch, cycles):
+    trim_record(tmp_path / "trim.txt", en_at=en_at, ready_at=ready_at, ready_glitch=ready_glitch)
+    assert figures("trim", tmp_path / "trim.txt", *TRIM_WINDOWS)["ready_cycles"] == cycles
+
+
+# Edge finding
+
+def test_edges_interpolate_between_samples():
+    t = np.array([0.0, 1.0, 1.5, 4.0, 4.25, 6.0])
+    v = np.array([0.0, 0.3, 0.9, 1.2, 0.2, 0.0])
+    assert measure.edges(t, v) == pytest.approx([1.25])
+    assert measure.edges(t, v, rising=False) == pytest.approx([4.15])
+    assert measure.edges(t, v, vdd=1.0) == pytest.approx([1 + 0.5 * 0.2 / 0.6])
+
+
+def test_edges_on_the_threshold_sample():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 0.6, 1.2, 0.6, 0.6, 0.0])
+    assert list(measure.edges(t, v)) == [1.0]
+    assert list(measure.edges(t, v, rising=False)) == [4.0]
+
+
+def test_edges_of_a_low_line():
+    t = np.linspace(0.0, 1.0, 11)
+    v = 1e-6 * np.sin(40 * t)
+    assert measure.edges(t, v).size == 0
+    assert measure.edges(t, v, rising=False).size == 0
+
+
+# Trim mode
+
+@pytest.mark.parametrize("balance", [
+    (-1.7e-3, 0.3e-3, 0.9e-3, 1.1e-3, -0.4e-3, 0.2e-3),
+    (0.3e-3, 0.9e-3, 1.1e-3, -0.4e-3, 0.2e-3, -1.7e-3),
+])
+@pytest.mark.parametrize("wrap", [True, False])
+def test_trim_figures(tmp_path, balance, wrap):
+    trim_record(tmp_path / "trim.txt", balance=balance, wrap=wrap)
+    got = figures("trim", tmp_path / "trim.txt", *TRIM_WINDOWS)
+
+    assert got["offset_before_mv"] == pytest.approx(3.2, abs=1e-6)
+    assert got["offset_after_mv"] == pytest.approx(0.15, abs=1e-6)
+    assert got["balance_mv"] == pytest.approx(1.7, rel=1e-6)
+    assert got["ready_cycles"] == 7
+
+
+def test_trim_five_pulses_fail(tmp_path):
+    trim_record(tmp_path / "trim.txt", balance=(0.3e-3, -1.7e-3, 0.9e-3, 1.1e-3, -0.4e-3))
+    assert "bal" in fails("trim", tmp_path / "trim.txt", *TRIM_WINDOWS)
+
+
+def test_trim_no_pulses_fail(tmp_path):
+    trim_record(tmp_path / "trim.txt", balance=())
+    assert "bal" in fails("trim", tmp_path / "trim.txt", *TRIM_WINDOWS)
+
+
+# Failures
+
+def test_missing_file(tmp_path):
+    fails("chip", tmp_path / "none.txt", "--flip", 310e-6)
+    fails("trim", tmp_path / "none.txt", *TRIM_WINDOWS)
+
+
+def test_empty_file(tmp_path):
+    (tmp_path / "empty.txt").write_text("")
+    fails("chip", tmp_path / "empty.txt", "--flip", 310e-6)
+    (tmp_path / "header.txt").write_text("time v(outp) v(outn)\n")
+    fails("trim", tmp_path / "header.txt", *TRIM_WINDOWS)
+
+
+def test_garbled_number(tmp_path):
+    trim_record(tmp_path / "trim.txt")
+    lines = (tmp_path / "trim.txt").read_text().splitlines()
+    fields = lines[40].split()
+    fields[3] = fields[3].replace("e", "x") if "e" in fields[3] else fields[3] + "x"
+    lines[40] = " ".join(fields)
+    (tmp_path / "bad.txt").write_text("\n".join(lines) + "\n")
+    assert "line 41" in fails("trim", tmp_path / "bad.txt", *TRIM_WINDOWS)
+
+
+def test_ragged_row(tmp_path):
+    trim_record(tmp_path / "trim.txt")
+    lines = (tmp_path / "trim.txt").read_text().splitlines()
+    lines[25] = " ".join(lines[25].split()[:-1])
+    (tmp_path / "bad.txt").write_text("\n".join(lines) + "\n")
+    assert "line 26" in fails("trim", tmp_path / "bad.txt", *TRIM_WINDOWS)
+
+
+def test_missing_column(tmp_path):
+    flip = chip_record(tmp_path / "chip.txt")
+    table = [line.split() for line in (tmp_path / "chip.txt").read_text().splitlines()]
+    dropped = table[0].index("v(inn)")
+    text = "\n".join(" ".join(row[:dropped] + row[dropped + 1:]) for row in table)
+    (tmp_path / "bad.txt").write_text(text + "\n")
+    assert "inn" in fails("chip", tmp_path / "bad.txt", "--flip", flip)
+
+
+def test_ready_never_rises(tmp_path):
+    flip = chip_record(tmp_path / "chip.txt", ready_at=None)
+    assert "ready" in fails("chip", tmp_path / "chip.txt", "--flip", flip)
+    trim_record(tmp_path / "trim.txt", ready_at=None)
+    assert "ready" in fails("trim", tmp_path / "trim.txt", *TRIM_WINDOWS)
+
+
+@pytest.mark.parametrize("chop_edges", [20, 24])
+def test_too_few_edges(tmp_path, chop_edges):
+    flip = chip_record(tmp_path / "chip.txt", flip_edge=13, chop_edges=chop_edges)
+    assert "clk_chop" in fails("chip", tmp_path / "chip.txt", "--flip", flip)
+
+
+def test_plus_window_before_ready(tmp_path):
+    flip = chip_record(tmp_path / "chip.txt", ready_at=100 * US)
+    assert "ready" in fails("chip", tmp_path / "chip.txt", "--flip", flip)
+
+
+def test_window_outside_record(tmp_path):
+    trim_record(tmp_path / "trim.txt")
+    fails("trim", tmp_path / "trim.txt", "--before", "1e-6", "4e-6", "--after", "50e-6", "70e-6")
+    fails("trim", tmp_path / "trim.txt", "--before", "4e-6", "1e-6", "--after", "50e-6", "58e-6")
