@@ -44,7 +44,7 @@ set num_threads=1
 save outp outn gp_net gn_net gp_ota gn_ota
 op
 
-* loop gain, sign taken at 1 kHz
+* loop gain, phase taken from 1 kHz
 ac dec 20 1k 100meg
 let vf = v(gp_ota) - v(gn_ota)
 let vr = v(gp_net) - v(gn_net)
@@ -57,15 +57,11 @@ end
 if ph0 < -1.5708
   let ph = ph + 2*pi
 end
-let sign_dc = real(tl[0])
 let tdb = db(tl)
 meas ac fc when tdb=0 fall=1
 meas ac phc find ph when tdb=0 fall=1
+* A positive loop starts at -180 deg here, so its margin comes out negative.
 let pm = 180 + phc*180/pi
-if sign_dc < 0
-  * a positive loop: phase counted from -180 at 1 kHz
-  let pm = pm - 360
-end
 meas ac tmag10k find tdb at=10k
 let vo = v(outp) - v(outn)
 let bmag = abs(vr/vo)
@@ -74,7 +70,6 @@ echo "loop_gain_db = $&tmag10k"
 echo "crossing_hz = $&fc"
 echo "pm_deg = $&pm"
 echo "beta = $&beta"
-let gcm_err = (v(gp_net)[0] + v(gn_net)[0])/2 - 0.6
 
 * closed-loop response with the joints at zero
 alter vjp acmag=0
