@@ -30,8 +30,9 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - A
      - bal shorts outp to outn and g1 to g2 together, so each trial starts within a few mV.
      - The trim bench prints balance_mv (1.0 to 4.3 mV over 10 seeds at tt) and
-       offset_after_trim. The run with a second-stage device shifted by 10 mV and the fault that
-       restores the g1-g2 short alone are not built yet.
+       offset_after_trim. The fault ``tests/faults/balance_gates_only.patch`` restores the g1-g2
+       short alone and fails offset_after_trim (7 of 10 seeds outside, up to 1.3 mV). The run with
+       a second-stage device shifted by 10 mV is not built yet.
    * - DR3
      - An input held on Cin while the ties open left a 50 kHz square wave of 32 times the input.
      - C
@@ -69,7 +70,9 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - A
      - vouchop_amp holds every block and the wiring. vouchop only closes the joints, the trim bench
        instantiates vouchop_amp and the chip bench prints the final code.
-     - The chip bench prints code. The fault that reverses the trim bits is not built yet.
+     - The chip bench prints code. The fault ``tests/faults/reverse_trim.patch`` reverses the
+       trim bits inside vouchop_amp and fails offset_after_trim (8 of 10 seeds outside, up to
+       5.6 mV).
    * - DR9
      - NMOS switches passing 0.6 V were below threshold at ss_cold.
      - A

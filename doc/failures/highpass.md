@@ -1,11 +1,16 @@
 # High-pass corner above 100 Hz
 
 With a replica of W/L = 4/0.5 and one sink from the trim DAC's reference, the loop bench gave a
-high-pass corner of 352 Hz at tt.
+high-pass corner of 352 Hz at tt. The pseudo-resistors were a few GOhm, too low for 0.49 pF.
 
-The pseudo-resistors were a few GOhm, too low for 0.49 pF. We dropped the replica current with
-three sink devices in series and doubled the replica's W/L. The corner is now 43 Hz at tt.
+The first fix dropped the replica current with three narrow 10 um sinks in series and doubled the
+replica's W/L. That gave 43 Hz at tt but 157 Hz at ff_hot and 11 Hz at ss_cold (loop bench in a
+whole signoff run). A probe of the replica at the three corners showed two causes. The narrow
+sinks did not match the trim units they copied, so the replica current rose 52 % from tt to
+ff_hot. The replica was 0.5 um long against the 10 um pseudo-resistors, and at ff_hot it lost
+about half of its tracking.
 
-At ff_hot it is still 156 Hz, because the pseudo-resistors sit at the output common mode while the
-replica sits at vocm. A pseudo-resistor in weak inversion doubles its conductance for each 25 mV
-or so of extra V_SG. This row is listed as unmet.
+The replica sink is now eight trim units in series, which follow ib at every temperature. The
+replica is 64/2 um, at 2100 times the pseudo-resistor's W/L. The loop bench gives 24 Hz at tt,
+9 Hz at ss_cold and 67 Hz at ff_hot, and the op bench keeps the OTA inputs within 25 mV of vocm
+at every corner.
