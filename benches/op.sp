@@ -39,8 +39,8 @@ cloadn outn 0 2p
 set num_threads=1
 save outp outn vdd#branch xdut.gp xdut.gn
 
-* start-up, two chopping periods after cal falls
-tran 20n 70u 0 50n
+* start-up from every node at 0 V, two chopping periods after cal falls
+tran 20n 70u 0 50n uic
 let outcm = (v(outp) + v(outn))/2
 meas tran outcm_avg avg outcm from=50u to=70u
 meas tran idd_avg avg vdd#branch from=50u to=70u

@@ -109,5 +109,9 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
    * - R2
      - pok can start the only calibration while the supply is still far below 1.14 V.
      - A
-     - Still open. pok shows only that the bias current flows.
+     - Still open. pok shows only that the bias current flows. A replica of the fold stack
+       passed its current from 0.65 V at tt, because the cascode bias collapses to ground at low
+       supply. A detector made of threshold voltages spreads by about 0.2 V over the corners,
+       which is wider than the window between the OTA's limit near 1.0 V and 1.14 V, so the fix
+       needs a voltage reference.
      - Listed in ``signoff/pending``.
