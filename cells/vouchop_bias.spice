@@ -17,7 +17,7 @@ xmnc vcp vbn vss vss sg13_lv_nmos w=16u l=4u ng=2 as=2.72p ad=2.72p ps=18.8u pd=
 
 * trim DAC reference, ib/4 into 32 unit widths
 xmpt vbt ib vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=11.36u pd=11.36u
-xmnt vbt vbt vss vss sg13_lv_nmos w=16u l=8u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u
+xmnt vbt vbt vss vss sg13_lv_nmos w=32u l=16u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u
 
 * bias detector
 * The copy wins over the weak pull-down only once ib flows, so pok stays low while the pin is open.

@@ -66,14 +66,14 @@ xrn2 rn1 vgr gp vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0
 xrep vgr vgr vocm vdd sg13_lv_pmos w=64u l=2u ng=8 as=10.9p ad=10.9p ps=75u pd=75u
 
 * replica sink, eight trim units in series, so the current follows ib at every temperature
-xrsk1 vgr vbt rs1 vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrsk2 rs1 vbt rs2 vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrsk3 rs2 vbt rs3 vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrsk4 rs3 vbt rs4 vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrsk5 rs4 vbt rs5 vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrsk6 rs5 vbt rs6 vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrsk7 rs6 vbt rs7 vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrsk8 rs7 vbt vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrsk1 vgr vbt rs1 vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsk2 rs1 vbt rs2 vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsk3 rs2 vbt rs3 vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsk4 rs3 vbt rs4 vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsk5 rs4 vbt rs5 vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsk6 rs5 vbt rs6 vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsk7 rs6 vbt rs7 vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsk8 rs7 vbt vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire load
 cw1 cinp vss 20f

@@ -1,13 +1,14 @@
 * vouchop trim DAC, six binary-weighted units steered between the fold nodes
 .subckt vouchop_trimdac f1 f2 trim5 trim4 trim3 trim2 trim1 trim0 vbt vdd vss
 
-* units, 2^k widths of 0.5/8 um, about 39 nA each
-xu5 d5 vbt vss vss sg13_lv_nmos w=16u l=8u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u
-xu4 d4 vbt vss vss sg13_lv_nmos w=8u l=8u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
-xu3 d3 vbt vss vss sg13_lv_nmos w=4u l=8u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
-xu2 d2 vbt vss vss sg13_lv_nmos w=2u l=8u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
-xu1 d1 vbt vss vss sg13_lv_nmos w=1u l=8u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
-xu0 d0 vbt vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* units, 2^k widths of 1/16 um, about 39 nA each
+* 16 um2 a unit keeps the mid-scale step within about a quarter LSB at one sigma.
+xu5 d5 vbt vss vss sg13_lv_nmos w=32u l=16u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u
+xu4 d4 vbt vss vss sg13_lv_nmos w=16u l=16u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+xu3 d3 vbt vss vss sg13_lv_nmos w=8u l=16u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+xu2 d2 vbt vss vss sg13_lv_nmos w=4u l=16u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xu1 d1 vbt vss vss sg13_lv_nmos w=2u l=16u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xu0 d0 vbt vss vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * steering, a set bit sends its unit to f2 so that outp - outn falls
 xs5a f2 trim5 d5 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
