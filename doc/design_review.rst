@@ -29,7 +29,7 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
        110 mV, which moved every decision by about 0.4 mV.
      - A
      - bal shorts outp to outn and g1 to g2 together, so each trial starts within a few mV.
-     - The trim bench prints balance_mv (1.0 to 4.3 mV over 10 seeds at tt) and
+     - The trim bench prints balance_mv (0.85 to 3.9 mV over 10 seeds at tt) and
        offset_after_trim. The fault ``tests/faults/balance_gates_only.patch`` restores the g1-g2
        short alone and fails offset_after_trim (7 of 10 seeds outside, up to 1.3 mV). The run with
        a second-stage device shifted by 10 mV is not built yet.

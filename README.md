@@ -34,22 +34,22 @@ where the row asks for them. "Worst" is the value nearest its limit.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | OTA DC open-loop gain, choppers held | at least 66 dB | 83.0 dB | ff_hot | met |
-| Loop phase margin, choppers held | at least 55 deg | 93.3 deg | ff_hot | met |
-| High-pass corner | at most 100 Hz | 157 Hz | ff_hot | **not met** (43 Hz at tt) |
-| Common-mode overshoot, 50 mV step on vocm | at most 25 % | 16.6 % | ss_cold | met |
-| Gain at typical, choppers clocked (main function) | 15.68 to 16.32 V/V | 15.951 V/V | tt | met |
-| Gain, choppers clocked | 15.68 to 16.32 V/V | 15.944 V/V | ff_hot | met |
-| Output common mode after a supply ramp | 580 to 620 mV | 607.9 mV | ff_hot | met |
+| Loop phase margin, choppers held | at least 55 deg | 93.4 deg | ff_hot | met |
+| High-pass corner | at most 100 Hz | 66.2 Hz | ff_hot | met |
+| Common-mode overshoot, 50 mV step on vocm | at most 25 % | 16.3 % | ss_cold | met |
+| Gain at typical, choppers clocked (main function) | 15.68 to 16.32 V/V | 15.950 V/V | tt | met |
+| Gain, choppers clocked | 15.68 to 16.32 V/V | 15.942 V/V | ff_hot | met |
+| Output common mode after a supply ramp | 580 to 620 mV | 607.8 mV | ff_hot | met |
 | Supply current | at most 200 uA | 129.4 uA | tt | met |
-| Offset after trim, 10 seeds | within 0.5 mV | 0.395 mV | tt seed 6 | met |
+| Offset after trim, 10 seeds | within 0.5 mV | 0.429 mV | tt seed 9 | met |
 | Calibration cycles to ready, 10 seeds | at most 120 | 106 | tt | met |
-| Trim step referred to the input | at most 0.4 mV | 0.355 mV | ff_hot | met |
+| Trim step referred to the input | at most 0.4 mV | 0.356 mV | ff_hot | met |
 | Model against transistors | within 0.5 % | | | not built |
 | Logic bench, reset test, flow | | | | not built |
-| Noise at 50 kHz, .noise estimate (stretch) | at most 45 nV/rtHz | 38.6 nV/rtHz | ff_hot | met |
-| Residual clocked offset, 10 seeds (stretch) | within 20 uV | 16.5 uV | tt seed 5 | met |
+| Noise at 50 kHz, .noise estimate (stretch) | at most 45 nV/rtHz | 38.5 nV/rtHz | ff_hot | met |
+| Residual clocked offset, 10 seeds (stretch) | within 20 uV | 14.3 uV | tt seed 9 | met |
 
-The offset before trim spans -2.0 to +1.5 mV over the 10 seeds (1.0 mV sigma). Every unmet row and
+The offset before trim spans -2.3 to +4.2 mV over the 10 seeds. Every unmet row and
 every part not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ![chip bench at tt](doc/chip_tt.png)
@@ -60,7 +60,8 @@ steps from +32 mV to -32 mV as the input goes from +2 mV to -2 mV.
 
 ## Commands
 
-The main job, the chip bench at typical with its plot (doc/chip_tt.png):
+The main job, the chip bench at typical with its plot (doc/chip_tt.png, made by
+`scripts/plot_chip.py`):
 
     make chip
 
@@ -70,8 +71,8 @@ the Makefile, then `signoff run` on every configuration in `signoff/`:
     make test
 
 `make help` lists the other targets. One chip run took 112 s on one thread (tt, measured with
-`signoff sim signoff/vouchop.toml chip --corner tt`). A whole `signoff run` took about 6 minutes
-on 8 cores.
+`signoff sim signoff/vouchop.toml chip --corner tt`). A whole `signoff run` took about 11 minutes
+on 8 cores, of which the rows took 409 s and the planted faults 237 s.
 
 ## Tools
 

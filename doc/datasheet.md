@@ -24,15 +24,15 @@ No layout exists yet, so no figure is from extraction and no area is given.
 
 | Parameter | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Gain, choppers clocked (V/V) | 15.951 | 15.990 | 15.944 | 15.68 to 16.32 |
+| Gain, choppers clocked (V/V) | 15.950 | 15.990 | 15.942 | 15.68 to 16.32 |
 | OTA DC gain, choppers held (dB) | 83.9 | 85.3 | 83.0 | at least 66 |
-| Loop phase margin (deg) | 95.7 | 98.4 | 93.3 | at least 55 |
-| High-pass corner (Hz) | 42.6 | 10.6 | 157 | at most 100 |
-| Common-mode overshoot (%) | 8.0 | 16.6 | 13.7 | at most 25 |
-| Output common mode after start-up (mV) | 600.1 | 592.5 | 607.9 | 580 to 620 |
-| OTA inputs against vocm, closed-loop .op (mV) | -7.0 | -21.0 | +4.3 | within 30 (plan) |
-| Trim step at the input (mV) | 0.230 | 0.164 | 0.355 | at most 0.4 |
-| Input noise at 50 kHz, .noise estimate (nV/rtHz) | 34.0 | 28.8 | 38.6 | at most 45 (stretch) |
+| Loop phase margin (deg) | 95.7 | 98.4 | 93.4 | at least 55 |
+| High-pass corner (Hz) | 24.6 | 9.2 | 66.2 | at most 100 |
+| Common-mode overshoot (%) | 7.8 | 16.3 | 13.8 | at most 25 |
+| Output common mode after start-up (mV) | 600.0 | 592.5 | 607.8 | 580 to 620 |
+| OTA inputs against vocm, closed-loop .op (mV) | -13.2 | -23.9 | -0.7 | within 30 (plan) |
+| Trim step at the input (mV) | 0.239 | 0.174 | 0.356 | at most 0.4 |
+| Input noise at 50 kHz, .noise estimate (nV/rtHz) | 34.0 | 28.8 | 38.5 | at most 45 (stretch) |
 | Supply current (uA) | 129.4 | 127.0 | 131.6 | at most 200 at tt |
 
 The o1 window (ota_ac bench) keeps at least 140 mV above V_DSAT on the fold source and the PMOS
@@ -43,11 +43,15 @@ ff_hot, short of the 100 mV that the plan asks for.
 
 | Parameter | Value over 10 seeds at tt |
 |---|---|
-| Offset before trim | -2.0 to +1.5 mV, 1.0 mV sigma |
-| Offset after trim | +0.07 to +0.40 mV |
-| Residual clocked offset | -14.8 to +16.5 uV |
+| Offset before trim | -2.30 to +4.23 mV |
+| Offset after trim | -0.03 to +0.43 mV |
+| Residual clocked offset | -14.3 to +5.7 uV |
 | Cycles from enable to ready | 106 |
-| Largest output difference at the end of a balance | 1.0 to 4.3 mV |
+| Largest output difference at the end of a balance | 0.85 to 3.9 mV |
+
+The search keeps a bit while outp is still above outn, so it stops on the last code that leaves
+the offset positive. The offset after trim therefore lies mostly between zero and one step above
+it, and a seed with a larger step error at its last decision can end above one step.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so it comes from .noise
 with the choppers held, where the first stage's 1/f noise is still in band.

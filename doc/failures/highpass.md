@@ -11,6 +11,6 @@ ff_hot. The replica was 0.5 um long against the 10 um pseudo-resistors, and at f
 about half of its tracking.
 
 The replica sink is now eight trim units in series, which follow ib at every temperature. The
-replica is 64/2 um, at 2100 times the pseudo-resistor's W/L. The loop bench gives 24 Hz at tt,
-9 Hz at ss_cold and 67 Hz at ff_hot, and the op bench keeps the OTA inputs within 25 mV of vocm
+replica is 64/2 um, at 2100 times the pseudo-resistor's W/L. The loop bench gives 24.6 Hz at tt,
+9.2 Hz at ss_cold and 66.2 Hz at ff_hot, and the op bench keeps the OTA inputs within 24 mV of vocm
 at every corner.
