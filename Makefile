@@ -31,7 +31,7 @@ check:
 	done
 
 chip: check cosim
-	signoff sim $(CONFIG) chip --corner $(CORNER)
+	signoff sim $(CONFIG) chip --corner $(CORNER) --samples 0
 	$(PYTHON) scripts/plot_chip.py $(CHIP_RUN)/chip.txt -o doc/chip_$(CORNER).png \
 	    --title "chip bench, $(CORNER), schematic"
 

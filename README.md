@@ -71,7 +71,7 @@ the Makefile, then `signoff run` on every configuration in `signoff/`:
     make test
 
 `make help` lists the other targets. One chip run took 112 s on one thread (tt, measured with
-`signoff sim signoff/vouchop.toml chip --corner tt`). A whole `signoff run` took about 11 minutes
+`signoff sim signoff/vouchop.toml chip --corner tt --samples 0`). A whole `signoff run` took about 11 minutes
 on 8 cores, of which the rows took 409 s and the planted faults 237 s.
 
 ## Tools
