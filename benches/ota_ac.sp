@@ -1,6 +1,15 @@
 vouchop OTA open-loop gain, follower closed at DC through 1 TH, choppers held
 
 * include
+.include $ROOT/cells/vouchop_bias.spice
+.include $ROOT/cells/vouchop_phases.spice
+.include $ROOT/cells/vouchop_chopper.spice
+.include $ROOT/cells/vouchop_capnet.spice
+.include $ROOT/cells/vouchop_stage1.spice
+.include $ROOT/cells/vouchop_trimdac.spice
+.include $ROOT/cells/vouchop_stage2.spice
+.include $ROOT/cells/vouchop_cmfb.spice
+.include $ROOT/cells/vouchop_latch.spice
 .include $ROOT/cells/vouchop_amp.spice
 
 * supplies and references
