@@ -4,7 +4,11 @@ KIT       ?= ihp-sg13g2
 CONFIG    ?= signoff/vouchop.toml
 BUILD_DIR ?= build
 RTL_DIR   ?= rtl
+LAYOUT_DIR ?= layout
+GDS_DIR   ?= $(BUILD_DIR)/gds
+DOC_DIR   ?= doc
 PYTHON    ?= python3
+PYTHON_EXE ?= python3
 CORNER    ?= tt
 
 CHIP_RUN  := $(BUILD_DIR)/signoff/vouchop.sim.chip/spec/chip/$(CORNER)
@@ -12,12 +16,15 @@ KNOWN_KITS := ihp-sg13g2
 
 include $(RTL_DIR)/cosim.mk
 
-.PHONY: help check chip test unit signoff clean
+.PHONY: help check chip test unit signoff clean layout layout-png headroom
 
 help:
 	@echo "make chip     the chip bench at $(CORNER): calibration, then gain with the choppers clocked, and doc/chip_$(CORNER).png"
 	@echo "make test     unit tests, then signoff run on every configuration in signoff/"
 	@echo "make cosim    the calibration logic as a d_cosim library"
+	@echo "make layout   the drawn core cells (chopper, first stage, trim DAC) as GDS in $(GDS_DIR)"
+	@echo "make layout-png  a PNG of each drawn cell in $(DOC_DIR)"
+	@echo "make headroom  V_DS - V_DSAT of the four devices around o1 at ss_cold, tt and ff_hot, schematic only"
 	@echo "make check    the kit and the tools that the flow needs"
 	@echo "make clean    remove $(BUILD_DIR)"
 
@@ -30,15 +37,24 @@ check:
 	    command -v $$tool >/dev/null 2>&1 || { echo "check: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 
-chip: check cosim
+chip: check cosim layout
 	signoff sim $(CONFIG) chip --corner $(CORNER) --samples 0
 	$(PYTHON) scripts/plot_chip.py $(CHIP_RUN)/chip.txt -o doc/chip_$(CORNER).png \
 	    --title "chip bench, $(CORNER), schematic"
 
+headroom: check
+	signoff sim $(CONFIG) headroom --schematic --corner ss_cold,tt,ff_hot --samples 0 --out $(BUILD_DIR)/headroom
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout $(PYTHON_EXE) $(LAYOUT_DIR)/vouchop_core.py $(GDS_DIR)
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout $(PYTHON_EXE) $(LAYOUT_DIR)/plot_layout.py $(GDS_DIR) $(DOC_DIR)
+
 unit: check cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: check cosim
+signoff: check cosim layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \

@@ -26,10 +26,10 @@ rsn inn pinn 1k
 * calibration logic, co-simulated
 ain [clk_cal en pok cmp] [dclk den dpok dcmp] logic_in
 .model logic_in adc_bridge in_low=0.6 in_high=0.6
-acal [dclk den dpok dcmp] [dcal dbal dstrobe dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dready] cal_logic
+acal [dclk den dpok dcmp] [dcal dbal dstrobe dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dtrimh dready] cal_logic
 .model cal_logic d_cosim simulation="$ROOT/build/cosim/vouchop_cal_cosim.so"
-aout [dcal dbal dstrobe dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dready]
-+ [lcal lbal lstrobe ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 ready] logic_out
+aout [dcal dbal dstrobe dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dtrimh dready]
++ [lcal lbal lstrobe ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 ltrimh ready] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * logic outputs through a cell's output resistance
@@ -42,9 +42,10 @@ rlt3 ltrim3 trim3 100
 rlt2 ltrim2 trim2 100
 rlt1 ltrim1 trim1 100
 rlt0 ltrim0 trim0 100
+rlth ltrimh trimh 100
 
 * DUT
-xdut pinp pinn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 cmp pok vdd 0 vouchop
+xdut pinp pinn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok vdd 0 vouchop
 cloadp outp 0 2p
 cloadn outn 0 2p
 

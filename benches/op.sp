@@ -5,7 +5,8 @@ vouchop start-up from a supply ramp, then the closed-loop operating point
 .include $ROOT/cells/vouchop.spice
 
 * supply ramp with the logic pins in reset
-* cal and trim5 follow the supply as the logic's reset state does, and cal falls at 30 us.
+* cal and trim5 follow the supply as the logic's reset state does, cal falls at 30 us and trimh rises
+* with it.
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vcal cal 0 dc 0 pwl(0 0 10u {vdd} 30u {vdd} 30.005u 0)
 vt5 trim5 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -14,6 +15,7 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
+vth trimh 0 dc {vdd} pwl(0 0 30u 0 30.005u {vdd})
 vbal bal 0 0
 vstb strobe 0 0
 
@@ -31,7 +33,7 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * DUT
-xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 cmp pok vdd 0 vouchop
+xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok vdd 0 vouchop
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -1,4 +1,4 @@
-vouchop OTA open-loop gain, follower closed at DC through 1 TH, choppers held
+vouchop OTA open-loop gain and trim steps, follower closed at DC through 1 TH, choppers held
 
 * include
 .include $ROOT/cells/vouchop_bias.spice
@@ -28,6 +28,7 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
+vth trimh 0 {vdd}
 vip inp 0 0.35
 vin inn 0 0.35
 
@@ -43,45 +44,76 @@ cap ap gp_ota 1
 can an gn_ota 1
 
 * DUT
-xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 cmp pok
+xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok
 + gp_net gp_ota gn_net gn_ota vdd 0 vouchop_amp
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* supply for the control section
+.csparam supply={vdd}
+
 .control
 set num_threads=1
 
-* offset at the two codes either side of mid-scale
-op
-let vos_mid = v(gp_ota) - v(gn_ota)
-set vos_mid = $&vos_mid
-let hd1 = @n.xdut.xs1.xm3.nsg13_lv_pmos[vds] - @n.xdut.xs1.xm3.nsg13_lv_pmos[vdss]
-let hd2 = @n.xdut.xs1.xm9.nsg13_lv_pmos[vds] - @n.xdut.xs1.xm9.nsg13_lv_pmos[vdss]
-let hd3 = @n.xdut.xs1.xm5.nsg13_lv_nmos[vds] - @n.xdut.xs1.xm5.nsg13_lv_nmos[vdss]
-let hd4 = @n.xdut.xs1.xm7.nsg13_lv_nmos[vds] - @n.xdut.xs1.xm7.nsg13_lv_nmos[vdss]
-let fold_margin_mv = 1000*hd1
-let pcas_margin_mv = 1000*hd2
-let ncas_margin_mv = 1000*hd3
-let sink_margin_mv = 1000*hd4
-let o1_mv = 1000*v(xdut.o1)
-echo "fold_margin_mv = $&fold_margin_mv"
-echo "pcas_margin_mv = $&pcas_margin_mv"
-echo "ncas_margin_mv = $&ncas_margin_mv"
-echo "sink_margin_mv = $&sink_margin_mv"
-echo "o1_mv = $&o1_mv"
-alter vt5 dc=0
-alter vt4 dc={vdd}
-alter vt3 dc={vdd}
-alter vt2 dc={vdd}
-alter vt1 dc={vdd}
-alter vt0 dc={vdd}
-op
-let vos_low = v(gp_ota) - v(gn_ota)
-let lsb_mv = 1000*abs(vos_low - $vos_mid)
+* offset at every code, from code 0 (every unit on f1) to 63
+* The step is taken between each pair of adjacent codes, since the MSB transition alone hides
+* the others.
+let vos = vector(64)
+let code = 0
+while code < 64
+    let b5 = floor(code/32)
+    let b4 = floor(code/16) - 2*floor(code/32)
+    let b3 = floor(code/8) - 2*floor(code/16)
+    let b2 = floor(code/4) - 2*floor(code/8)
+    let b1 = floor(code/2) - 2*floor(code/4)
+    let b0 = code - 2*floor(code/2)
+    let v5 = b5*supply
+    let v4 = b4*supply
+    let v3 = b3*supply
+    let v2 = b2*supply
+    let v1 = b1*supply
+    let v0 = b0*supply
+    alter vt5 dc=$&v5
+    alter vt4 dc=$&v4
+    alter vt3 dc=$&v3
+    alter vt2 dc=$&v2
+    alter vt1 dc=$&v1
+    alter vt0 dc=$&v0
+    op
+    let vos[code] = v(gp_ota) - v(gn_ota)
+    destroy op1
+    let code = code + 1
+end
+let step = vos[1] - vos[0]
+let lsb_max = abs(step)
+let lsb_min = abs(step)
+let k = 1
+while k < 63
+    let step = vos[k+1] - vos[k]
+    if abs(step) > lsb_max
+        let lsb_max = abs(step)
+    end
+    if abs(step) < lsb_min
+        let lsb_min = abs(step)
+    end
+    let k = k + 1
+end
+let lsb_mv = 1000*lsb_max
+let lsb_min_mv = 1000*lsb_min
+let range_low = abs(vos[0] - vos[32])
+let range_high = abs(vos[63] - vos[32])
+let range_mv = 1000*range_low
+if range_high < range_low
+    let range_mv = 1000*range_high
+end
+let vos_mid_mv = 1000*vos[32]
 echo "lsb_mv = $&lsb_mv"
+echo "lsb_min_mv = $&lsb_min_mv"
+echo "range_mv = $&range_mv"
+echo "vos_mid_mv = $&vos_mid_mv"
 
 * open-loop response at mid-scale
-alter vt5 dc={vdd}
+alter vt5 dc=$&supply
 alter vt4 dc=0
 alter vt3 dc=0
 alter vt2 dc=0

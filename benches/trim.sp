@@ -24,12 +24,12 @@ rsn sn inn 1k
 * calibration logic, co-simulated
 ain [clk_cal en pok cmp hold] [dclk den dpok dcmp dhold] logic_in
 .model logic_in adc_bridge in_low=0.6 in_high=0.6
-acal [dclk den dpok dcmp] [dcal dbal dstrobe dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dready] cal_logic
+acal [dclk den dpok dcmp] [dcal dbal dstrobe dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dtrimh dready] cal_logic
 .model cal_logic d_cosim simulation="$ROOT/build/cosim/vouchop_cal_cosim.so"
 aor [dcal dhold] dcalx hold_or
 .model hold_or d_or rise_delay=1n fall_delay=1n
-aout [dcalx dbal dstrobe dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dready]
-+ [lcal lbal lstrobe ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 ready] logic_out
+aout [dcalx dbal dstrobe dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dtrimh dready]
++ [lcal lbal lstrobe ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 ltrimh ready] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 rlcal lcal cal 100
 rlbal lbal bal 100
@@ -40,6 +40,7 @@ rlt3 ltrim3 trim3 100
 rlt2 ltrim2 trim2 100
 rlt1 ltrim1 trim1 100
 rlt0 ltrim0 trim0 100
+rlth ltrimh trimh 100
 
 * bench hold of cal after ready, and the servo windows
 vhold hold 0 pwl(0 0 140u 0 140.005u {vdd})
@@ -55,7 +56,7 @@ bjn gn_ota gn_net v = v(son)*(0.06*(v(outp) - v(outn)) + v(sint))/2
 bvos vos 0 v = -((v(gp_ota) - v(gp_net)) - (v(gn_ota) - v(gn_net)))
 
 * DUT
-xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 cmp pok
+xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok
 + gp_net gp_ota gn_net gn_ota vdd 0 vouchop_amp
 cloadp outp 0 2p
 cloadn outn 0 2p

@@ -1,6 +1,6 @@
 * vouchop amplifier, every block and the wiring, OTA input joints brought out
 .subckt vouchop_amp inp inn outp outn vocm ib clk_chop cal bal strobe
-+ trim5 trim4 trim3 trim2 trim1 trim0 cmp pok gp_net gp_ota gn_net gn_ota vdd vss
++ trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok gp_net gp_ota gn_net gn_ota vdd vss
 
 * bias and phases
 xbias ib vbn vcn vcp vbt pok vdd vss vouchop_bias
@@ -17,7 +17,7 @@ xch2 outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
 
 * first stage and trim
 xs1 gp_ota gn_ota o1 o2 f1 f2 vbn ib vcn vcp vcmfb vdd vss vouchop_stage1
-xdac f1 f2 trim5 trim4 trim3 trim2 trim1 trim0 vbt vdd vss vouchop_trimdac
+xdac f1 f2 trim5 trim4 trim3 trim2 trim1 trim0 trimh vbt vdd vss vouchop_trimdac
 
 * demodulator and second stage
 xch3 o1 o2 g1 g2 phs phs phx phx vss vouchop_chopper

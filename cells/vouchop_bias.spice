@@ -7,12 +7,14 @@ xmpb ib ib vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=3.4p ad=3.4p ps=22.8u pd=22.8
 xmpn vbn ib vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=3.4p ad=3.4p ps=22.8u pd=22.8u
 xmnb vbn vbn vss vss sg13_lv_nmos w=16u l=4u ng=2 as=2.72p ad=2.72p ps=18.8u pd=18.8u
 
-* NMOS cascode gate: narrow long diode, about 0.2 V above a cascode VGS
+* NMOS cascode gate, a diode plus 5 uA in 63 kOhm of rppd
+* The resistor's drop, about 0.3 V, sets the sinks' V_DS.
 xmpc vcn ib vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=3.4p ad=3.4p ps=22.8u pd=22.8u
-xmb6 vcn vcn vss vss sg13_lv_nmos w=1.4u l=4u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xmb6 vcd vcd vss vss sg13_lv_nmos w=14u l=4u ng=2 as=2.38p ad=2.38p ps=16.8u pd=16.8u
+xrcn vcn vcd vss rppd w=0.5u l=122u
 
 * PMOS cascode gate: narrow long diode from vdd
-xmb3 vcp vcp vdd vdd sg13_lv_pmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb3 vcp vcp vdd vdd sg13_lv_pmos w=2.4u l=5u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xmnc vcp vbn vss vss sg13_lv_nmos w=16u l=4u ng=2 as=2.72p ad=2.72p ps=18.8u pd=18.8u
 
 * trim DAC reference, ib/4 into 32 unit widths

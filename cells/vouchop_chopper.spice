@@ -15,10 +15,4 @@ xab a s_ab yb vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.
 * matches xaa
 xba b s_ba ya vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* estimated wire load
-cwa a vss 2f
-cwb b vss 2f
-cwya ya vss 2f
-cwyb yb vss 2f
-
 .ends vouchop_chopper

@@ -2,13 +2,14 @@
 .subckt vouchop_stage2 g1 g2 outp outn bal vbp vdd vss
 
 * common-source pair, its VGS sets o1 and o2
-* At 20 uA this size sits near 0.5 V with almost no temperature drift, midway in the o1 window.
+* At 25 uA this size holds o1 between 0.52 and 0.60 V over the corners, which leaves the cascode
+* and sink beneath it 100 mV above saturation when fast and hot.
 xm11 outp g1 vss vss sg13_lv_nmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xm12 outn g2 vss vss sg13_lv_nmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
-* current sources, 4x the reference
-xm13 outp vbp vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=13.6p ad=13.6p ps=94.8u pd=94.8u
-xm14 outn vbp vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=13.6p ad=13.6p ps=94.8u pd=94.8u
+* current sources, 5x the reference
+xm13 outp vbp vdd vdd sg13_lv_pmos w=100u l=4u ng=10 as=17p ad=17p ps=118u pd=118u
+xm14 outn vbp vdd vdd sg13_lv_pmos w=100u l=4u ng=10 as=17p ad=17p ps=118u pd=118u
 
 * Miller capacitors and nulling resistors
 * 12 pF keeps the common-mode loop, whose CMFB has three times the usual gain, well below the output pole.

@@ -2,7 +2,8 @@
 // search on the 6-bit trim DAC. While en or pok is low it holds the amplifier in its calibration
 // configuration with the DAC at mid-scale. Once both are high it tries each bit from the MSB down in
 // 16-cycle trials, balancing the second stage first and strobing the latch near the end, and keeps the
-// bit when cmp reports outp still above outn. It then drops cal and raises ready eight cycles later.
+// bit when cmp reports outp still above outn. It then drops cal, which also moves the trim DAC's half
+// unit across (trimh), and raises ready eight cycles later.
 
 module vouchop_cal (
     input  logic       clk,
@@ -13,10 +14,14 @@ module vouchop_cal (
     output logic       bal,
     output logic       strobe,
     output logic [5:0] trim,
+    output logic       trimh,
     output logic       ready
 );
 
     localparam logic [5:0] MID_SCALE = 6'b100000;
+
+    // The search ends up to one step above the null, so the half unit moves down with cal
+    assign trimh = ~cal;
 
     // Reset synchroniser
     logic       enabled;

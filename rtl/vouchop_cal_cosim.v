@@ -2,13 +2,14 @@
 
 module vouchop_cal_cosim (
     input  wire [3:0] in_bus,
-    output wire [9:0] out_bus
+    output wire [10:0] out_bus
 );
 
     wire       cal;
     wire       bal;
     wire       strobe;
     wire [5:0] trim;
+    wire       trimh;
     wire       ready;
 
     // vlnggen reorders the ports of the top module, so every pin travels in these two vectors
@@ -21,9 +22,10 @@ module vouchop_cal_cosim (
         .bal    (bal),
         .strobe (strobe),
         .trim   (trim),
+        .trimh  (trimh),
         .ready  (ready)
     );
 
-    assign out_bus = {cal, bal, strobe, trim, ready};
+    assign out_bus = {cal, bal, strobe, trim, trimh, ready};
 
 endmodule

@@ -17,9 +17,9 @@ READY_LIMIT = 120
 OFFSETS_MV = [3.1, -5.2]
 
 RESULTS = [
-    "cal_reset", "bal_reset", "strobe_reset", "ready_reset", "code_reset",
+    "cal_reset", "bal_reset", "strobe_reset", "ready_reset", "trimh_reset", "code_reset",
     "start_cycles", "cal_cycles", "release_cycles", "ready_cycles",
-    "cal_final", "ready_final", "code", "checks_failed",
+    "cal_final", "ready_final", "trimh_final", "code", "checks_failed",
 ] + [f"trial_code_{k}" for k in range(1, 7)]
 
 
@@ -92,6 +92,7 @@ def test_final_code(run):
     assert values["code"] == code
     assert values["cal_final"] == 0
     assert values["ready_final"] == 1
+    assert values["trimh_final"] == 1
 
 
 def test_ready_time(run):
@@ -108,4 +109,5 @@ def test_reset_state(run):
     assert values["strobe_reset"] == 0
     assert values["code_reset"] == MID_SCALE
     assert values["ready_reset"] == 0
+    assert values["trimh_reset"] == 0
 

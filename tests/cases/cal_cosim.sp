@@ -15,11 +15,11 @@ vpok pok 0 1.2
 ain [clk en pok cmp] [dclk den dpok dcmp] logic_in
 .model logic_in adc_bridge in_low=0.6 in_high=0.6
 
-acal [dclk den dpok dcmp] [dcal dbal dstrobe dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dready] cal_logic
+acal [dclk den dpok dcmp] [dcal dbal dstrobe dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dtrimh dready] cal_logic
 .model cal_logic d_cosim simulation="build/cosim/vouchop_cal_cosim.so"
 
-aout [dcal dbal dstrobe dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dready]
-+ [cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 ready] logic_out
+aout [dcal dbal dstrobe dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dtrimh dready]
++ [cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh ready] logic_out
 .model logic_out dac_bridge out_low=0 out_high=1.2 t_rise=5n t_fall=5n
 
 * test comparator
@@ -55,6 +55,7 @@ foreach t_reset 0.25u 4u
     meas tran bal_reset find v(bal) at=$t_reset
     meas tran strobe_reset find v(strobe) at=$t_reset
     meas tran ready_reset find v(ready) at=$t_reset
+    meas tran trimh_reset find v(trimh) at=$t_reset
     meas tran b5 find v(trim5) at=$t_reset
     meas tran b4 find v(trim4) at=$t_reset
     meas tran b3 find v(trim3) at=$t_reset
@@ -67,7 +68,8 @@ foreach t_reset 0.25u 4u
     let bal_reset = bal_reset gt 0.6
     let strobe_reset = strobe_reset gt 0.6
     let ready_reset = ready_reset gt 0.6
-    if cal_reset <> 1 | bal_reset <> 0 | strobe_reset <> 0 | ready_reset <> 0 | code_reset <> 32
+    let trimh_reset = trimh_reset gt 0.6
+    if cal_reset <> 1 | bal_reset <> 0 | strobe_reset <> 0 | ready_reset <> 0 | code_reset <> 32 | trimh_reset <> 0
         let reset_errors = reset_errors + 1
         echo "check failed: reset state at $t_reset"
     end
@@ -166,14 +168,17 @@ let code = 32*(b5 gt 0.6) + 16*(b4 gt 0.6) + 8*(b3 gt 0.6) + 4*(b2 gt 0.6) + 2*(
 + + (b0 gt 0.6)
 meas tran cal_final find v(cal) at=129u
 meas tran ready_final find v(ready) at=129u
+meas tran trimh_final find v(trimh) at=129u
 let cal_final = cal_final gt 0.6
 let ready_final = ready_final gt 0.6
+let trimh_final = trimh_final gt 0.6
 
 * results
 echo "cal_reset = $&cal_reset"
 echo "bal_reset = $&bal_reset"
 echo "strobe_reset = $&strobe_reset"
 echo "ready_reset = $&ready_reset"
+echo "trimh_reset = $&trimh_reset"
 echo "code_reset = $&code_reset"
 echo "start_cycles = $&start_cycles"
 echo "cal_cycles = $&cal_cycles"
@@ -181,6 +186,7 @@ echo "release_cycles = $&release_cycles"
 echo "ready_cycles = $&ready_cycles"
 echo "cal_final = $&cal_final"
 echo "ready_final = $&ready_final"
+echo "trimh_final = $&trimh_final"
 echo "code = $&code"
 echo "checks_failed = $&failed"
 .endc
