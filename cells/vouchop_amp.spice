@@ -13,7 +13,12 @@ xch1b inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
 xch1c inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
 xch1d inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
 xnet cinp cinn gp_net gn_net ch2p ch2n vocm tie part vbt vdd vss vouchop_capnet
-xch2 outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
+* CH2 as four quads too, so that with the part switch it stays near 80 kOhm at 0.7 V at ss_cold,
+* where the R_on·Cfb pole must sit ten times above the 190 kHz loop crossing.
+xch2a outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
+xch2b outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
+xch2c outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
+xch2d outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
 
 * first stage and trim
 xs1 gp_ota gn_ota o1 o2 f1 f2 vbn ib vcn vcp vcmfb vdd vss vouchop_stage1

@@ -44,8 +44,9 @@ xcfbn fbn gp cap_cmim w=18u l=18u
 * part switches, Cfb free plate to CH2 or to vocm
 xpartbp partb part vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpartbn partb part vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsfp ch2p partb fbp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsfn ch2n partb fbn vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The switches to CH2 pass the output swing, so they are four times the vocm switches.
+xsfp ch2p partb fbp vss sg13_lv_nmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+xsfn ch2n partb fbn vss sg13_lv_nmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
 xsvp vocm part fbp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsvn vocm part fbn vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -26,13 +26,4 @@ xm6 o2 vcn s2 vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * The fold sources' 20 uA less 10 uA for the pair and 1.3 uA for the trim DAC at mid-scale leaves 8.7 uA.
 xm7 s1 vcmfb vss vss sg13_lv_nmos w=54u l=4u ng=9 as=9.18p ad=9.18p ps=66.2u pd=66.2u
 xm8 s2 vcmfb vss vss sg13_lv_nmos w=54u l=4u ng=9 as=9.18p ad=9.18p ps=66.2u pd=66.2u
-
-* estimated wire load
-cw1 t vss 10f
-cw2 f1 vss 10f
-cw3 f2 vss 10f
-cw4 o1 vss 5f
-cw5 o2 vss 5f
-cw6 s1 vss 3f
-cw7 s2 vss 3f
 .ends vouchop_stage1

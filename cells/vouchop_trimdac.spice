@@ -1,19 +1,19 @@
 * vouchop trim DAC, six binary-weighted units and a half unit steered between the fold nodes
 .subckt vouchop_trimdac f1 f2 trim5 trim4 trim3 trim2 trim1 trim0 trimh vbt vdd vss
 
-* units, 2^k widths of 1/18 um on the 1/16 um reference, about 35 nA each
-* The 18 um length sets the step at 0.38 mV fast and hot, where g_m1 is lowest, and the unit
-* area of 18 um2 keeps the mid-scale step within about a quarter step at one sigma.
-xu5 d5 vbt vss vss sg13_lv_nmos w=32u l=18u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u
-xu4 d4 vbt vss vss sg13_lv_nmos w=16u l=18u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
-xu3 d3 vbt vss vss sg13_lv_nmos w=8u l=18u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
-xu2 d2 vbt vss vss sg13_lv_nmos w=4u l=18u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-xu1 d1 vbt vss vss sg13_lv_nmos w=2u l=18u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-xu0 d0 vbt vss vss sg13_lv_nmos w=1u l=18u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* units, 2^k widths of 1/20 um on the 1/16 um reference, about 31 nA each
+* The 20 um length sets the step at 0.35 mV fast and hot, where g_m1 is lowest, and leaves
+* 8 mV of range slow and cold, where the step is smallest.
+xu5 d5 vbt vss vss sg13_lv_nmos w=32u l=20u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u
+xu4 d4 vbt vss vss sg13_lv_nmos w=16u l=20u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+xu3 d3 vbt vss vss sg13_lv_nmos w=8u l=20u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+xu2 d2 vbt vss vss sg13_lv_nmos w=4u l=20u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xu1 d1 vbt vss vss sg13_lv_nmos w=2u l=20u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xu0 d0 vbt vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * half unit, two units in series
-xuh1 dh vbt uh vss sg13_lv_nmos w=1u l=18u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xuh2 uh vbt vss vss sg13_lv_nmos w=1u l=18u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xuh1 dh vbt uh vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xuh2 uh vbt vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * steering, a set bit sends its unit to f2 so that outp - outn falls
 * Each switch is 2^k widths of 0.5 um, so every unit sees the same drain voltage.
@@ -51,20 +51,4 @@ xi0p trimb0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 xi0n trimb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xihp trimhb trimh vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xihn trimhb trimh vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* estimated wire load
-cwd5 d5 vss 2f
-cwb5 trimb5 vss 2f
-cwd4 d4 vss 2f
-cwb4 trimb4 vss 2f
-cwd3 d3 vss 2f
-cwb3 trimb3 vss 2f
-cwd2 d2 vss 2f
-cwb2 trimb2 vss 2f
-cwd1 d1 vss 2f
-cwb1 trimb1 vss 2f
-cwd0 d0 vss 2f
-cwb0 trimb0 vss 2f
-cwdh dh vss 2f
-cwbh trimhb vss 2f
 .ends vouchop_trimdac

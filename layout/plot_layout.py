@@ -25,8 +25,9 @@ for cell in CELLS:
 
     # The size follows the cell's aspect ratio, so that small cells are not mostly border.
     box = view.active_cellview().cell.dbbox()
-    width = 900
-    height = max(200, min(900, int(width * box.height() / max(box.width(), 1e-3))))
+    scale = 900 / max(box.width(), box.height(), 1e-3)
+    width = max(200, int(box.width() * scale))
+    height = max(200, int(box.height() * scale))
     path = os.path.join(DOC_DIR, f"layout_{cell}.png")
     view.save_image_with_options(path, width, height, 0, 0, 0, db.DBox(), False)
     print(f"plot_layout: wrote {path}, {box.width():.1f} x {box.height():.1f} um")

@@ -100,17 +100,19 @@ class Sheet:
 
 
 class Mos:
-    """One PCell with its gates strapped by a poly bar above the fingers and contacted over strip 0.
+    """One PCell with its gates strapped by a poly bar above the fingers and contacted over strip 0,
+    or at x = contact along the bar.
 
     Even strips are sources and leave downwards, odd strips are drains and leave upwards through
     the bar, all in the device's own frame, which flip_x and flip_y mirror.
     """
 
-    def __init__(self, sheet, kind, w, l, ng, x, y, flip_x=False, flip_y=False):
+    def __init__(self, sheet, kind, w, l, ng, x, y, flip_x=False, flip_y=False, contact=0.15):
         self.finger = w / ng
         self.pitch = l + STRIP_GAP
         self.ng = ng
         self.width = ng * self.pitch + 0.3
+        self.contact = contact
         code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
                 (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(flip_x, flip_y)]
         self.trans = db.DTrans(code, db.DVector(x + (self.width if flip_x else 0),
@@ -122,8 +124,8 @@ class Mos:
         # gate bar and contact
         top = self.finger
         for layer, local in ((GATPOLY, (0, top + 0.1, self.width, top + 0.48)),
-                             (CONT, (0.07, top + 0.25, 0.23, top + 0.41)),
-                             (METAL1, (0.02, top + 0.2, 0.28, top + 0.46))):
+                             (CONT, (contact - 0.08, top + 0.25, contact + 0.08, top + 0.41)),
+                             (METAL1, (contact - 0.13, top + 0.2, contact + 0.13, top + 0.46))):
             box = self.trans * db.DBox(*local)
             sheet.box(layer, box.left, box.bottom, box.right, box.top)
 
@@ -143,7 +145,7 @@ class Mos:
         return [self.strip(k) for k in range(1, self.ng + 1, 2)]
 
     def gate(self):
-        return self.point(0.15, self.finger + 0.3)
+        return self.point(self.contact, self.finger + 0.3)
 
     def short(self, sheet):
         """join gate, source and drain of a one-finger dummy at its gate end"""
@@ -153,6 +155,14 @@ class Mos:
                       (0.02, top + 0.2, self.pitch + 0.23, top + 0.46)):
             box = self.trans * db.DBox(*local)
             sheet.box(METAL1, box.left, box.bottom, box.right, box.top)
+
+
+def span(device):
+    return device["ng"] * (device["l"] + STRIP_GAP) + 0.3
+
+
+def tracks(y, count):
+    return [y + i * PITCH for i in range(count)]
 
 
 def split(pins, pattern):
@@ -209,16 +219,10 @@ def stage1():
     pair = dict(w=20, l=0.5, ng=4)
     fold = dict(w=80, l=4, ng=8)
     pcascode = dict(w=6, l=0.5, ng=1)
-    ncascode = dict(w=24, l=4, ng=4)
+    ncascode = dict(w=8, l=0.5, ng=1)
     sink = dict(w=54, l=4, ng=9)
 
     sheet = Sheet("vouchop_stage1")
-
-    def span(device):
-        return device["ng"] * (device["l"] + STRIP_GAP) + 0.3
-
-    def tracks(y, count):
-        return [y + i * PITCH for i in range(count)]
 
     width = span(sink)
     middle = width / 2
@@ -243,7 +247,11 @@ def stage1():
     y_lower = y_t_low + 0.8
     y_channel = y_lower + unit + clear
     lower_group, y_pair_vss, upper_group = tracks(y_channel, 4), y_channel + 4 * PITCH, tracks(y_channel + 5 * PITCH, 4)
-    y_upper = upper_group[-1] + clear
+
+    # The upper row's fold tracks sit next to the dummy strap, so that gp and gn, and f1 and f2,
+    # see the same neighbours.
+    upper_group = upper_group[2:] + upper_group[:2]
+    y_upper = max(upper_group) + clear
     nets = {"A": ("gp", "f1"), "B": ("gn", "f2")}
     rows = [("DBAABD", y_lower, False, lower_group, y_t_low), ("DABBAD", y_upper, True, upper_group, y_upper + unit + 0.8)]
     dummies, t_pins = [], {}
@@ -381,6 +389,181 @@ def stage1():
     sheet.write()
 
 
+# vouchop_trimdac: the unit fingers as one array, top row first. Digits are the bits, h and u the
+# half unit (xuh1, xuh2) and D the dummy ring. Each row below the middle reads backwards as its
+# partner above, so every bit has its centroid on xu0.
+UNITS = """
+DDDDDDD
+D54545D
+D45352D
+D53545D
+D54535D
+D45254D
+D53545D
+D1h0u1D
+D54535D
+D45254D
+D53545D
+D54535D
+D25354D
+D54545D
+DDDDDDD
+"""
+
+
+# Rows pair up about a shared channel, the lower row upright and the upper one turned, with the
+# middle row alone under its own channel. Switches and inverters sit in a band below the array,
+# one group per bit, and an M3 riser over the array takes each unit drain down to its group.
+def trimdac():
+    unit = dict(w=1, l=20, ng=1)
+    switches = {"5": dict(w=16, ng=4), "4": dict(w=8, ng=2), "3": dict(w=4, ng=1), "2": dict(w=2, ng=1),
+                "1": dict(w=1, ng=1), "0": dict(w=0.5, ng=1), "h": dict(w=0.5, ng=1)}
+    switch_l = 0.5
+    inverter = dict(wp=0.5, wn=0.3, l=0.13)
+
+    sheet = Sheet("vouchop_trimdac")
+    rows = UNITS.split()[::-1]
+    columns = len(rows[0])
+    middle = columns // 2
+    step = span(unit) + 0.6
+    width = (columns - 1) * step + span(unit)
+    clear = 1.0
+    tie_left, tie_right, x_vbt = -1.0, width + 1.0, -2.0
+    vss, vbt, risers = [], [], {}
+
+    # band: switch pairs and inverters, centred under the array
+    gap, group_gap = 0.6, 1.5
+    inverter_span = span(dict(ng=1, l=inverter["l"]))
+    band = sum(2 * span(dict(s, l=switch_l)) + 2 * gap + inverter_span for s in switches.values())
+    band += group_gap * (len(switches) - 1)
+    band_left = (width - band) / 2
+    band_right = band_left + band
+    y_ntap = 0.0
+    y_pmos = y_ntap + 0.5 + 0.8
+
+    # The bit lines run between f1 and f2, so that each fold node sees one of them, as through the
+    # switches' own overlap capacitance.
+    y_f1, y_trimb, y_trim, y_f2 = tracks(y_pmos + inverter["wp"] + clear, 4)
+    y_switch = y_f2 + clear
+    y_d = y_switch + max(s["w"] / s["ng"] for s in switches.values()) + clear
+    y_tie = y_d + 1.0
+    f1, f2 = [], []
+    x = band_left
+    for bit, size in switches.items():
+        a = Mos(sheet, "nmos", size["w"], switch_l, size["ng"], x, y_switch, flip_y=True)
+        b = Mos(sheet, "nmos", size["w"], switch_l, size["ng"], x + a.width + gap, y_switch,
+                flip_x=True, flip_y=True)
+        x_inverter = x + a.width + gap + b.width + gap
+        n = Mos(sheet, "nmos", inverter["wn"], inverter["l"], 1, x_inverter, y_switch, flip_y=True)
+        p = Mos(sheet, "pmos", inverter["wp"], inverter["l"], 1, x_inverter, y_pmos)
+        trim, trimb = ("trimh", "trimhb") if bit == "h" else ("trim" + bit, "trimb" + bit)
+        sheet.track(trim, y_trim, [a.gate(), n.gate(), p.gate()])
+        sheet.track(trimb, y_trimb, [b.gate()] + n.drains() + p.drains(), text=False)
+        f2 += a.drains()
+        f1 += b.drains()
+        drain = "d" + bit
+        risers[drain] = (x + a.width + gap / 2, [y_d])
+        sheet.track(drain, y_d, a.sources() + b.sources(), reach=[risers[drain][0]], text=False)
+        for pin in n.sources():
+            sheet.drop(pin, y_tie, via=False)
+        for pin in p.sources():
+            sheet.drop(pin, y_ntap, via=False)
+        x = x_inverter + inverter_span + group_gap
+    sheet.track("f1", y_f1, f1)
+    sheet.track("f2", y_f2, f2)
+    sheet.ntap(band_left, band_right, y_ntap)
+    sheet.box(NWELL, band_left - 0.6, y_ntap - 1.1, band_right + 0.6, y_pmos + inverter["wp"] + 0.6)
+    sheet.ptap(band_left, band_right, y_tie)
+    sheet.strap(y_tie, [band_left + 0.5, band_right - 0.5], [tie_left, tie_right])
+    vss.append(y_tie)
+
+    # The unit gates are contacted in the middle of the bar, which leaves both ends of every
+    # finger free, so xuh1 can take uh and dh up into the channel.
+    def place(row, y, flip_y, tie, mirror=False):
+        pins = {}
+        for c, letter in enumerate(row):
+            flip_x = c > middle if mirror else flip_y
+            x = c * step
+            if letter == "D":
+                device = Mos(sheet, "nmos", unit["w"], unit["l"], 1, x, y, flip_x, flip_y)
+                device.short(sheet)
+                sheet.drop(device.sources()[0], tie, via=False)
+                continue
+            device = Mos(sheet, "nmos", unit["w"], unit["l"], 1, x, y, flip_x, flip_y,
+                         contact=span(unit) / 2)
+            pins.setdefault("vbt", []).append(device.gate())
+            if letter == "h":
+                pins.setdefault("dh", []).append(device.point(0.15, device.finger - 0.1))
+                pins.setdefault("uh", []).extend(device.drains())
+                continue
+            net = "uh" if letter == "u" else "d" + letter
+            pins.setdefault(net, []).extend(device.drains())
+            sheet.drop(device.sources()[0], tie, via=False)
+        return pins
+
+    order = ("vbt", "d5", "d4", "d3", "d2", "d1", "d0", "dh", "uh")
+
+    def nets(letters):
+        named = {"vbt"}
+        for letter in set(letters) - {"D"}:
+            named |= {"h": {"dh", "uh"}, "u": {"uh"}}.get(letter, {"d" + letter})
+        return [net for net in order if net in named]
+
+    def channel(y, pins, labelled=False):
+        named = [net for net in order if net in pins]
+        for net, y_net in zip(named, tracks(y, len(named))):
+            reach = []
+            if net == "vbt":
+                reach = [x_vbt]
+                vbt.append(y_net)
+            elif net in risers:
+                reach = [risers[net][0]]
+                risers[net][1].append(y_net)
+            sheet.track(net, y_net, pins[net], reach=reach, text=labelled and net == "vbt")
+        return y_net
+
+    def tie(y):
+        sheet.ptap(0, width, y, text=False)
+        sheet.strap(y, [0.5, width - 0.5], [tie_left, tie_right])
+        vss.append(y)
+
+    # unit array, bottom up: dummy row, three pairs, the middle row, three pairs, dummy row
+    half = len(rows) // 2
+    groups = ([rows[i:i + 2] for i in range(1, half, 2)] + [rows[half:half + 1]]
+              + [rows[i:i + 2] for i in range(half + 1, len(rows) - 1, 2)])
+    y = y_tie + 1.2
+    place(rows[0], y, True, y + unit["w"] + 1.2)
+    y += unit["w"] + 1.2
+    tie(y)
+    for group in groups:
+        if len(group) == 1:
+            # The middle row sits as far above its tie as its channel reaches above it, so that
+            # the rows are spaced symmetrically about xu0 and not only in the map.
+            y_row = y + clear + (len(nets(group[0])) - 1) * PITCH + 1.0
+            pins = place(group[0], y_row, False, y, mirror=True)
+            y = channel(y_row + unit["w"] + clear, pins, labelled=True) + 1.0
+            tie(y)
+            continue
+        y_lower = y + 1.2
+        y_channel = y_lower + unit["w"] + clear
+        y_upper = y_channel + (len(nets("".join(group))) - 1) * PITCH + clear
+        lower = place(group[0], y_lower, False, y)
+        y = y_upper + unit["w"] + 1.2
+        upper = place(group[1], y_upper, True, y)
+        channel(y_channel, {net: lower.get(net, []) + upper.get(net, []) for net in set(lower) | set(upper)})
+        tie(y)
+    place(rows[-1], y + 1.2, False, y)
+
+    # risers: vbt on the left, each unit drain down to its group, vss on both sides
+    sheet.riser(x_vbt, vbt)
+    for x, ys in risers.values():
+        sheet.riser(x, ys)
+    for x in (tie_left, tie_right):
+        sheet.riser(x, vss)
+    sheet.write()
+
+
 if __name__ == "__main__":
     chopper()
     stage1()
+    trimdac()
