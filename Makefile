@@ -16,7 +16,7 @@ KNOWN_KITS := ihp-sg13g2
 
 include $(RTL_DIR)/cosim.mk
 
-.PHONY: help check chip test unit signoff clean layout layout-png headroom
+.PHONY: help check chip test unit signoff clean layout layout-png headroom crossings
 
 help:
 	@echo "make chip     the chip bench at $(CORNER): calibration, then gain with the choppers clocked, and doc/chip_$(CORNER).png"
@@ -25,6 +25,7 @@ help:
 	@echo "make layout   the drawn core cells (chopper, first stage, trim DAC) as GDS in $(GDS_DIR)"
 	@echo "make layout-png  a PNG of each drawn cell in $(DOC_DIR)"
 	@echo "make headroom  V_DS - V_DSAT of the four devices around o1 at ss_cold, tt and ff_hot, schematic only"
+	@echo "make crossings  the shortest bench of each block at ss 85 C and ff -40 C, 1.14 and 1.26 V, into doc/crossings.md"
 	@echo "make check    the kit and the tools that the flow needs"
 	@echo "make clean    remove $(BUILD_DIR)"
 
@@ -44,6 +45,18 @@ chip: check cosim layout
 
 headroom: check
 	signoff sim $(CONFIG) headroom --schematic --corner ss_cold,tt,ff_hot --samples 0 --out $(BUILD_DIR)/headroom
+
+CROSSING_BENCHES := ota_ac loop cm_step op chopper phases latch
+
+crossings: check cosim layout
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner ss_cold --at temp=85 --at vdd=1.14,1.26 --samples 0 -j 2 \
+	        --out $(BUILD_DIR)/crossings/ss_hot/$$bench || status=1; \
+	    signoff sim $(CONFIG) $$bench --corner ff_hot --at temp=-40 --at vdd=1.14,1.26 --samples 0 -j 2 \
+	        --out $(BUILD_DIR)/crossings/ff_cold/$$bench || status=1; \
+	done; \
+	$(PYTHON) scripts/crossings_table.py $(BUILD_DIR)/crossings $(CROSSING_BENCHES) -o $(DOC_DIR)/crossings.md || status=1; \
+	exit $$status
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout $(PYTHON_EXE) $(LAYOUT_DIR)/vouchop_core.py $(GDS_DIR)

@@ -49,6 +49,10 @@ xdut pinp pinn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* The latch output and pok cross the bridges' threshold while the operating point source-steps
+* the supply, so the event and analog solutions get more alternations than the default 10.
+.option maxopalter=200
+
 * starting point for the operating point, near-typical values for the high-impedance nodes
 .nodeset v(xdut.gp)=0.59 v(xdut.gn)=0.59 v(outp)=0.6 v(outn)=0.6
 .nodeset v(xdut.xamp.o1)=0.53 v(xdut.xamp.o2)=0.53 v(xdut.xamp.g1)=0.53 v(xdut.xamp.g2)=0.53
