@@ -22,12 +22,16 @@ vclk clk_chop 0 {vdd}
 vcal cal 0 0
 vbal bal 0 0
 vstb strobe 0 0
-vt5 trim5 0 {vdd}
-vt4 trim4 0 0
-vt3 trim3 0 0
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
+* The code is one swept voltage, decoded into the six bits, so that the DC sweep starts each
+* code from its neighbour's solution; 64 separate .op runs each started from zero, and two codes
+* failed to converge at ss_cold.
+vcode code 0 32
+bt5 trim5 0 v={vdd}*(floor(v(code)/32+0.01)-2*floor(v(code)/64+0.01))
+bt4 trim4 0 v={vdd}*(floor(v(code)/16+0.01)-2*floor(v(code)/32+0.01))
+bt3 trim3 0 v={vdd}*(floor(v(code)/8+0.01)-2*floor(v(code)/16+0.01))
+bt2 trim2 0 v={vdd}*(floor(v(code)/4+0.01)-2*floor(v(code)/8+0.01))
+bt1 trim1 0 v={vdd}*(floor(v(code)/2+0.01)-2*floor(v(code)/4+0.01))
+bt0 trim0 0 v={vdd}*(floor(v(code)+0.01)-2*floor(v(code)/2+0.01))
 vth trimh 0 {vdd}
 vip inp 0 0.35
 vin inn 0 0.35
@@ -49,41 +53,14 @@ xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 t
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* supply for the control section
-.csparam supply={vdd}
-
 .control
 set num_threads=1
 
 * offset at every code, from code 0 (every unit on f1) to 63
 * The step is taken between each pair of adjacent codes, since the MSB transition alone hides
 * the others.
-let vos = vector(64)
-let code = 0
-while code < 64
-    let b5 = floor(code/32)
-    let b4 = floor(code/16) - 2*floor(code/32)
-    let b3 = floor(code/8) - 2*floor(code/16)
-    let b2 = floor(code/4) - 2*floor(code/8)
-    let b1 = floor(code/2) - 2*floor(code/4)
-    let b0 = code - 2*floor(code/2)
-    let v5 = b5*supply
-    let v4 = b4*supply
-    let v3 = b3*supply
-    let v2 = b2*supply
-    let v1 = b1*supply
-    let v0 = b0*supply
-    alter vt5 dc=$&v5
-    alter vt4 dc=$&v4
-    alter vt3 dc=$&v3
-    alter vt2 dc=$&v2
-    alter vt1 dc=$&v1
-    alter vt0 dc=$&v0
-    op
-    let vos[code] = v(gp_ota) - v(gn_ota)
-    destroy op1
-    let code = code + 1
-end
+dc vcode 0 63 1
+let vos = v(gp_ota) - v(gn_ota)
 let step = vos[1] - vos[0]
 let lsb_max = abs(step)
 let lsb_min = abs(step)
@@ -112,13 +89,7 @@ echo "lsb_min_mv = $&lsb_min_mv"
 echo "range_mv = $&range_mv"
 echo "vos_mid_mv = $&vos_mid_mv"
 
-* open-loop response at mid-scale
-alter vt5 dc=$&supply
-alter vt4 dc=0
-alter vt3 dc=0
-alter vt2 dc=0
-alter vt1 dc=0
-alter vt0 dc=0
+* open-loop response at mid-scale (code 32, the source's own value)
 ac dec 20 1 1g
 let ad = db(v(outp) - v(outn))
 meas ac gain_db find ad at=10

@@ -3,7 +3,7 @@
 + trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok gp_net gp_ota gn_net gn_ota vdd vss
 
 * bias and phases
-xbias ib vbn vcn vcp vbt pok vdd vss vouchop_bias
+xbias ib vocm vbn vcn vcp vbt vbr pok vdd vss vouchop_bias
 xphase clk_chop cal phs phx c1_aa c1_bb c1_ab c1_ba tie part vdd vss vouchop_phases
 
 * input chopper and feedback network
@@ -12,7 +12,7 @@ xch1a inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
 xch1b inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
 xch1c inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
 xch1d inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
-xnet cinp cinn gp_net gn_net ch2p ch2n vocm tie part vbt vdd vss vouchop_capnet
+xnet cinp cinn gp_net gn_net ch2p ch2n vocm tie part vbr vdd vss vouchop_capnet
 * CH2 as four quads too, so that with the part switch it stays near 80 kOhm at 0.7 V at ss_cold,
 * where the R_on·Cfb pole must sit ten times above the 190 kHz loop crossing.
 xch2a outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper

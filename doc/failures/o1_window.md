@@ -1,0 +1,18 @@
+# The devices below o1 kept under 100 mV above V_DSAT
+
+The headroom bench (`make headroom`, schematic) showed the sink below o1 with 54 mV above V_DSAT
+at ss_cold and the NMOS cascode with 83 mV at ff_hot, against the 100 mV window of the
+architecture. The cascode gate vcn came from a stacked diode whose drop moved the wrong way with
+the corners: at ss_cold it pressed the sink, at ff_hot it left the cascode too little.
+
+Tried, each with the headroom bench at ss_cold, tt and ff_hot:
+
+- Cascodes 24/4 um: the margins were met, but the common-mode step overshot 37 % at ss_cold.
+- Cascodes 16/1 um: the ss_cold operating point did not converge.
+- Cascodes 16/0.5 um: the NMOS cascode fell to 86 mV at ff_hot.
+- Second stage at 20 uA: the NMOS cascode fell to 72 mV.
+
+Fix: vcn is a 14/4 um diode plus 5 uA in 63 kOhm of rppd, so that the resistor's drop, about
+0.3 V, sets the sinks' V_DS, and the second stage runs at 25 uA. The window is then at least
+111 mV on all four devices at every corner (fold, PMOS cascode, NMOS cascode, sink: 116, 142,
+236, 170 mV at ss_cold; 150, 161, 169, 146 at tt; 183, 189, 111, 124 at ff_hot).
