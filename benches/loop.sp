@@ -47,13 +47,6 @@ xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 t
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* starting point for the operating point
-* Near-typical values for the high-impedance nodes, because plain gmin stepping failed at ss_cold once a fault changed the network.
-.nodeset v(gp_net)=0.59 v(gn_net)=0.59 v(gp_ota)=0.59 v(gn_ota)=0.59 v(outp)=0.6 v(outn)=0.6
-.nodeset v(xdut.o1)=0.53 v(xdut.o2)=0.53 v(xdut.g1)=0.53 v(xdut.g2)=0.53 v(xdut.f1)=0.84 v(xdut.f2)=0.84
-.nodeset v(xdut.vcmfb)=0.23 v(xdut.vbn)=0.26 v(xdut.vcn)=0.51 v(xdut.vcp)=0.3 v(xdut.vbt)=0.23 v(ib)=0.71
-.nodeset v(xdut.ch2p)=0.6 v(xdut.ch2n)=0.6 v(xdut.xnet.fbp)=0.6 v(xdut.xnet.fbn)=0.6 v(xdut.xs1.t)=0.3
-.nodeset v(xdut.xnet.vgr)=0.36 v(xdut.cinp)=0.35 v(xdut.cinn)=0.35
 
 .control
 set num_threads=1

@@ -31,8 +31,9 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - bal shorts outp to outn and g1 to g2 together, so each trial starts within a few mV.
      - The trim bench prints balance_mv (0.85 to 3.9 mV over 10 seeds at tt) and
        offset_after_trim. The fault ``tests/faults/balance_gates_only.patch`` restores the g1-g2
-       short alone and fails offset_after_trim (7 of 10 seeds outside, up to 1.3 mV). The run with
-       a second-stage device shifted by 10 mV is not built yet.
+       short alone and fails offset_after_trim (7 of 10 seeds outside, up to 1.3 mV). The
+       trim_vos2 bench repeats the trim bench with one second-stage input device shifted by
+       10 mV, and its row vos2_shift holds the offset after trim within 0.5 mV at every corner.
    * - DR3
      - An input held on Cin while the ties open left a 50 kHz square wave of 32 times the input.
      - C
@@ -71,27 +72,34 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - vouchop_amp holds every block and the wiring. vouchop only closes the joints, the trim bench
        instantiates vouchop_amp and the chip bench prints the final code.
      - The chip bench prints code. The fault ``tests/faults/reverse_trim.patch`` reverses the
-       trim bits inside vouchop_amp and fails offset_after_trim (8 of 10 seeds outside, up to
-       5.6 mV).
+       trim bits inside vouchop_amp and fails trim_step on ota_ac, whose largest step is then the
+       jump between reversed codes.
    * - DR9
      - NMOS switches passing 0.6 V were below threshold at ss_cold.
      - A
      - Chopper, tie and part switches use L = 1 um (42 kOhm at 0.6 V, ss_cold).
-     - The chopper bench prints ron_kohm at every corner and the loop bench runs at ss_cold. The
-       fault with a 0.13 um CH2 is not built yet.
+     - The chopper bench's row switch_resistance (one switch passing 0.5 V, at most 300 kOhm)
+       at every corner, and the loop bench at ss_cold. The fault
+       ``tests/faults/short_chopper.patch`` netlists and draws every chopper switch at 0.13 um; it
+       leaves loop_phase_margin met at tt and ff_hot (96 and 94 deg), since CH2 is now four quads
+       in parallel, and the loop bench does not converge with it at ss_cold, so it is a listed
+       miss in ``signoff/pending``.
    * - DR10
      - The trim bench's servo is an ideal element beside the blocks.
      - B
      - Kept. The servo sources sit in the joints outside vouchop_amp and are zero while the logic
        calibrates. The servo is proportional-integral, because a unity-gain servo around an OTA
        of 14 MHz would not be stable.
-     - The trim bench. The copies with a +2 mV and a -2 mV threshold shift are not built yet.
+     - The trim bench. The servo bench holds the logic pins at their reset state, shifts the
+       OTA input by +2 mV and by -2 mV, and its rows servo_plus and servo_minus ask the servo to
+       read each within 0.1 mV.
    * - DR11
      - The stack around o1 had no margin at ff_hot.
      - C
      - The second stage sits near 0.5 V of V_GS with little drift, and the sinks are wide.
-     - ota_ac prints the margin of the four devices around o1. The sink keeps 54 mV at ss_cold
-       and the NMOS cascode 83 mV at ff_hot, against the 100 mV asked for, which is listed.
+     - ``make headroom`` prints V_DS - V_DSAT of the four devices around o1 on the schematic
+       at ss_cold, tt and ff_hot. After the repair in ``doc/failures/o1_window.md`` the least is
+       111 mV (NMOS cascode, ff_hot).
    * - DR12
      - The input pair's gate current against a pseudo-resistor moved the OTA inputs far from vocm
        when cold.
@@ -104,8 +112,9 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
        vocm.
      - A
      - The plates are never left floating. During calibration CH1 connects inp to both plates.
-     - Covered by the same CH1 state as DR3. The chip bench run from a supply ramp and after a
-       long disable is not built yet.
+     - The chip_ramp bench ramps the supply, vocm and ib over 20 us with en high from 1 us,
+       holds en low for 100 us, calibrates again and measures the gain; its row gain_after_ramp
+       asks for the gain within 2 %.
    * - R2
      - pok can start the only calibration while the supply is still far below 1.14 V.
      - A
@@ -115,3 +124,47 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
        which is wider than the window between the OTA's limit near 1.0 V and 1.14 V, so the fix
        needs a voltage reference.
      - Listed in ``signoff/pending``.
+   * - DR13
+     - ota_ac read the trim step only between codes 100000 and 011111, the smallest step, because
+       the MSB unit ran short through a steering switch sized for one unit. The other steps
+       reached 0.425 mV at ff_hot.
+     - A
+     - Each steering switch is sized with its unit. The unit current follows the input pair's g_m
+       through a quarter-size replica pair with 40 mV across its gates, so the step no longer
+       grows from ss_cold to ff_hot (``doc/failures/trim_step_range.md``).
+     - ota_ac sweeps all 64 codes and prints lsb_mv, the largest step, and range_mv; row
+       trim_step at every corner, and core_trim_step of vouchop_core on the extracted DAC.
+   * - DR14
+     - The search kept a bit while outp was above outn, so the residual after trim lay between
+       zero and one step, 0.429 mV at tt seed 9.
+     - A
+     - A half unit (trimh) sits on one side while cal is high and moves to the other when cal
+       falls, so the residual is centred within half a step plus the step error.
+     - Row offset_after_trim over 10 seeds at each of tt, ss_cold and ff_hot; the servo bench
+       (DR10) shows the sign of a known shift.
+   * - DR15
+     - The NMOS CH2 and part switches rose to 316 kOhm at 0.7 V on one output at ss_cold, so the
+       feedback weakened beyond about 12 mV at the input.
+     - A
+     - CH2 is four chopper quads in parallel and the part switches are 4/1 um with two fingers,
+       so their R_on Cfb pole stays well above the loop crossing at 0.7 V on one output.
+     - The chip_range bench, the chip bench with +12 mV and then -12 mV at the input, and its row
+       input_range (gain within 2 %) at every corner. The input range is stated as +-12 mV.
+   * - DR18
+     - With the core drawn, a configuration that listed only the drawn cells left the other
+       blocks undefined, and ota_ac's device probes would be renumbered by the extraction.
+     - B
+     - ``signoff/vouchop_core.toml`` lists only the three drawn cells with their layouts; its
+       decks include the other blocks' schematics. The row benches read node voltages only; the
+       device margins moved to ``make headroom``, which runs on the schematic. The pseudo-resistor
+       replica sink stays in vouchop_capnet.
+     - ``signoff run signoff/vouchop_core.toml``: DRC, LVS, extraction, the three core rows at
+       every corner and the planted layout fault ``tests/faults/layout_pair_swap.patch``.
+   * - DR19
+     - Ten seeds at three corners for the calibration rows and faults that rerun their row at
+       every corner lengthen a whole run.
+     - B
+     - Each fault is aimed at the shortest bench that catches it: the reversed trim bits at
+       ota_ac's trim_step, the swapped Cfb at the loop bench. The stretch row residual_offset
+       keeps its seeds at tt.
+     - The time of the last whole run is in the README.
