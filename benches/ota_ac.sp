@@ -22,16 +22,19 @@ vclk clk_chop 0 {vdd}
 vcal cal 0 0
 vbal bal 0 0
 vstb strobe 0 0
-* The code is one swept voltage, decoded into the six bits, so that the DC sweep starts each
-* code from its neighbour's solution; 64 separate .op runs each started from zero, and two codes
-* failed to converge at ss_cold.
+* The code is one swept voltage decoded into the six bits, so that a DC sweep starts each code
+* from its neighbour's solution; 64 separate .op runs each started from zero, and two codes failed
+* to converge at ss_cold. Between two codes the bits move linearly from one code's levels to the
+* next, so that the sweep walks there in small steps rather than jumping 1.2 V on a gate.
 vcode code 0 32
-bt5 trim5 0 v={vdd}*(floor(v(code)/32+0.01)-2*floor(v(code)/64+0.01))
-bt4 trim4 0 v={vdd}*(floor(v(code)/16+0.01)-2*floor(v(code)/32+0.01))
-bt3 trim3 0 v={vdd}*(floor(v(code)/8+0.01)-2*floor(v(code)/16+0.01))
-bt2 trim2 0 v={vdd}*(floor(v(code)/4+0.01)-2*floor(v(code)/8+0.01))
-bt1 trim1 0 v={vdd}*(floor(v(code)/2+0.01)-2*floor(v(code)/4+0.01))
-bt0 trim0 0 v={vdd}*(floor(v(code)+0.01)-2*floor(v(code)/2+0.01))
+.func tbit(n, d) {floor(n/d + 0.001) - 2*floor(n/(2*d) + 0.001)}
+.func tcode(c, d) {tbit(floor(c + 1e-6), d) + (tbit(floor(c + 1e-6) + 1, d) - tbit(floor(c + 1e-6), d))*(c - floor(c + 1e-6))}
+bt5 trim5 0 v={vdd}*tcode(v(code), 32)
+bt4 trim4 0 v={vdd}*tcode(v(code), 16)
+bt3 trim3 0 v={vdd}*tcode(v(code), 8)
+bt2 trim2 0 v={vdd}*tcode(v(code), 4)
+bt1 trim1 0 v={vdd}*tcode(v(code), 2)
+bt0 trim0 0 v={vdd}*tcode(v(code), 1)
 vth trimh 0 {vdd}
 vip inp 0 0.35
 vin inn 0 0.35
@@ -58,32 +61,49 @@ set num_threads=1
 
 * offset at every code, from code 0 (every unit on f1) to 63
 * The step is taken between each pair of adjacent codes, since the MSB transition alone hides
-* the others.
-dc vcode 0 63 1
-let vos = v(gp_ota) - v(gn_ota)
-let step = vos[1] - vos[0]
-let lsb_max = abs(step)
-let lsb_min = abs(step)
-let k = 1
-while k < 63
-    let step = vos[k+1] - vos[k]
-    if abs(step) > lsb_max
-        let lsb_max = abs(step)
+* the others. Each half is swept outward from mid-scale, the balanced state, where the first
+* operating point converges at every corner; code 0 as a starting point failed at ff_hot,
+* -40 C, 1.26 V. Ten sweep points to a code; each sweep ends half a point past its last code
+* so that rounding keeps that code.
+dc vcode 32 -0.05 -0.1
+let vlo = v(gp_ota) - v(gn_ota)
+dc vcode 32 63.05 0.1
+let vhi = v(gp_ota) - v(gn_ota)
+* vlo[10k] is code 32-k and vhi[10k] is code 32+k; vlo stays with the first sweep's plot
+let vlo = dc1.vlo
+let lsb_max = 0
+let lsb_min = 1
+let k = 0
+while k < 32
+    let step = abs(vlo[10*k] - vlo[10*k+10])
+    if step > lsb_max
+        let lsb_max = step
     end
-    if abs(step) < lsb_min
-        let lsb_min = abs(step)
+    if step < lsb_min
+        let lsb_min = step
+    end
+    let k = k + 1
+end
+let k = 0
+while k < 31
+    let step = abs(vhi[10*k+10] - vhi[10*k])
+    if step > lsb_max
+        let lsb_max = step
+    end
+    if step < lsb_min
+        let lsb_min = step
     end
     let k = k + 1
 end
 let lsb_mv = 1000*lsb_max
 let lsb_min_mv = 1000*lsb_min
-let range_low = abs(vos[0] - vos[32])
-let range_high = abs(vos[63] - vos[32])
+let range_low = abs(vlo[320] - vlo[0])
+let range_high = abs(vhi[310] - vhi[0])
 let range_mv = 1000*range_low
 if range_high < range_low
     let range_mv = 1000*range_high
 end
-let vos_mid_mv = 1000*vos[32]
+let vos_mid_mv = 1000*vhi[0]
 echo "lsb_mv = $&lsb_mv"
 echo "lsb_min_mv = $&lsb_min_mv"
 echo "range_mv = $&range_mv"
