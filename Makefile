@@ -41,7 +41,7 @@ check:
 chip: check cosim layout
 	signoff sim $(CONFIG) chip --corner $(CORNER) --samples 0
 	$(PYTHON) scripts/plot_chip.py $(CHIP_RUN)/chip.txt -o doc/chip_$(CORNER).png \
-	    --title "chip bench, $(CORNER), schematic"
+	    --title "chip bench, $(CORNER), core extracted, other blocks schematic"
 
 headroom: check
 	signoff sim $(CONFIG) headroom --schematic --corner ss_cold,tt,ff_hot --samples 0 --out $(BUILD_DIR)/headroom

@@ -147,7 +147,8 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
        feedback weakened beyond about 12 mV at the input.
      - A
      - CH2 is four chopper quads in parallel and the part switches are 4/1 um with two fingers,
-       so their R_on Cfb pole stays well above the loop crossing at 0.7 V on one output.
+       to keep their R_on Cfb pole far above the loop crossing at 0.7 V on one output. That pole
+       was not computed on its own; the chip_range run below shows the feedback holding there.
      - The chip_range bench, the chip bench with +12 mV and then -12 mV at the input, and its row
        input_range (gain within 2 %) at every corner. The input range is stated as +-12 mV.
    * - DR18

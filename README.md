@@ -2,10 +2,12 @@
 
 vouchop is a capacitively coupled chopper instrumentation amplifier with a gain of 16, made to sit
 between a bridge sensor and a microcontroller's ADC. It is built on IHP SG13G2 low-voltage devices
-at 1.2 V (1.14 to 1.26 V, -40 to 85 C). At start-up a successive-approximation search trims the
-first stage's offset through a 6-bit current DAC, so that the chopper leaves little ripple for the
-ADC to see. Every analog block is hand-written SPICE on the kit's devices. The calibration logic is
-synthesisable SystemVerilog, co-simulated in ngspice through d_cosim and Verilator.
+at 1.2 V (1.14 to 1.26 V, -40 to 85 C) and takes differential inputs up to +-12 mV. At start-up a
+successive-approximation search trims the first stage's offset through a 6-bit current DAC whose
+unit current follows the input pair's g_m, so that the chopper leaves little ripple for the ADC to
+see. Every analog block is hand-written SPICE on the kit's devices; the first stage, the chopper
+and the trim DAC are drawn by one KLayout script. The calibration logic is synthesisable
+SystemVerilog, co-simulated in ngspice through d_cosim and Verilator.
 
 ## Block diagram
 
@@ -24,39 +26,82 @@ crosses to the opposite OTA input. During calibration the OTA inputs are tied to
 parted from CH2, CH1 holds both input plates at inp, and the latch reads the sign of the output at
 full open-loop gain.
 
+The trim DAC steers 63 unit currents and a half unit between the two fold nodes of stage 1. Its
+unit current comes from the bias block, as the difference of the drain currents of a quarter-size
+replica of the input pair with 40 mV between its gates, so the step, 2 I_unit/g_m1, stays near
+0.35 mV from ss_cold to ff_hot.
+
 ## Results
 
-All figures come from the schematic (estimated wire loads, no layout yet), in one run of
-`signoff run signoff/vouchop.toml` at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, worst-case
-passives) and ff_hot (1.26 V, 85 C, best-case passives), with 10 fixed-seed mismatch runs at tt
-where the row asks for them. "Worst" is the value nearest its limit.
+Every figure below comes from one whole CI run (`.ci/run` on a clean clone, 2026-12-25), in
+its `signoff run signoff/vouchop.toml` at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, worst-case
+passives) and ff_hot (1.26 V, 85 C, best-case passives). In that run the first stage, the
+chopper and the trim DAC are simulated from their extracted layouts (devices and wire
+capacitance, column "Netlist": extracted); the other blocks (bias, phases, feedback network,
+second stage, CMFB, latch) from their schematics with estimated wire loads, so signoff prints
+"met on the schematic" for every row that holds one of them. The chopper, phases and latch
+benches hold one block each. "Worst" is the value nearest its limit.
+
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| OTA DC open-loop gain, choppers held | at least 66 dB | 82.9 dB | ff_hot | extracted core, schematic rest | met |
+| Loop phase margin, choppers held | at least 55 deg | 94.6 deg | ff_hot | extracted core, schematic rest | met |
+| High-pass corner | at most 100 Hz | 67.2 Hz | ff_hot | extracted core, schematic rest | met |
+| Common-mode overshoot, 50 mV step on vocm | at most 25 % | 14.9 % | ss_cold | extracted core, schematic rest | met |
+| Gain at typical, choppers clocked (main function) | 15.68 to 16.32 V/V | 15.915 V/V | tt | extracted core, schematic rest | met |
+| Gain, choppers clocked | 15.68 to 16.32 V/V | 15.915 V/V | tt | extracted core, schematic rest | met |
+| Output common mode after a supply ramp | 580 to 620 mV | 608.3 mV | ff_hot | extracted core, schematic rest | met |
+| Supply current | at most 200 uA | 146.8 uA | tt | extracted core, schematic rest | met |
+| Offset after trim, 10 seeds at each corner | within 0.5 mV | -0.224 mV | ss_cold seed 4 | extracted core, schematic rest | met |
+| Calibration cycles to ready, 10 seeds at each corner | at most 120 | 106 | every seed | extracted core, schematic rest | met |
+| Trim step referred to the input, largest of the 63 | at most 0.4 mV | 0.356 mV | ss_cold | extracted core, schematic rest | met |
+| Model against transistors | within 0.5 % | | | | not built |
+| Logic bench, reset test, flow | | | | | not built |
+| Noise at 50 kHz, .noise estimate (stretch) | at most 45 nV/rtHz | 38.0 nV/rtHz | ff_hot | extracted core, schematic rest | met |
+| Residual clocked offset, 10 seeds (stretch) | within 20 uV | -15.7 uV | tt seed 6 | extracted core, schematic rest | met |
+
+The project's own rows, in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| OTA DC open-loop gain, choppers held | at least 66 dB | 83.0 dB | ff_hot | met |
-| Loop phase margin, choppers held | at least 55 deg | 93.4 deg | ff_hot | met |
-| High-pass corner | at most 100 Hz | 66.2 Hz | ff_hot | met |
-| Common-mode overshoot, 50 mV step on vocm | at most 25 % | 16.3 % | ss_cold | met |
-| Gain at typical, choppers clocked (main function) | 15.68 to 16.32 V/V | 15.950 V/V | tt | met |
-| Gain, choppers clocked | 15.68 to 16.32 V/V | 15.942 V/V | ff_hot | met |
-| Output common mode after a supply ramp | 580 to 620 mV | 607.8 mV | ff_hot | met |
-| Supply current | at most 200 uA | 129.4 uA | tt | met |
-| Offset after trim, 10 seeds | within 0.5 mV | 0.429 mV | tt seed 9 | met |
-| Calibration cycles to ready, 10 seeds | at most 120 | 106 | tt | met |
-| Trim step referred to the input | at most 0.4 mV | 0.356 mV | ff_hot | met |
-| Model against transistors | within 0.5 % | | | not built |
-| Logic bench, reset test, flow | | | | not built |
-| Noise at 50 kHz, .noise estimate (stretch) | at most 45 nV/rtHz | 38.5 nV/rtHz | ff_hot | met |
-| Residual clocked offset, 10 seeds (stretch) | within 20 uV | 14.3 uV | tt seed 9 | met |
+| Gain with +12 mV and -12 mV at the input (input range) | 15.68 to 16.32 V/V | 15.921 V/V | tt | met |
+| Offset after trim with a second-stage device shifted 10 mV | within 0.5 mV | -0.240 mV | ss_cold | met |
+| Servo reading of a +2 mV shift | 1.9 to 2.1 mV | 2.001 mV | ff_hot | met |
+| Servo reading of a -2 mV shift | -2.1 to -1.9 mV | -2.000 mV | ff_hot | met |
+| Gain after a supply ramp with en high and a 100 us disable | 15.68 to 16.32 V/V | 15.915 V/V | tt | met |
+| One chopper switch passing 0.5 V | at most 300 kOhm | 19.3 kOhm | ss_cold | met, extracted |
+| Non-overlap of the chopper phases | at least 2 ns | 7.3 ns | ff_hot | met |
+| Release order when cal falls | ties, short, then Cfb | in order | every corner | met |
+| Wrong or late latch decisions at 5 mV | none | 0 | every corner | met |
 
-The offset before trim spans -2.3 to +4.2 mV over the 10 seeds. Every unmet row and
-every part not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+The drawn core, in the same CI run's `signoff run signoff/vouchop_core.toml` (verdict SIGNOFF
+PASS, with the planted layout fault `tests/faults/layout_pair_swap.patch` caught by LVS):
+
+| Cell | Area | DRC | LVS | Locked row on its extraction, every corner |
+|---|---|---|---|---|
+| vouchop_stage1 | 4654.9 um2 | clean | match | OTA gain 82.9 dB at ff_hot, met |
+| vouchop_trimdac | 12168 um2 | clean | match | trim step 0.356 mV at ss_cold, met |
+| vouchop_chopper | 52.98 um2 | clean | match | loop phase margin 94.6 deg at ff_hot, met |
+
+The offset before trim spans -3.73 to +1.92 mV over the 30 seeds (sigma 1.7 mV at each corner),
+and the trim range from mid-scale is 10.7 mV at every corner (ota_ac), more than 4 sigma. The
+input range is +-12 mV: chip_range holds +12 mV and then -12 mV (0.7 V on one output) and keeps
+the gain within 2 % at every corner. The crossings of process against temperature and supply
+are in [doc/crossings.md](doc/crossings.md), made by `make crossings`; the fast, cold crossing
+misses the high-pass corner there and is listed. Every unmet row and every part not built yet is
+listed, with its reason, in `signoff/pending`, which CI prints.
 
 ![chip bench at tt](doc/chip_tt.png)
 
-The plot shows the chip bench at tt in the same run. The outputs swing during the six trials of
-the search, ready rises at 110.5 us (106 calibration clocks after enable), and the output then
-steps from +32 mV to -32 mV as the input goes from +2 mV to -2 mV.
+The plot shows the chip bench at tt from `make chip`. The outputs swing during the six trials of
+the search, ready rises 106 calibration clocks after enable, and the output then steps from
++32 mV to -32 mV as the input goes from +2 mV to -2 mV.
+
+Layouts of the drawn cells (`make layout-png`, from build/gds):
+
+| vouchop_stage1 | vouchop_trimdac | vouchop_chopper |
+|---|---|---|
+| ![stage 1](doc/layout_vouchop_stage1.png) | ![trim DAC](doc/layout_vouchop_trimdac.png) | ![chopper](doc/layout_vouchop_chopper.png) |
 
 ## Commands
 
@@ -70,17 +115,24 @@ the Makefile, then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`make help` lists the other targets. One chip run took 112 s on one thread (tt, measured with
-`signoff sim signoff/vouchop.toml chip --corner tt --samples 0`). A whole `signoff run` took about 11 minutes
-on 8 cores, of which the rows took 409 s and the planted faults 237 s.
+`make help` lists the other targets: `make layout` draws the core into build/gds,
+`make headroom` prints the o1 window on the schematic, and `make crossings` writes
+doc/crossings.md.
+
+The whole CI run above (`.ci/run` on a clean clone, 8 cores) took 2456 s, about 41 minutes:
+the rows of signoff/vouchop.toml 1170 s, its four planted faults 1103 s and
+signoff/vouchop_core.toml 145 s for its rows. Its ngspice runs added up to about 186 CPU-minutes
+(from the start and end times of each run's files), which is over the 30 minutes on 8 cores and
+the 150 CPU-minutes that the project allows itself; this stands in signoff/pending.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is not a sign-off. |
+| signoff | the project's sign-off, which this project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict for vouchop is SIGNOFF OPEN, which is not a sign-off. |
 | ngspice 45 | every bench, with the kit's PSP models through OSDI |
 | Verilator | the d_cosim library of the calibration logic (`ngspice vlnggen`) |
+| KLayout (Python module, through $PYTHON_EXE) | layout/vouchop_core.py draws the core from the kit's PCells; layout/plot_layout.py makes the PNGs |
 | IHP SG13G2 | the kit, found at `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 with numpy, pytest and matplotlib | measurement, tests and plots |
 
@@ -108,7 +160,8 @@ and raises ready 106 cycles after en. The code then holds until the next reset.
 | cells/ | one subcircuit per block; vouchop_amp holds every block with the OTA input joints brought out, vouchop closes them |
 | benches/ | ngspice decks run by signoff |
 | rtl/ | calibration logic, its d_cosim wrapper and build fragment |
-| scripts/ | measurement of the chip and trim records, the chip plot |
+| layout/ | the KLayout script that draws the core cells, and the one that plots them |
+| scripts/ | measurement of the chip and trim records, the chip plot, the crossings table |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, notes on design failures |
+| doc/ | datasheet, design review, crossings table, layout plots, notes on design failures (doc/failures) |
