@@ -40,7 +40,10 @@ chopper and the trim DAC are simulated from their extracted layouts (devices and
 capacitance, column "Netlist": extracted); the other blocks (bias, phases, feedback network,
 second stage, CMFB, latch) from their schematics with estimated wire loads, so signoff prints
 "met on the schematic" for every row that holds one of them. The chopper, phases and latch
-benches hold one block each. "Worst" is the value nearest its limit.
+benches hold one block each. "Worst" is the value nearest its limit. signoff notes that the operating points of the
+chip, chip_range, chip_ramp, trim and trim_vos2 benches converged only through ngspice's
+transient fallback, so a node there may start unsettled; those benches are transients that run
+tens to hundreds of microseconds before they measure.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
