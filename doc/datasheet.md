@@ -43,7 +43,7 @@ their schematics with estimated wire loads.
 | Non-overlap of the chopper phases (ns) | 8.6 | 10.2 | 7.3 | at least 2 (own row) |
 
 The supply current row is held at tt only. The trim range is ota_ac's range_mv, printed beside
-the step. The o1 window (`make headroom`, schematic only) keeps at least 111 mV above V_DSAT on
+the step. The o1 window (a run of `make headroom` on the same sources, schematic only) keeps at least 111 mV above V_DSAT on
 the fold source, the PMOS cascode, the NMOS cascode and the sink at ss_cold, tt and ff_hot.
 The crossings of process against temperature and supply are in doc/crossings.md.
 

@@ -13,6 +13,7 @@ Tried, each with the headroom bench at ss_cold, tt and ff_hot:
 - Second stage at 20 uA: the NMOS cascode fell to 72 mV.
 
 Fix: vcn is a 14/4 um diode plus 5 uA in 63 kOhm of rppd, so that the resistor's drop, about
-0.3 V, sets the sinks' V_DS, and the second stage runs at 25 uA. The window is then at least
-111 mV on all four devices at every corner (fold, PMOS cascode, NMOS cascode, sink: 116, 142,
-236, 170 mV at ss_cold; 150, 161, 169, 146 at tt; 183, 189, 111, 124 at ff_hot).
+0.3 V, sets the sinks' V_DS, and the second stage runs at 25 uA. A run of `make headroom` on the
+schematic, after the g_m-following trim reference went in, gives at least 111 mV on all four
+devices at every corner (fold, PMOS cascode, NMOS cascode, sink: 118, 141, 235, 171 mV at
+ss_cold; 150, 161, 169, 146 at tt; 181, 190, 111, 122 at ff_hot).
