@@ -23,9 +23,8 @@ vcal cal 0 0
 vbal bal 0 0
 vstb strobe 0 0
 * The code is one swept voltage decoded into the six bits, so that a DC sweep starts each code
-* from its neighbour's solution; 64 separate .op runs each started from zero, and two codes failed
-* to converge at ss_cold. Between two codes the bits move linearly from one code's levels to the
-* next, so that the sweep walks there in small steps rather than jumping 1.2 V on a gate.
+* from its neighbour's solution. Between two codes the bits move linearly from one code's levels
+* to the next, so the sweep walks there in small steps (doc/failures/ota_ac_convergence.md).
 vcode code 0 32
 .func tbit(n, d) {floor(n/d + 0.001) - 2*floor(n/(2*d) + 0.001)}
 .func tcode(c, d) {tbit(floor(c + 1e-6), d) + (tbit(floor(c + 1e-6) + 1, d) - tbit(floor(c + 1e-6), d))*(c - floor(c + 1e-6))}
@@ -62,9 +61,8 @@ set num_threads=1
 * offset at every code, from code 0 (every unit on f1) to 63
 * The step is taken between each pair of adjacent codes, since the MSB transition alone hides
 * the others. Each half is swept outward from mid-scale, the balanced state, where the first
-* operating point converges at every corner; code 0 as a starting point failed at ff_hot,
-* -40 C, 1.26 V. Ten sweep points to a code; each sweep ends half a point past its last code
-* so that rounding keeps that code.
+* operating point is easiest. Ten sweep points to a code; each sweep ends half a point past its
+* last code so that rounding keeps that code.
 dc vcode 32 -0.05 -0.1
 let vlo = v(gp_ota) - v(gn_ota)
 dc vcode 32 63.05 0.1
