@@ -30,10 +30,13 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - A
      - bal shorts outp to outn and g1 to g2 together, so each trial starts within a few mV.
      - The trim bench prints balance_mv (0.85 to 3.9 mV over 10 seeds at tt) and
-       offset_after_trim. The fault ``tests/faults/balance_gates_only.patch`` restores the g1-g2
-       short alone and fails offset_after_trim (7 of 10 seeds outside, up to 1.3 mV). The
-       trim_vos2 bench repeats the trim bench with one second-stage input device shifted by
-       10 mV, and its row vos2_shift holds the offset after trim within 0.5 mV at every corner.
+       offset_after_trim. The trim_vos2 bench repeats the trim bench with one second-stage input
+       device shifted by 10 mV; its row vos2_shift holds the offset after trim within 0.5 mV and
+       its row balance_residue holds balance_mv under 25 mV at every corner. The fault
+       ``tests/faults/balance_gates_only.patch`` restores the g1-g2 short alone. On the trim
+       bench's seeds it failed offset_after_trim (7 of 10 seeds outside at tt, up to 1.3 mV); it
+       is aimed at balance_residue, which judges three runs where offset_after_trim judges 30,
+       and there it drives balance_mv from 4.5 to 12.5 mV to between 250 and 360 mV.
    * - DR3
      - An input held on Cin while the ties open left a 50 kHz square wave of 32 times the input.
      - C
