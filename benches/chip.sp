@@ -11,15 +11,15 @@ rocm vocmx vocm 100
 iib ib 0 5u
 
 * clocks and enable
-* clk_chop rises every 20 us from t = 0, so the input flip at 260 us lands on a rising edge.
+* clk_chop rises every 20 us from t = 0, so the input flip at 340 us lands on a rising edge.
 vclk clkx 0 pulse(0 {vdd} 0 5n 5n 9.995u 20u)
 rclk clkx clk_chop 100
 vcal clk_cal 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 ven en 0 pwl(0 0 5u 0 5.005u {vdd})
 
-* input: +2 mV from before enable, -2 mV from 260 us, 350 mV common mode through 1 kOhm
-vip inp 0 pwl(0 0.351 260u 0.351 260.1u 0.349)
-vin inn 0 pwl(0 0.349 260u 0.349 260.1u 0.351)
+* input: +2 mV from before enable, -2 mV from 340 us, 350 mV common mode through 1 kOhm
+vip inp 0 pwl(0 0.351 340u 0.351 340.1u 0.349)
+vin inn 0 pwl(0 0.349 340u 0.349 340.1u 0.351)
 rsp inp pinp 1k
 rsn inn pinn 1k
 
@@ -61,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn inp inn clk_chop clk_cal en ready trim5 trim4 trim3 trim2 trim1 trim0
-tran 20n 382u 0 100n
+tran 20n 562u 0 100n
 wrdata chip.txt v(outp) v(outn) v(inp) v(inn) v(clk_chop) v(clk_cal) v(en) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

@@ -13,7 +13,7 @@ iib ib 0 5u
 vclk clkx 0 pulse(0 {vdd} 0 5n 5n 9.995u 20u)
 rclk clkx clk_chop 100
 vcal clk_cal 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-ven en 0 pwl(0 0 30u 0 30.005u {vdd})
+ven en 0 pwl(0 0 25u 0 25.005u {vdd})
 
 * input at 350 mV through 1 kOhm
 vip sp 0 0.35
@@ -43,8 +43,8 @@ rlt0 ltrim0 trim0 100
 rlth ltrimh trimh 100
 
 * bench hold of cal after ready, and the servo windows
-vhold hold 0 pwl(0 0 140u 0 140.005u {vdd})
-vson son 0 pwl(0 0 1u 0 1.01u 1 25u 1 25.01u 0 141u 0 141.01u 1)
+vhold hold 0 pwl(0 0 135u 0 135.005u {vdd})
+vson son 0 pwl(0 0 1u 0 1.01u 1 20u 1 20.01u 0 136u 0 136.01u 1)
 
 * servo in the joints, zero while the logic calibrates
 * A PI loop at about 300 kHz crossing, so the joints settle to the offset in a few us.
@@ -68,7 +68,7 @@ set wr_vecnames
 save outp outn en clk_cal ready bal strobe vos
 * xm11 of the second stage 10 mV above its neighbour, a schematic device
 alter @n.xdut.xs2.xm11.nsg13_lv_nmos[delvto]=0.01
-tran 20n 180u 0 100n
+tran 20n 166u 0 100n
 wrdata trim.txt v(outp) v(outn) v(en) v(clk_cal) v(ready) v(bal) v(strobe) v(vos)
 .endc
 .end
