@@ -36,7 +36,7 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
        ``tests/faults/balance_gates_only.patch`` restores the g1-g2 short alone. On the trim
        bench's seeds it failed offset_after_trim (7 of 10 seeds outside at tt, up to 1.3 mV); it
        is aimed at balance_residue, which judges three runs where offset_after_trim judges 30,
-       and there it drives balance_mv from 4.5 to 12.5 mV to between 250 and 360 mV.
+       and there it drives balance_mv from 4.5 to 12.5 mV to 249 to 359 mV.
    * - DR3
      - An input held on Cin while the ties open left a 50 kHz square wave of 32 times the input.
      - C
@@ -169,6 +169,8 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
        every corner lengthen a whole run.
      - B
      - Each fault is aimed at the shortest bench that catches it: the reversed trim bits at
-       ota_ac's trim_step, the swapped Cfb at the loop bench. The stretch row residual_offset
-       keeps its seeds at tt.
+       ota_ac's trim_step, the swapped Cfb at the loop bench, and the g1-g2 balance at
+       trim_vos2's balance_residue, three runs where offset_after_trim needs 30. The trim
+       benches end at 166 us, 20 us after the servo closes. The stretch row residual_offset keeps
+       its seeds at tt.
      - The time of the last whole run is in the README.

@@ -33,7 +33,7 @@ replica of the input pair with 40 mV between its gates, so the step, 2 I_unit/g_
 
 ## Results
 
-Every figure below comes from one whole CI run (`.ci/run` on a clean clone, 2026-12-25), in
+Every figure below comes from one whole CI run (`.ci/run` on a clean clone of commit 3f6b48c, 2026-12-25), in
 its `signoff run signoff/vouchop.toml` at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, worst-case
 passives) and ff_hot (1.26 V, 85 C, best-case passives). In that run the first stage, the
 chopper and the trim DAC are simulated from their extracted layouts (devices and wire
@@ -69,6 +69,7 @@ The project's own rows, in the same run:
 |---|---|---|---|---|
 | Gain with +12 mV and -12 mV at the input (input range) | 15.68 to 16.32 V/V | 15.921 V/V | tt | met |
 | Offset after trim with a second-stage device shifted 10 mV | within 0.5 mV | -0.240 mV | ss_cold | met |
+| Output difference at the end of a balance, same shifted device | at most 25 mV | 12.5 mV | ss_cold | met |
 | Servo reading of a +2 mV shift | 1.9 to 2.1 mV | 2.001 mV | ff_hot | met |
 | Servo reading of a -2 mV shift | -2.1 to -1.9 mV | -2.000 mV | ff_hot | met |
 | Gain after a supply ramp with en high and a 100 us disable | 15.68 to 16.32 V/V | 15.915 V/V | tt | met |
@@ -123,11 +124,12 @@ the Makefile, then `signoff run` on every configuration in `signoff/`:
 `make headroom` prints the o1 window on the schematic, and `make crossings` writes
 doc/crossings.md.
 
-The whole CI run above (`.ci/run` on a clean clone, 8 cores) took 2456 s, about 41 minutes:
-the rows of signoff/vouchop.toml 1170 s, its four planted faults 1103 s and
-signoff/vouchop_core.toml 145 s for its rows. Its ngspice runs added up to about 186 CPU-minutes
-(from the start and end times of each run's files), which is over the 30 minutes on 8 cores and
-the 150 CPU-minutes that the project allows itself; this stands in signoff/pending.
+The whole CI run above (`.ci/run` on a clean clone of commit 3f6b48c, 8 cores) took 1622 s, about
+27 minutes: the rows of signoff/vouchop.toml 1212 s, its four planted faults 248 s and
+signoff/vouchop_core.toml 131 s for its rows. Its ngspice runs added up to about 156 CPU-minutes
+(from the start and end times of each run's files), a little over the 150 CPU-minutes that the
+project allows itself; this stands in signoff/pending. The 13 chip runs take 54 of those minutes
+and the 30 trim runs 38.
 
 ## Tools
 

@@ -4,7 +4,7 @@ vouchop amplifies a bridge sensor's differential output by 16 for a microcontrol
 chops at 50 kHz, and it trims its own first-stage offset once after each enable with a 6-bit
 current DAC driven by a successive-approximation search at 1 MHz.
 
-Figures come from one whole CI run (`.ci/run` on a clean clone, 2026-12-25): its
+Figures come from one whole CI run (`.ci/run` on a clean clone of commit 3f6b48c, 2026-12-25): its
 `signoff run signoff/vouchop.toml` at the corners tt, ss_cold and ff_hot, with 10 mismatch seeds
 at each corner for the calibration rows. The first stage, the chopper and the trim DAC are
 simulated from their extracted layouts (devices and wire capacitance); the other blocks from
