@@ -14,7 +14,9 @@ iib ib 0 pwl(0 0 20u 5u)
 * clk_chop rises every 20 us from t = 0, so the input flip at 600 us lands on a rising edge.
 vclk clkx 0 pulse(0 {vdd} 0 5n 5n 9.995u 20u)
 rclk clkx clk_chop 100
-vcal clk_cal 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+* clk_cal stops after 380 cycles, 24 cycles after the second ready, as a microcontroller may stop it once ready is high.
+* Its edges force short time steps, so the run is faster without them.
+vcal clk_cal 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u 380)
 * en high during the ramp, low from 150 us to 250 us
 ven en 0 pwl(0 0 1u 0 1.005u {vdd} 150u {vdd} 150.005u 0 250u 0 250.005u {vdd})
 

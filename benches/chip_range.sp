@@ -14,7 +14,9 @@ iib ib 0 5u
 * clk_chop rises every 20 us from t = 0, so the input flip at 340 us lands on a rising edge.
 vclk clkx 0 pulse(0 {vdd} 0 5n 5n 9.995u 20u)
 rclk clkx clk_chop 100
-vcal clk_cal 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+* clk_cal stops after 130 cycles, 20 cycles after ready, as a microcontroller may stop it once ready is high.
+* Its edges force short time steps, so the run is faster without them.
+vcal clk_cal 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u 130)
 ven en 0 pwl(0 0 5u 0 5.005u {vdd})
 
 * input: +12 mV from before enable, -12 mV from 340 us, 350 mV common mode through 1 kOhm

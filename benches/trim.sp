@@ -12,7 +12,9 @@ iib ib 0 5u
 * clocks and enable
 vclk clkx 0 pulse(0 {vdd} 0 5n 5n 9.995u 20u)
 rclk clkx clk_chop 100
-vcal clk_cal 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+* clk_cal stops after 140 cycles, 10 cycles after ready, as a microcontroller may stop it once ready is high.
+* Its edges force short time steps, so the run is faster without them.
+vcal clk_cal 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u 140)
 ven en 0 pwl(0 0 25u 0 25.005u {vdd})
 
 * input at 350 mV through 1 kOhm
