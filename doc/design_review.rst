@@ -154,6 +154,17 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
        was not computed on its own; the chip_range run below shows the feedback holding there.
      - The chip_range bench, the chip bench with +12 mV and then -12 mV at the input, and its row
        input_range (gain within 2 %) at every corner. The input range is stated as +-12 mV.
+   * - DR16
+     - A code found at 27 C is held over temperature. With a unit current that follows ib while
+       g_m1 falls when hot, a seed corrected by 3.8 mV would be over-corrected by an estimated
+       0.6 to 0.7 mV at 85 C, and the residual reaches the outputs as a 50 kHz square wave of
+       about 34 times itself.
+     - C
+     - The unit current follows g_m1 (DR13), so the correction tracks the pair. The datasheet
+       gives the held offset at both ends of the range and the ripple it brings.
+     - ``make drift`` (benches/trim_drift.sp, 10 seeds at tt): each seed calibrated at 27 C,
+       its code held, the offset read at -40 C and 85 C, in ``doc/drift.md``. The held offset
+       stays within -0.274 to +0.165 mV.
    * - DR18
      - With the core drawn, a configuration that listed only the drawn cells left the other
        blocks undefined, and ota_ac's device probes would be renumbered by the extraction.
