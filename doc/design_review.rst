@@ -42,8 +42,12 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - C
      - While cal is high CH1 connects inp to both input plates, which shorts them and holds them
        at the input level. The ties open first, then the short, then Cfb and the choppers.
-     - The chip bench holds +2 mV from before enable and prints ripple_mvpp. The zero-input run
-       to compare it with is not built yet.
+     - The chip_stored bench calibrates one part with no input, reads the output, then
+       calibrates it again with +2 mV held from before enable. Its row stored_input_ripple (tt)
+       holds the 50 kHz square wave of the second within 2 mVpp of the first: 3.146 and
+       3.135 mVpp at tt, where a stored input would add 64 mVpp. The whole ripple is not
+       compared, because at +2 mV it holds edge spikes of about 13 mV that scale with the signal
+       (15.6 mVpp against 3.9 mVpp at zero input, from the same run).
    * - DR4
      - After a supply ramp the OTA inputs sat near 0.34 V with the input pair cut off.
      - A

@@ -213,6 +213,48 @@ def measure_trim(waves, before, after, vdd=None):
     }
 
 
+# Ripple mode
+
+RIPPLE_COLUMNS = ("outp", "outn", "clk_chop")
+
+# Each half period is read after its first quarter, clear of the spikes at the chopping edges
+SETTLE_FRACTION = 0.25
+
+
+def square_wave(t, output, chop, first, last):
+    """Peak-to-peak size of the 50 kHz square wave, from the settled part of each half period."""
+    steps = []
+    for k in range(first, last):
+        half = (chop[k + 1] - chop[k]) / 2
+        skip = SETTLE_FRACTION * half
+        high = mean(t, output, chop[k] + skip, chop[k] + half)
+        low = mean(t, output, chop[k] + half + skip, chop[k + 1])
+        steps.append(high - low)
+    return abs(float(np.mean(steps)))
+
+
+def measure_ripple(waves, zero, held, periods, discard, vdd=None):
+    if not 0 <= discard < periods:
+        raise MeasureError(f"--discard {discard} must be at least 0 and below --periods {periods}")
+    t = waves["time"]
+    chop = edges(t, waves["clk_chop"], vdd)
+    if chop.size < periods + 1:
+        raise MeasureError(f"{chop.size} clk_chop edges, too few for a window of {periods} periods")
+    period = float(np.median(np.diff(chop)))
+    output = waves["outp"] - waves["outn"]
+
+    figures = {}
+    for name, start in (("zero", zero), ("held", held)):
+        k = int(np.searchsorted(chop, start - period / 4))
+        if k + periods >= chop.size:
+            raise MeasureError(f"too few clk_chop edges after {start:.9g} s for the {name} window")
+        span = (chop[k + discard], chop[k + periods])
+        figures[f"ripple_{name}_mvpp"] = float(np.ptp(window(t, output, *span)[1])) * 1e3
+        figures[f"square_{name}_mvpp"] = square_wave(t, output, chop, k + discard, k + periods) * 1e3
+    figures["square_excess_mvpp"] = figures["square_held_mvpp"] - figures["square_zero_mvpp"]
+    return figures
+
+
 # Main
 
 def format_figure(value):
@@ -241,7 +283,18 @@ def main(argv=None):
     trim.add_argument("--after", type=float, nargs=2, required=True, metavar=("T3", "T4"),
                       help="window for the offset after calibration (s)")
 
-    for mode in (chip, trim):
+    ripple = modes.add_parser("ripple", help="output ripple without and with an input held through calibration")
+    ripple.add_argument("file", help="wrdata file of the chip_stored bench")
+    ripple.add_argument("--zero", type=float, required=True, metavar="T",
+                        help="start of the window with no input, on a rising clk_chop edge (s)")
+    ripple.add_argument("--held", type=float, required=True, metavar="T",
+                        help="start of the window with the input held through calibration (s)")
+    ripple.add_argument("--periods", type=int, default=11,
+                        help="chopping periods in each window, the discarded ones included (default 11)")
+    ripple.add_argument("--discard", type=int, default=1,
+                        help="periods dropped at the start of each window (default 1)")
+
+    for mode in (chip, trim, ripple):
         mode.add_argument("--vdd", type=float,
                           help="supply (V): logic threshold vdd/2 instead of half of each column's peak")
     args = parser.parse_args(argv)
@@ -254,6 +307,9 @@ def main(argv=None):
                 raise MeasureError(f"--flip {args.flip} is not a time")
             waves = read_waves(args.file, CHIP_COLUMNS)
             figures = measure_chip(waves, args.flip, args.periods, args.discard, args.vdd)
+        elif args.mode == "ripple":
+            waves = read_waves(args.file, RIPPLE_COLUMNS)
+            figures = measure_ripple(waves, args.zero, args.held, args.periods, args.discard, args.vdd)
         else:
             waves = read_waves(args.file, TRIM_COLUMNS)
             figures = measure_trim(waves, args.before, args.after, args.vdd)

@@ -422,3 +422,66 @@ def test_window_outside_record(tmp_path):
     trim_record(tmp_path / "trim.txt")
     fails("trim", tmp_path / "trim.txt", "--before", "1e-6", "4e-6", "--after", "50e-6", "70e-6")
     fails("trim", tmp_path / "trim.txt", "--before", "4e-6", "1e-6", "--after", "50e-6", "58e-6")
+
+
+# Ripple mode
+
+def ripple_record(path, zero_pp, held_pp, spike_at=None, chop_edges=40):
+    """Square waves of known peak-to-peak size in two windows, on a chopper clock from 50 us."""
+    stop = chop_edge(chop_edges) + 2 * US
+    record = Record(stop)
+    record.pwl("clk_chop", *clock_knots([chop_edge(k) for k in range(chop_edges + 1)], CHOP, stop))
+    record.dense(0.0, stop, 0.5 * US)
+
+    def output(t, columns):
+        level = np.where(t < chop_edge(20), zero_pp, held_pp)
+        square = np.where(((t - 50 * US) // (CHOP / 2)) % 2 == 0, 0.5, -0.5) * level
+        if spike_at is not None:
+            square = square + np.where(np.abs(t - spike_at) < 0.3 * US, 5e-3, 0.0)
+        return square
+
+    record.curve("outd", output)
+    record.curve("outp", lambda t, c: 0.6 + c["outd"] / 2)
+    record.curve("outn", lambda t, c: 0.6 - c["outd"] / 2)
+    record.write(path, ["outp", "outn", "clk_chop"])
+
+
+RIPPLE_WINDOWS = ["--zero", chop_edge(2), "--held", chop_edge(22), "--periods", 11]
+
+
+@pytest.mark.parametrize("zero_pp, held_pp", [(3e-3, 7e-3), (7e-3, 3e-3)])
+def test_ripple_figures(tmp_path, zero_pp, held_pp):
+    ripple_record(tmp_path / "ripple.txt", zero_pp, held_pp)
+    got = figures("ripple", tmp_path / "ripple.txt", *RIPPLE_WINDOWS)
+    assert got["ripple_zero_mvpp"] == pytest.approx(zero_pp * 1e3, abs=1e-3)
+    assert got["ripple_held_mvpp"] == pytest.approx(held_pp * 1e3, abs=1e-3)
+    assert got["square_zero_mvpp"] == pytest.approx(zero_pp * 1e3, abs=1e-3)
+    assert got["square_held_mvpp"] == pytest.approx(held_pp * 1e3, abs=1e-3)
+    assert got["square_excess_mvpp"] == pytest.approx((held_pp - zero_pp) * 1e3, abs=2e-3)
+
+
+def test_ripple_spikes_count_in_the_ripple_but_not_the_square_wave(tmp_path):
+    # A spike 0.5 us after an edge inside the held window, past the discarded period
+    ripple_record(tmp_path / "ripple.txt", 3e-3, 3e-3, spike_at=chop_edge(25) + 0.5 * US)
+    got = figures("ripple", tmp_path / "ripple.txt", *RIPPLE_WINDOWS)
+    assert got["ripple_held_mvpp"] == pytest.approx(8.0, abs=1e-3)
+    assert got["square_held_mvpp"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_ripple_discarded_period_drops_its_spike(tmp_path):
+    ripple_record(tmp_path / "ripple.txt", 3e-3, 3e-3, spike_at=chop_edge(22) + 5 * US)
+    kept = figures("ripple", tmp_path / "ripple.txt", *RIPPLE_WINDOWS)
+    assert kept["ripple_held_mvpp"] == pytest.approx(3.0, abs=1e-3)
+    counted = figures("ripple", tmp_path / "ripple.txt", *RIPPLE_WINDOWS, "--discard", 0)
+    assert counted["ripple_held_mvpp"] == pytest.approx(8.0, abs=1e-3)
+
+
+def test_ripple_window_past_the_record_fails(tmp_path):
+    ripple_record(tmp_path / "ripple.txt", 3e-3, 7e-3, chop_edges=30)
+    assert "held window" in fails("ripple", tmp_path / "ripple.txt", *RIPPLE_WINDOWS)
+
+
+def test_ripple_missing_clock_column_fails(tmp_path):
+    path = tmp_path / "ripple.txt"
+    path.write_text("time v(outp) v(outn)\n0 0.6 0.6\n1e-6 0.6 0.6\n")
+    assert "no column clk_chop" in fails("ripple", path, *RIPPLE_WINDOWS)
