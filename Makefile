@@ -16,16 +16,22 @@ KNOWN_KITS := ihp-sg13g2
 
 include $(RTL_DIR)/cosim.mk
 
-.PHONY: help check chip test unit signoff clean layout layout-png headroom crossings
+.PHONY: help check chip test unit signoff clean layout layout-png headroom crossings logic drift
 
 help:
 	@echo "make chip     the chip bench at $(CORNER): calibration, then gain with the choppers clocked, and doc/chip_$(CORNER).png"
 	@echo "make test     unit tests, then signoff run on every configuration in signoff/"
 	@echo "make cosim    the calibration logic as a d_cosim library"
+	@echo "make flow     the calibration logic through OpenROAD on sg13g2_stdcell, with routing violations and slack at the slow and fast corners, in $(BUILD_DIR)/flow"
+	@echo "make logic    the calibration logic's testbench around the chip model and its reset test, in Icarus"
 	@echo "make layout   the drawn core cells (chopper, first stage, trim DAC) as GDS in $(GDS_DIR)"
 	@echo "make layout-png  a PNG of each drawn cell in $(DOC_DIR)"
 	@echo "make headroom  V_DS - V_DSAT of the four devices around o1 at ss_cold, tt and ff_hot, schematic only"
 	@echo "make crossings  the shortest bench of each block at ss 85 C and ff -40 C, 1.14 and 1.26 V, into doc/crossings.md"
+	@echo "make drift    10 seeds calibrated at 27 C, the code held, the offset at -40 C and 85 C, into doc/drift.md"
+	@echo "make model    the model bench at $(CORNER): block runs, the model on the chip stimulus, its gain against the transistors'"
+	@echo "make ripple   spectra of the chip model's outp - outn after calibration at 0 and +-2 mV, into doc/model_ripple.md and .png"
+	@echo "make calibration200  the model bench at every corner, then the chip model's calibration over 200 seeds, into doc/model_calibration.md and .png"
 	@echo "make check    the kit and the tools that the flow needs"
 	@echo "make clean    remove $(BUILD_DIR)"
 
@@ -43,6 +49,9 @@ chip: check cosim layout
 	$(PYTHON) scripts/plot_chip.py $(CHIP_RUN)/chip.txt -o doc/chip_$(CORNER).png \
 	    --title "chip bench, $(CORNER), core extracted, other blocks schematic"
 
+logic:
+	sh scripts/logic_bench.sh
+
 headroom: check
 	signoff sim $(CONFIG) headroom --schematic --corner ss_cold,tt,ff_hot --samples 0 --out $(BUILD_DIR)/headroom
 
@@ -58,11 +67,40 @@ crossings: check cosim layout
 	$(PYTHON) scripts/crossings_table.py $(BUILD_DIR)/crossings $(CROSSING_BENCHES) -o $(DOC_DIR)/crossings.md || status=1; \
 	exit $$status
 
+drift: check cosim layout
+	signoff sim $(CONFIG) trim_drift --corner tt --samples 10 -j 2 --out $(BUILD_DIR)/drift
+	$(PYTHON) scripts/drift_table.py $(BUILD_DIR)/drift/spec/trim_drift -o $(DOC_DIR)/drift.md \
+	    --run "make drift (signoff sim of benches/trim_drift.sp, tt, 10 seeds, core extracted)"
+
+.PHONY: model
+model: check layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out $(BUILD_DIR)/model/run_$(CORNER)
+
+.PHONY: ripple calibration200
+ripple:
+	$(PYTHON) scripts/model_ripple.py --out $(BUILD_DIR)/model/ripple \
+	    --png $(DOC_DIR)/model_ripple.png --table $(DOC_DIR)/model_ripple.md
+
+MODEL_CORNERS := tt ss_cold ff_hot
+
+calibration200: check layout
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out $(BUILD_DIR)/model/run_$$corner || status=1; \
+	done; \
+	$(PYTHON) scripts/model_calibration.py --seeds 200 --out $(BUILD_DIR)/model/calibration \
+	    $(foreach corner,$(MODEL_CORNERS),--corner $(corner)=$(BUILD_DIR)/model/run_$(corner)/spec/model/$(corner)/model_parameters.txt) \
+	    --table $(DOC_DIR)/model_calibration.md --png $(DOC_DIR)/model_calibration.png || status=1; \
+	exit $$status
+
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout $(PYTHON_EXE) $(LAYOUT_DIR)/vouchop_core.py $(GDS_DIR)
 
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout $(PYTHON_EXE) $(LAYOUT_DIR)/plot_layout.py $(GDS_DIR) $(DOC_DIR)
+
+.PHONY: flow
+flow:
+	scripts/flow.sh
 
 unit: check cosim
 	$(PYTHON) -m pytest -q tests

@@ -169,6 +169,18 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - ``make drift`` (benches/trim_drift.sp, 10 seeds at tt): each seed calibrated at 27 C,
        its code held, the offset read at -40 C and 85 C, in ``doc/drift.md``. The held offset
        stays within -0.274 to +0.165 mV.
+   * - DR17
+     - ota_ac's ugf_hz reads 30 MHz at ss_cold, 13 MHz at tt and 4.6 MHz at ff_hot, because the
+       rppd zero of the second stage distorts the open-loop response. A model that took f_u from
+       it would integrate ten times too fast at ss_cold.
+     - C
+     - The model bench takes f_u from the open-loop integration slope in the calibration
+       configuration (benches/model/slope.sp, the output slope between codes 32 and 36): 2.94,
+       3.17 and 2.86 MHz at tt, ss_cold and ff_hot.
+     - Row model_agreement at every corner: the model's chopped gain against the transistors'
+       on one stimulus. The planted fault ``tests/faults/cfb_large.patch`` (Cfb drawn 3 % large)
+       moves the model's gain through the Cin/Cfb that it reads from the loop bench, and fails
+       the row model_gain.
    * - DR18
      - With the core drawn, a configuration that listed only the drawn cells left the other
        blocks undefined, and ota_ac's device probes would be renumbered by the extraction.

@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+# Model bench of vouchop: block runs, the model on the chip stimulus, its chopped gain against the transistors'
+
+import math
+import os
+from pathlib import Path
+import re
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+import model_measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+MODEL_SOURCES = (DECKS / "model_tb.sv", ROOT / "rtl" / "vouchop_model.sv", ROOT / "rtl" / "vouchop_cal.sv")
+
+# Chip stimulus, as the chip bench and scripts/measure.py chip
+CHIP_STOP = 562e-6
+CHIP_FLIP = 340e-6
+CHIP_PERIODS = 11
+
+# Shared stimulus of the transistor and model runs. The loop settles with a time constant near
+# 1 us, so one discarded chopping period is ample, and the circuit is periodic after it: one
+# whole period on each side of the flip gives the gain, and every further period would only cost
+# 4 to 6 s of transistor simulation.
+RELEASE = 15e-6
+FLIP = 60e-6
+SHARED_PERIODS = 2
+SHARED_DISCARD = 1
+SHARED_STOP = FLIP + SHARED_PERIODS * 20e-6 + 0.5e-6
+
+# The decks' source resistance and output load
+SOURCE = 1e3
+LOAD = 2e-12
+
+# Slope runs: balance released at 4 and 11 us, code 32 and then code 36
+RELEASES = (4e-6, 11e-6)
+SLOPE_LEAD = 0.5e-6
+SLOPE_SPAN = 4e-6
+
+NGSPICE_ERRORS = re.compile(r"^\s*(error\b|error:|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                            r"no such vector|unable to open|failed!|undefined parameter|"
+                            r"too (few|many) parameters for subcircuit|is not a valid .* line",
+                            re.IGNORECASE | re.MULTILINE)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# Environment
+
+def setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def settings():
+    header, netlist, folder = (Path(setting(name)) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        vdd = float(setting("SIGNOFF_VDD"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a voltage")
+    return header, netlist, folder, vdd
+
+
+# ngspice
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def fill(template, values):
+    text = template.read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
+    if left:
+        raise BenchError(f"{template.name}: nothing fills {', '.join(left)}")
+    return text
+
+
+def ngspice(name, values, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(fill(DECKS / f"{name}.sp", values))
+    log = folder / f"{name}.log"
+    start = cpu_seconds()
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    print(f"model_bench.py: {name}.sp used {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
+    error = NGSPICE_ERRORS.search(text)
+    if done.returncode != 0 or error:
+        cause = error[0].strip() if error else f"exit status {done.returncode}"
+        raise BenchError(f"ngspice {name}.sp: {cause}; see {log}")
+    if "Transient op finished" in text:
+        print(f"model_bench.py: note: the operating point of {name}.sp converged only by ngspice's "
+              "transient fallback", file=sys.stderr)
+    return text
+
+
+def figures(text, names, source):
+    found = dict(FIGURE.findall(text))
+    values = {}
+    for name in names:
+        if name not in found:
+            raise BenchError(f"{source} printed no {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise BenchError(f"{source} printed {name} = {found[name]!r}, not a number")
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{source} printed {name} = {found[name]}")
+    return values
+
+
+# Block runs
+
+def block_parameters(values, folder, vdd):
+    ota = figures(ngspice("ota", values, folder),
+                  [f"vos_{code}_mv" for code in model_measure.TRIM_CODES] + ["vos_return_mv", "a0", "gout"], "ota.sp")
+    # The sweep comes back to mid-scale once; a different answer there means a sweep point that
+    # converged elsewhere, and every offset of the run is then in doubt.
+    if abs(ota["vos_return_mv"] - ota["vos_c32_mv"]) > 2e-3:
+        raise BenchError(f"ota.sp reads {ota['vos_c32_mv']:.6g} mV at mid-scale and {ota['vos_return_mv']:.6g} mV "
+                         "on its return there")
+    trim = model_measure.trim_weights({code: ota[f"vos_{code}_mv"] * 1e-3 for code in model_measure.TRIM_CODES})
+    if ota["a0"] <= 1 or ota["gout"] <= 0:
+        raise BenchError(f"ota.sp gives a DC gain of {ota['a0']:.4g} and an output conductance of {ota['gout']:.4g} S")
+
+    loop = figures(ngspice("loop", values, folder), ["loop_re", "loop_im", "beta", "gain_held", "hp_hz"], "loop.sp")
+    ratio = model_measure.held_ratio(loop["gain_held"], loop["loop_re"], loop["loop_im"])
+
+    ngspice("edges", values, folder)
+    edges = model_measure.edge_timing(
+        measure.read_waves(folder / "edges.txt", ("clk_chop", "phs", "phx", "cinp", "cinn", "xnet.fbp",
+                                                  "xnet.fbn", "i(vgp)", "i(vgn)")), vdd)
+
+    ngspice("slope", values, folder)
+    slope = measure.read_waves(folder / "slope.txt", ("outp", "outn", "bal"))
+    fu, slopes = model_measure.integration_fu(slope, RELEASES, SLOPE_LEAD, SLOPE_SPAN, trim["weights"][2], vdd)
+
+    cfb = edges["cfb"]
+    r_ch1 = (edges["ch1_delay"] - edges["dead"]) / (ratio * cfb) - SOURCE
+    r_ch2 = (edges["ch2_delay"] - edges["dead"]) / cfb
+    if r_ch1 <= 0 or r_ch2 <= 0:
+        raise BenchError(f"edges.sp settles in {edges['ch1_delay'] * 1e9:.4g} and {edges['ch2_delay'] * 1e9:.4g} ns, "
+                         f"too soon for its {edges['dead'] * 1e9:.4g} ns dead time and the source")
+    cp = cfb * (1 / loop["beta"] - 1 - ratio)
+    if cp <= 0:
+        raise BenchError(f"beta {loop['beta']:.6g} and Cin/Cfb {ratio:.6g} leave no room for the OTA input's "
+                         "parasitic capacitance")
+    parameters = {
+        "A0": ota["a0"],
+        "F_U": fu,
+        "F_P2": ota["gout"] / (2 * math.pi * LOAD),
+        "CIN_CFB": ratio,
+        "BETA": loop["beta"],
+        "C_FB": cfb,
+        "F_HP": loop["hp_hz"],
+        "R_SOURCE": SOURCE,
+        "R_CH1": r_ch1,
+        "R_CH2": r_ch2,
+        "T_DEAD": edges["dead"],
+        "C_LOAD": LOAD,
+        "TRIM_STEP": trim["step"],
+        "TRIM_HALF": trim["half"],
+    }
+    for k, error in enumerate(trim["errors"]):
+        parameters[f"TRIM_ERROR{k}"] = error
+
+    printed = {
+        "a0_db": 20 * math.log10(ota["a0"]),
+        "fu_mhz": fu / 1e6,
+        "fp2_mhz": parameters["F_P2"] / 1e6,
+        "beta": loop["beta"],
+        "cin_cfb": ratio,
+        "gain_held_vv": loop["gain_held"],
+        "cfb_ff": cfb * 1e15,
+        "cin_ff": edges["cin"] * 1e15,
+        "cp_ff": cp * 1e15,
+        "hp_hz": loop["hp_hz"],
+        "ch1_delay_ns": edges["ch1_delay"] * 1e9,
+        "ch2_delay_ns": edges["ch2_delay"] * 1e9,
+        "dead_time_ns": edges["dead"] * 1e9,
+        "r_ch1_kohm": parameters["R_CH1"] / 1e3,
+        "r_ch2_kohm": parameters["R_CH2"] / 1e3,
+        "trim_step_mv": trim["step"] * 1e3,
+        "trim_msb_error_mv": trim["msb_error"] * 1e3,
+        "trim_half_mv": trim["half"] * 1e3,
+        "vos_mid_mv": trim["offset"] * 1e3,
+    }
+    return parameters, trim["offset"], printed
+
+
+# Model runs
+
+def model_defaults():
+    text = MODEL_SOURCES[1].read_text()
+    return {name: float(value) for name, value in re.findall(r"parameter real (\w+)\s*=\s*([-+0-9.eE]+)", text)}
+
+
+def trim_offset(parameters, code, half):
+    """Offset (V) that the trim takes off, from mid-scale with the half unit on its calibration side, as the model."""
+    step = parameters["TRIM_STEP"]
+    weights = [2 ** k * step + parameters[f"TRIM_ERROR{k}"] for k in range(6)]
+    total = parameters["TRIM_HALF"] if half else 0.0
+    total += sum(weights[k] for k in range(5) if code >> k & 1)
+    return total - (0 if code >> 5 & 1 else weights[5])
+
+
+def compile_model(parameters, folder):
+    # The make targets of the long records read this list; the bench itself never reads it back.
+    (folder / "model_parameters.txt").write_text(
+        "".join(f"{name} = {value!r}\n" for name, value in parameters.items()))
+    binary = folder / "model.vvp"
+    overrides = [f"-Pmodel_tb.{name}={value!r}" for name, value in parameters.items()]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *overrides, *map(str, MODEL_SOURCES)],
+                          capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not binary.is_file():
+        raise BenchError(f"iverilog failed; see {folder / 'iverilog.log'}")
+    return binary
+
+
+def run_model(binary, folder, name, plusargs):
+    record = folder / f"{name}.txt"
+    record.unlink(missing_ok=True)
+    arguments = [f"+record={record}", *(f"+{key}={value!r}" if isinstance(value, float) else f"+{key}={value}"
+                                        for key, value in plusargs.items())]
+    done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not record.is_file():
+        raise BenchError(f"the model run {name} failed; see {log}")
+    return record
+
+
+# Main
+
+def main():
+    try:
+        header, netlist, folder, vdd = settings()
+        values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+        parameters, offset, printed = block_parameters(values, folder, vdd)
+        binary = compile_model(parameters, folder)
+
+        # model on the chip bench's stimulus, with the logic in the loop
+        record = run_model(binary, folder, "model_chip", {"stimulus": "chip", "stop": CHIP_STOP,
+                                                          "flip": CHIP_FLIP, "vos": offset})
+        chip = measure.measure_chip(measure.read_waves(record, measure.CHIP_COLUMNS), CHIP_FLIP, CHIP_PERIODS, 1, vdd)
+
+        # model and transistors on the shared stimulus
+        shared = {"RELEASE": RELEASE, "RELEASE_END": RELEASE + 1e-9, "FLIP": FLIP, "FLIP_END": FLIP + 100e-9,
+                  "STOP": SHARED_STOP}
+        record = run_model(binary, folder, "model_short", {"stimulus": "short", "stop": SHARED_STOP, "sample": 2e-9,
+                                                           "release": RELEASE, "flip": FLIP, "vos": offset})
+        columns = ("outp", "outn", "inp", "inn", "clk_chop")
+        model_gain = model_measure.chopped_gain(measure.read_waves(record, columns), FLIP, SHARED_PERIODS,
+                                                SHARED_DISCARD, RELEASE, vdd)
+        ngspice("chopped", dict(values, **shared), folder)
+        transistor_gain = model_measure.chopped_gain(measure.read_waves(folder / "chopped.txt", columns), FLIP,
+                                                     SHARED_PERIODS, SHARED_DISCARD, RELEASE, vdd)
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
+        return 1
+
+    results = {
+        "gain_error_pct": 100 * (model_gain - transistor_gain) / transistor_gain,
+        "gain_vv": chip["gain_vv"],
+        "offset_uv": chip["offset_uv"],
+        "ripple_mvpp": chip["ripple_mvpp"],
+        "ready_cycles": chip["ready_cycles"],
+        "code": chip["code"],
+        "model_short_gain_vv": model_gain,
+        "transistor_short_gain_vv": transistor_gain,
+        **printed,
+    }
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    results["cpu_s"] = cpu_seconds() + own.ru_utime + own.ru_stime
+    for name, value in results.items():
+        if not math.isfinite(value):
+            print(f"model_bench.py: {name} came out as {value}", file=sys.stderr)
+            return 1
+    for name, value in results.items():
+        print(f"{name} = {measure.format_figure(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
