@@ -40,7 +40,7 @@ check:
 	@case " $(KNOWN_KITS) " in *" $(KIT) "*) ;; \
 	    *) echo "check: unknown kit '$(KIT)', this design is for $(KNOWN_KITS)" >&2; exit 1;; esac
 	@test -d "$(PDK_ROOT)/$(KIT)" || { echo "check: $(PDK_ROOT)/$(KIT) does not exist" >&2; exit 1; }
-	@for tool in ngspice verilator signoff $(PYTHON); do \
+	@for tool in ngspice verilator iverilog signoff $(PYTHON); do \
 	    command -v $$tool >/dev/null 2>&1 || { echo "check: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 
