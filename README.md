@@ -7,7 +7,11 @@ successive-approximation search trims the first stage's offset through a 6-bit c
 unit current follows the input pair's g_m, so that the chopper leaves little ripple for the ADC to
 see. Every analog block is hand-written SPICE on the kit's devices; the first stage, the chopper
 and the trim DAC are drawn by one KLayout script. The calibration logic is synthesisable
-SystemVerilog, co-simulated in ngspice through d_cosim and Verilator.
+SystemVerilog, co-simulated in ngspice through d_cosim and Verilator, checked by its own
+testbench in Icarus and taken through the OpenROAD flow on sg13g2_stdcell. A real-number
+SystemVerilog model of the whole amplifier (rtl/vouchop_model.sv, described in
+[doc/model.md](doc/model.md)) takes its parameters from block simulations at each corner and
+carries the records that are too long for the transistors.
 
 ## Block diagram
 
@@ -58,8 +62,12 @@ tens to hundreds of microseconds before they measure.
 | Offset after trim, 10 seeds at each corner | within 0.5 mV | -0.224 mV | ss_cold seed 4 | extracted core, schematic rest | met |
 | Calibration cycles to ready, 10 seeds at each corner | at most 120 | 106 | every seed | extracted core, schematic rest | met |
 | Trim step referred to the input, largest of the 63 | at most 0.4 mV | 0.356 mV | ss_cold | extracted core, schematic rest | met |
-| Model against transistors | within 0.5 % | | | | not built |
-| Logic bench, reset test, flow | | | | | not built |
+| Model's chopped gain against the transistors' | within 0.5 % | -0.030 % | ff_hot | model; extracted core, schematic rest | met |
+| Failed checks of the logic's testbench | none | 0 | tt | RTL with the model | met |
+| Unknown logic outputs after reset, Icarus | none | 0 | tt | RTL | met |
+| Routing violations, OpenROAD on sg13g2_stdcell | none | 0 | tt | routed logic | met |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 499.50 ns | slow | routed logic | met |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.141 ns | fast | routed logic | met |
 | Noise at 50 kHz, .noise estimate (stretch) | at most 45 nV/rtHz | 38.0 nV/rtHz | ff_hot | extracted core, schematic rest | met |
 | Residual clocked offset, 10 seeds (stretch) | within 20 uV | -15.7 uV | tt seed 6 | extracted core, schematic rest | met |
 
@@ -70,6 +78,8 @@ The project's own rows, in the same run:
 | Gain with +12 mV and -12 mV at the input (input range) | 15.68 to 16.32 V/V | 15.921 V/V | tt | met |
 | Offset after trim with a second-stage device shifted 10 mV | within 0.5 mV | -0.240 mV | ss_cold | met |
 | Output difference at the end of a balance, same shifted device | at most 25 mV | 12.5 mV | ss_cold | met |
+| Square wave with +2 mV held through calibration, less that at zero input | within 2 mVpp | -0.011 mVpp | tt | met |
+| The model's gain, choppers clocked, chip bench stimulus | 15.68 to 16.32 V/V | 15.912 V/V | tt | met, model |
 | Servo reading of a +2 mV shift | 1.9 to 2.1 mV | 2.001 mV | ff_hot | met |
 | Servo reading of a -2 mV shift | -2.1 to -1.9 mV | -2.000 mV | ff_hot | met |
 | Gain after a supply ramp with en high and a 100 us disable | 15.68 to 16.32 V/V | 15.915 V/V | tt | met |
@@ -96,6 +106,21 @@ with the signoff sim commands of `make crossings` on the same sources, started i
 misses the high-pass corner there and is listed. Every unmet row and every part not built yet is
 listed, with its reason, in `signoff/pending`, which CI prints.
 
+Planted faults, each a patch in tests/faults that signoff applies to a copy of the project and
+that must turn a passing row into a failing one: swap_cfb (the two Cfb uncrossed, fails
+loop_phase_margin), reverse_trim (trim bits in reverse order, trim_step), balance_gates_only (the
+balance shorts g1 to g2 alone, balance_residue), cfb_large (Cfb drawn 3 % large, which moves the
+model's gain to about 15.45 V/V and fails model_gain), early_decision (the search decides a cycle
+early, logic_bench) and, in the core's configuration, layout_pair_swap (two fingers of the input
+pair on the wrong gate, LVS). A sixth circuit fault, short_chopper (every chopper switch at
+0.13 um), is not caught and stands in signoff/pending.
+
+The model's own records: over 200 seeds at each corner every part calibrates to within 0.5 mV
+(worst 0.259 mV at ff_hot, [doc/model_calibration.md](doc/model_calibration.md)), and the ripple
+spectra are in [doc/model_ripple.md](doc/model_ripple.md). A trimmed part keeps its 27 C code
+within -0.274 to +0.165 mV at -40 C and 85 C over 10 seeds on the transistors
+([doc/drift.md](doc/drift.md)).
+
 ![chip bench at tt](doc/chip_tt.png)
 
 The plot shows the chip bench at tt from `make chip`. The outputs swing during the six trials of
@@ -120,9 +145,11 @@ the Makefile, then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`make help` lists the other targets: `make layout` draws the core into build/gds,
-`make headroom` prints the o1 window on the schematic, and `make crossings` writes
-doc/crossings.md.
+`make help` lists the other targets. Among them, `make layout` draws the core into build/gds,
+`make model`, `make logic` and `make flow` run the model bench, the logic's testbench and the
+flow on their own, and the records that CI does not run are made by `make headroom` (the o1
+window on the schematic), `make crossings` (doc/crossings.md), `make drift` (doc/drift.md),
+`make ripple` (doc/model_ripple.md) and `make calibration200` (doc/model_calibration.md).
 
 The whole CI run above (`.ci/run` on a clean clone of commit 3f6b48c, 8 cores) took 1622 s, about
 27 minutes: the rows of signoff/vouchop.toml 1212 s, its four planted faults 248 s and
@@ -139,6 +166,8 @@ and the 30 trim runs 38.
 | ngspice 45 | every bench, with the kit's PSP models through OSDI |
 | Verilator | the d_cosim library of the calibration logic (`ngspice vlnggen`) |
 | KLayout (Python module, through $PYTHON_EXE) | layout/vouchop_core.py draws the core from the kit's PCells; layout/plot_layout.py makes the PNGs |
+| Icarus Verilog 13 | the chip model, the logic's testbench and its reset test |
+| OpenROAD-flow-scripts, Yosys, OpenROAD | the flow of the calibration logic (scripts/flow.sh), from `$FLOW_HOME` or /opt/orfs/flow |
 | IHP SG13G2 | the kit, found at `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 with numpy, pytest and matplotlib | measurement, tests and plots |
 
@@ -156,8 +185,10 @@ and the 30 trim runs 38.
 | vdd, vss | supply | 1.2 V, ground |
 
 The logic (`rtl/vouchop_cal.sv`) takes clk (1 MHz), en, pok and cmp, and drives cal, bal, strobe,
-trim[5:0] and ready. It is reset while en or pok is low, runs six trials of 16 cycles MSB first,
-and raises ready 106 cycles after en. The code then holds until the next reset.
+trim[5:0], trimh and ready. It is reset while en or pok is low, runs six trials of 16 cycles MSB
+first, and raises ready 106 cycles after en. The code then holds until the next reset, and clk may
+stop once ready is high. Note that the reset comes from the fall of en or pok: at power-up pok
+starts low because the bias current has not yet flowed, so the logic always starts from reset.
 
 ## Layout of the repository
 
@@ -165,9 +196,10 @@ and raises ready 106 cycles after en. The code then holds until the next reset.
 |---|---|
 | cells/ | one subcircuit per block; vouchop_amp holds every block with the OTA input joints brought out, vouchop closes them |
 | benches/ | ngspice decks run by signoff |
-| rtl/ | calibration logic, its d_cosim wrapper and build fragment |
+| rtl/ | calibration logic, its d_cosim wrapper and build fragment, the chip model, and the logic's testbench and reset test in rtl/tb |
+| flow/ | the OpenROAD configuration, constraints and timing script of the calibration logic |
 | layout/ | the KLayout script that draws the core cells, and the one that plots them |
-| scripts/ | measurement of the chip and trim records, the chip plot, the crossings table |
+| scripts/ | measurement of the chip and trim records, the model bench, the logic bench, the flow, the long records, plots and tables |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, crossings table, layout plots, notes on design failures (doc/failures) |
+| doc/ | datasheet, design review, the model's description and records, crossings and drift tables, layout plots, notes on design failures (doc/failures) |
