@@ -198,6 +198,7 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - Each fault is aimed at the shortest bench that catches it: the reversed trim bits at
        ota_ac's trim_step, the swapped Cfb at the loop bench, and the g1-g2 balance at
        trim_vos2's balance_residue, three runs where offset_after_trim needs 30. The trim
-       benches end at 166 us, 20 us after the servo closes. The stretch row residual_offset keeps
+       benches end at 166 us, 20 us after the servo closes, and the chip and trim benches stop
+       clk_cal once ready is high. The stretch row residual_offset keeps
        its seeds at tt.
      - The time of the last whole run is in the README.

@@ -37,7 +37,7 @@ replica of the input pair with 40 mV between its gates, so the step, 2 I_unit/g_
 
 ## Results
 
-Every figure below comes from one whole CI run (`.ci/run` on a clean clone of commit 3f6b48c, 2026-12-25), in
+Every figure below comes from one whole CI run (`.ci/run` on a clean clone of commit fa2d905, 2026-12-25), in
 its `signoff run signoff/vouchop.toml` at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, worst-case
 passives) and ff_hot (1.26 V, 85 C, best-case passives). In that run the first stage, the
 chopper and the trim DAC are simulated from their extracted layouts (devices and wire
@@ -79,7 +79,7 @@ The project's own rows, in the same run:
 | Offset after trim with a second-stage device shifted 10 mV | within 0.5 mV | -0.240 mV | ss_cold | met |
 | Output difference at the end of a balance, same shifted device | at most 25 mV | 12.5 mV | ss_cold | met |
 | Square wave with +2 mV held through calibration, less that at zero input | within 2 mVpp | -0.011 mVpp | tt | met |
-| The model's gain, choppers clocked, chip bench stimulus | 15.68 to 16.32 V/V | 15.912 V/V | tt | met, model |
+| The model's gain, choppers clocked, chip bench stimulus | 15.68 to 16.32 V/V | 15.912 V/V | ff_hot | met, model |
 | Servo reading of a +2 mV shift | 1.9 to 2.1 mV | 2.001 mV | ff_hot | met |
 | Servo reading of a -2 mV shift | -2.1 to -1.9 mV | -2.000 mV | ff_hot | met |
 | Gain after a supply ramp with en high and a 100 us disable | 15.68 to 16.32 V/V | 15.915 V/V | tt | met |
@@ -112,7 +112,7 @@ loop_phase_margin), reverse_trim (trim bits in reverse order, trim_step), balanc
 balance shorts g1 to g2 alone, balance_residue), cfb_large (Cfb drawn 3 % large, which moves the
 model's gain to about 15.45 V/V and fails model_gain), early_decision (the search decides a cycle
 early, logic_bench) and, in the core's configuration, layout_pair_swap (two fingers of the input
-pair on the wrong gate, LVS). A sixth circuit fault, short_chopper (every chopper switch at
+pair on the wrong gate, LVS). A fifth circuit fault, short_chopper (every chopper switch at
 0.13 um), is not caught and stands in signoff/pending.
 
 The model's own records: over 200 seeds at each corner every part calibrates to within 0.5 mV
@@ -151,12 +151,13 @@ flow on their own, and the records that CI does not run are made by `make headro
 window on the schematic), `make crossings` (doc/crossings.md), `make drift` (doc/drift.md),
 `make ripple` (doc/model_ripple.md) and `make calibration200` (doc/model_calibration.md).
 
-The whole CI run above (`.ci/run` on a clean clone of commit 3f6b48c, 8 cores) took 1622 s, about
-27 minutes: the rows of signoff/vouchop.toml 1212 s, its four planted faults 248 s and
-signoff/vouchop_core.toml 131 s for its rows. Its ngspice runs added up to about 156 CPU-minutes
-(from the start and end times of each run's files), a little over the 150 CPU-minutes that the
-project allows itself; this stands in signoff/pending. The 13 chip runs take 54 of those minutes
-and the 30 trim runs 38.
+The whole CI run above (`.ci/run` on a clean clone of commit fa2d905, 8 cores) took 1432 s, about
+24 minutes: the rows of signoff/vouchop.toml 909 s, its six planted faults 350 s and
+signoff/vouchop_core.toml with its rows, DRC, LVS and extraction about 150 s. Its simulations added
+up to about 134 CPU-minutes (ngspice decks 123, from the start and end times of each run's files,
+and the model, logic and flow commands about 12), so a machine with 2 cores should need a little
+over an hour. The 13 chip runs take 34 of those minutes and the 30 trim runs 29. The chip and trim
+benches stop clk_cal once ready is high, because its edges force short time steps.
 
 ## Tools
 

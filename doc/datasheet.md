@@ -136,7 +136,7 @@ end. The ripple row is an estimate, not a simulation: a first-stage offset reach
 | 50 kHz square wave, +2 mV held through calibration, tt | 3.13 mVpp | transistors, chip_stored bench |
 | Whole ripple, zero input, tt | 3.9 mVpp | transistors, chip_stored bench |
 | Whole ripple, +2 mV input, tt | 15.6 mVpp | transistors, chip_stored bench |
-| Whole ripple, +-2 mV input, every corner | see the chip bench's ripple_mvpp | transistors |
+| Whole ripple, +-2 mV input, tt, ss_cold, ff_hot | 15.6, 15.8, 13.8 mVpp | transistors, chip bench |
 | 50 kHz line after trimming a 1 mV offset, tt | 2.86 mV peak | model, `make ripple` |
 
 The ripple has two parts. The square wave comes from the residual first-stage offset and is the
