@@ -101,10 +101,9 @@ The offset before trim spans -3.73 to +1.92 mV over the 30 seeds (sigma 1.7 mV a
 and the trim range from mid-scale is 10.7 mV at every corner (ota_ac), more than 4 sigma. The
 input range is +-12 mV: chip_range holds +12 mV and then -12 mV (0.7 V on one output) and keeps
 the gain within 2 % at every corner. The crossings of process against temperature and supply
-are in [doc/crossings.md](doc/crossings.md), made by scripts/crossings_table.py from runs
-with the signoff sim commands of `make crossings` on the same sources, started in parallel; the fast, cold crossing
-misses the high-pass corner there and is listed. Every unmet row and every part not built yet is
-listed, with its reason, in `signoff/pending`, which CI prints.
+are in [doc/crossings.md](doc/crossings.md), made by scripts/crossings_table.py from the runs of
+`make crossings` on the same sources, and every row there is met. Every unmet row and every part
+not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
 Planted faults, each a patch in tests/faults that signoff applies to a copy of the project and
 that must turn a passing row into a failing one: swap_cfb (the two Cfb uncrossed, fails

@@ -67,7 +67,7 @@ The supply current row is held at tt only. The trim range is ota_ac's range_mv, 
 the step. The o1 window (a run of `make headroom` on the same sources, schematic only) keeps at
 least 111 mV above V_DSAT on the fold source, the PMOS cascode, the NMOS cascode and the sink at
 ss_cold, tt and ff_hot. The crossings of process against temperature and supply are in
-[crossings.md](crossings.md); fast devices at -40 C miss the high-pass corner there.
+[crossings.md](crossings.md), and every row there is met.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so it comes from .noise
 with the choppers held, where the first stage's 1/f noise is still in band.
