@@ -56,21 +56,15 @@ xtp vocm tie gp vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtn vocm tie gn vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pseudo-resistors across Cfb, gate from the replica
-* Four devices in series, each a copy of one replica finger, give 4 V_T x 840 / I_rep, about 20 GOhm at tt,
-* and share the output swing four ways.
-xrp1 fbp vgr rp1 vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrp2 rp1 vgr rp2 vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrp3 rp2 vgr rp3 vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrp4 rp3 vgr gn vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrn1 fbn vgr rn1 vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrn2 rn1 vgr rn2 vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrn3 rn2 vgr rn3 vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrn4 rn3 vgr gp vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Two long devices in series give 10 to 20 GOhm that follows the replica, so the DC shift from the pair's gate current stays small at -40 C.
+xrp1 fbp vgr rp1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrp2 rp1 vgr gn vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrn1 fbn vgr rn1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrn2 rn1 vgr gp vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * replica, about 5 nA from vocm
-* 840 fingers of the pseudo-resistor device, so that their thresholds agree at every corner. A wide
-* replica beside narrow pseudo-resistors let the high-pass corner spread from 10 Hz to 200 Hz.
-xrep vgr vgr vocm vdd sg13_lv_pmos w=840u l=1u ng=840 as=285.6p ad=285.6p ps=2251.2u pd=2251.2u
+* Its W/L is 2100 times that of each pseudo-resistor device. It is 2 um long, since a short replica lost track of the long pseudo-resistors when hot.
+xrep vgr vgr vocm vdd sg13_lv_pmos w=64u l=2u ng=8 as=10.9p ad=10.9p ps=75u pd=75u
 
 * replica sink, eight trim units in series, so the current follows ib at every temperature
 xrsk1 vgr vbt rs1 vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u

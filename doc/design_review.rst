@@ -112,11 +112,12 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
        when cold.
      - A
      - The pseudo-resistors take their gate from a PMOS replica that carries a few nA from vocm,
-       so they stay near 20 GOhm. Each replica finger is a copy of a pseudo-resistor device, so
-       the two agree at every corner (``doc/failures/highpass_spread.md``). The input pair is
-       10 um2, which draws under 1 pA.
+       so they stay near 10 GOhm. The input pair is 10 um2, which draws under 1 pA. The replica's
+       wide fingers do not follow the narrow pseudo-resistors over process, so fast devices at
+       -40 C miss the high-pass corner (``doc/failures/highpass_spread.md``).
      - The op bench's input_cm_error_mv and the loop bench's hp_hz at every corner, and the
-       loop bench at the crossings (``make crossings``).
+       loop bench at the crossings (``make crossings``). The fast, cold miss is listed in
+       ``signoff/pending``.
    * - R1
      - The shorted Cin plates floated during calibration, so release threw the OTA inputs far off
        vocm.

@@ -102,8 +102,10 @@ and the trim range from mid-scale is 10.7 mV at every corner (ota_ac), more than
 input range is +-12 mV: chip_range holds +12 mV and then -12 mV (0.7 V on one output) and keeps
 the gain within 2 % at every corner. The crossings of process against temperature and supply
 are in [doc/crossings.md](doc/crossings.md), made by scripts/crossings_table.py from the runs of
-`make crossings` on the same sources, and every row there is met. Every unmet row and every part
-not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+`make crossings` on the same sources. Fast devices at -40 C miss the high-pass corner there (180 to
+204 Hz against 100 Hz), which stands in signoff/pending with the four attempts made on it
+([doc/failures/highpass_spread.md](doc/failures/highpass_spread.md)). Every unmet row and every
+part not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
 Planted faults, each a patch in tests/faults that signoff applies to a copy of the project and
 that must turn a passing row into a failing one: swap_cfb (the two Cfb uncrossed, fails

@@ -9,18 +9,18 @@ temperature range, at 1.14 V and 1.26 V. Passives stay at the process corner's o
 |---|---|---|---|---|---|---|---|---|---|
 | ota_ac | slow devices at 85 C | OTA DC open-loop gain, chopper held | at least 66 | 73.527 | dB | ss_cold temp=85.0 vdd=1.14 | 73.527 | 80.816 | met on the schematic |
 | ota_ac | slow devices at 85 C | trim DAC step referred to the input | at most 0.4 | 0.39554 | mV | ss_cold temp=85.0 vdd=1.26 | 0.38677 | 0.39554 | met on the schematic |
-| ota_ac | fast devices at -40 C | OTA DC open-loop gain, chopper held | at least 66 | 86.831 | dB | ff_hot temp=-40.0 vdd=1.14 | 86.831 | 88.712 | met on the schematic |
-| ota_ac | fast devices at -40 C | trim DAC step referred to the input | at most 0.4 | 0.3201 | mV | ff_hot temp=-40.0 vdd=1.26 | 0.31066 | 0.3201 | met on the schematic |
-| loop | slow devices at 85 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 96.3 | deg | ss_cold temp=85.0 vdd=1.14 | 96.3 | 96.463 | met on the schematic |
-| loop | slow devices at 85 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 8.1292 | Hz | ss_cold temp=85.0 vdd=1.14 | 6.3083 | 8.1292 | met on the schematic |
-| loop | fast devices at -40 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 98.356 | deg | ff_hot temp=-40.0 vdd=1.14 | 98.356 | 98.553 | met on the schematic |
-| loop | fast devices at -40 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 24.022 | Hz | ff_hot temp=-40.0 vdd=1.26 | 21.961 | 24.022 | met on the schematic |
-| cm_step | slow devices at 85 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 0.00019675 | % | ss_cold temp=85.0 vdd=1.26 | 0 | 0.00019675 | met on the schematic |
-| cm_step | fast devices at -40 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 15.512 | % | ff_hot temp=-40.0 vdd=1.26 | 13.238 | 15.512 | met on the schematic |
+| ota_ac | fast devices at -40 C | OTA DC open-loop gain, chopper held | at least 66 |  | dB |  |  |  | not measured |
+| ota_ac | fast devices at -40 C | trim DAC step referred to the input | at most 0.4 |  | mV |  |  |  | not measured |
+| loop | slow devices at 85 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 96.287 | deg | ss_cold temp=85.0 vdd=1.14 | 96.287 | 96.436 | met on the schematic |
+| loop | slow devices at 85 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 9.1028 | Hz | ss_cold temp=85.0 vdd=1.26 | 8.3382 | 9.1028 | met on the schematic |
+| loop | fast devices at -40 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 98.472 | deg | ff_hot temp=-40.0 vdd=1.14 | 98.472 | 458.58 | met on the schematic |
+| loop | fast devices at -40 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 204.01 | Hz | ff_hot temp=-40.0 vdd=1.26 | 180.5 | 204.01 | missed on the schematic |
+| cm_step | slow devices at 85 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 0 | % | ss_cold temp=85.0 vdd=1.14 | 0 | 0 | met on the schematic |
+| cm_step | fast devices at -40 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 15.504 | % | ff_hot temp=-40.0 vdd=1.26 | 12.574 | 15.504 | met on the schematic |
 | op | slow devices at 85 C | output common mode after a supply ramp from zero: bias and common-mode loop start up | at least 580, at most 620 | 600.9 | mV | ss_cold temp=85.0 vdd=1.26 | 600.26 | 600.9 | met on the schematic |
-| op | slow devices at 85 C | supply current, choppers clocked | at most 200 | 146.29 | uA | ss_cold temp=85.0 vdd=1.26 | 145.47 | 146.29 | met on the schematic |
+| op | slow devices at 85 C | supply current, choppers clocked | at most 200 | 146.28 | uA | ss_cold temp=85.0 vdd=1.26 | 145.46 | 146.28 | met on the schematic |
 | op | fast devices at -40 C | output common mode after a supply ramp from zero: bias and common-mode loop start up | at least 580, at most 620 | 601.04 | mV | ff_hot temp=-40.0 vdd=1.26 | 600.51 | 601.04 | met on the schematic |
-| op | fast devices at -40 C | supply current, choppers clocked | at most 200 | 149.4 | uA | ff_hot temp=-40.0 vdd=1.14 | 148.78 | 149.4 | met on the schematic |
+| op | fast devices at -40 C | supply current, choppers clocked | at most 200 | 149.39 | uA | ff_hot temp=-40.0 vdd=1.14 | 148.78 | 149.39 | met on the schematic |
 | chopper | slow devices at 85 C | one chopper switch passing 0.5 V, the CH3 level, under 300 kOhm | at most 300 | 26.836 | kOhm | ss_cold temp=85.0 vdd=1.14 | 18.779 | 26.836 | met |
 | chopper | fast devices at -40 C | one chopper switch passing 0.5 V, the CH3 level, under 300 kOhm | at most 300 | 11.431 | kOhm | ff_hot temp=-40.0 vdd=1.14 | 8.2968 | 11.431 | met |
 | phases | slow devices at 85 C | non-overlap between the chopper phases after every clock edge | at least 2 | 10.91 | ns | ss_cold temp=85.0 vdd=1.26 | 10.91 | 13.14 | met on the schematic |

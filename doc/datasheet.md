@@ -67,7 +67,7 @@ The supply current row is held at tt only. The trim range is ota_ac's range_mv, 
 the step. The o1 window (a run of `make headroom` on the same sources, schematic only) keeps at
 least 111 mV above V_DSAT on the fold source, the PMOS cascode, the NMOS cascode and the sink at
 ss_cold, tt and ff_hot. The crossings of process against temperature and supply are in
-[crossings.md](crossings.md), and every row there is met.
+[crossings.md](crossings.md). Fast devices at -40 C miss the high-pass corner there (180 to 204 Hz).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so it comes from .noise
 with the choppers held, where the first stage's 1/f noise is still in band.
@@ -162,7 +162,7 @@ charge at every edge. The model's spectra at zero input and at +-2 mV are in
 | vouchop_cmfb | 3129 | | estimated |
 | vouchop_phases | 1061 | | estimated |
 | vouchop_latch | 320 | | estimated |
-| Whole amplifier | about 68800 | | estimated |
+| Whole amplifier, without the logic | about 68800 | | estimated |
 | Calibration logic, routed (98 cells, 2010 um2 of them) | 11686 | 110.4 x 105.8 core | OpenROAD |
 
 The drawn areas are the CELL.area_um2 figures of `signoff run signoff/vouchop_core.toml` in the
