@@ -134,6 +134,11 @@ Layouts of the drawn cells (`make layout-png`, from build/gds):
 |---|---|---|
 | ![stage 1](doc/layout_vouchop_stage1.png) | ![trim DAC](doc/layout_vouchop_trimdac.png) | ![chopper](doc/layout_vouchop_chopper.png) |
 
+The calibration logic as routed by `make flow` on sg13g2_stdcell, 98 cells in a 110 x 106 um core
+(flow/vouchop_cal.png, drawn by flow/plot.tcl from the flow's result):
+
+![routed calibration logic](flow/vouchop_cal.png)
+
 ## Commands
 
 The main job, the chip bench at typical with its plot (doc/chip_tt.png, made by
