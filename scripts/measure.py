@@ -135,6 +135,25 @@ def mean(t, y, start, stop):
     return integral(t, y, start, stop) / (stop - start)
 
 
+# Windows around an input flip
+
+def flip_windows(chop, flip, periods, discard):
+    """First edge of the plus window, and the plus and minus windows after their discarded periods.
+
+    Each window holds whole chopping periods and ends or starts on the clk_chop edge of the flip.
+    """
+    period = float(np.median(np.diff(chop)))
+
+    # Look a quarter period early, so that a flip on an edge, or a hair either side, picks that edge
+    k0 = int(np.searchsorted(chop, flip - period / 4))
+    if k0 - periods < 0 or k0 + periods >= chop.size:
+        raise MeasureError(f"too few clk_chop edges around the flip at {flip:.9g} s "
+                           f"for {periods} periods on each side")
+    plus = (chop[k0 - periods + discard], chop[k0])
+    minus = (chop[k0 + discard], chop[k0 + periods])
+    return float(chop[k0 - periods]), plus, minus
+
+
 # Chip mode
 
 def measure_chip(waves, flip, periods, discard, vdd=None):
@@ -146,18 +165,9 @@ def measure_chip(waves, flip, periods, discard, vdd=None):
     chop = edges(t, waves["clk_chop"], vdd)
     if chop.size < 2 * periods + 1:
         raise MeasureError(f"{chop.size} clk_chop edges, too few for two windows of {periods} periods")
-    period = float(np.median(np.diff(chop)))
-
-    # Look a quarter period early, so that a flip on an edge, or a hair either side, picks that edge
-    k0 = int(np.searchsorted(chop, flip - period / 4))
-    if k0 - periods < 0 or k0 + periods >= chop.size:
-        raise MeasureError(f"too few clk_chop edges around the flip at {flip:.9g} s "
-                           f"for {periods} periods on each side")
-    if chop[k0 - periods] < ready:
-        raise MeasureError(f"the plus window starts at {chop[k0 - periods]:.9g} s, "
-                           f"before ready rises at {ready:.9g} s")
-    plus = (chop[k0 - periods + discard], chop[k0])
-    minus = (chop[k0 + discard], chop[k0 + periods])
+    first, plus, minus = flip_windows(chop, flip, periods, discard)
+    if first < ready:
+        raise MeasureError(f"the plus window starts at {first:.9g} s, before ready rises at {ready:.9g} s")
 
     output = waves["outp"] - waves["outn"]
     source = waves["inp"] - waves["inn"]

@@ -156,13 +156,7 @@ def chopped_gain(waves, flip, periods, discard, start, vdd=None):
     chop = measure.edges(t, waves["clk_chop"], vdd)
     if chop.size < 3:
         raise MeasureError(f"{chop.size} rising clk_chop edges, too few for a period")
-    period = float(np.median(np.diff(chop)))
-    k0 = int(np.searchsorted(chop, flip - period / 4))
-    if k0 - periods < 0 or k0 + periods >= chop.size:
-        raise MeasureError(f"too few clk_chop edges around the flip at {flip:.9g} s "
-                           f"for {periods} periods on each side")
-    plus = (chop[k0 - periods + discard], chop[k0])
-    minus = (chop[k0 + discard], chop[k0 + periods])
+    _, plus, minus = measure.flip_windows(chop, flip, periods, discard)
     if plus[0] < start:
         raise MeasureError(f"the plus window starts at {plus[0]:.9g} s, before {start:.9g} s")
 
