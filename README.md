@@ -37,7 +37,7 @@ replica of the input pair with 40 mV between its gates, so the step, 2 I_unit/g_
 
 ## Results
 
-Every figure below comes from one whole CI run (`.ci/run` on a clean clone of commit 5fd361c, 2026-12-25), in
+Every figure below comes from one whole CI run (`.ci/run` on a clean clone of commit ebd3b61, 2026-12-25), in
 its `signoff run signoff/vouchop.toml` at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, worst-case
 passives) and ff_hot (1.26 V, 85 C, best-case passives). In that run the first stage, the
 chopper and the trim DAC are simulated from their extracted layouts (devices and wire
@@ -157,10 +157,10 @@ flow on their own, and the records that CI does not run are made by `make headro
 window on the schematic), `make crossings` (doc/crossings.md), `make drift` (doc/drift.md),
 `make ripple` (doc/model_ripple.md) and `make calibration200` (doc/model_calibration.md).
 
-The whole CI run above (`.ci/run` on a clean clone of commit 5fd361c, 8 cores) took 1346 s, about
-22 minutes: the rows of signoff/vouchop.toml 876 s, its six planted faults 321 s and
-signoff/vouchop_core.toml with its rows, DRC, LVS and extraction about 140 s. Its simulations added
-up to about 128 CPU-minutes (ngspice decks 117, from the start and end times of each run's files,
+The whole CI run above (`.ci/run` on a clean clone of commit ebd3b61, 8 cores) took 1449 s, about
+24 minutes: the rows of signoff/vouchop.toml 933 s, its six planted faults 349 s and
+signoff/vouchop_core.toml with its rows, DRC, LVS and extraction about 145 s. Its simulations added
+up to about 137 CPU-minutes (ngspice decks 125, from the start and end times of each run's files,
 and the model, logic and flow commands about 12), so a machine with 2 cores should need a little
 over an hour. The chip and trim benches stop clk_cal once ready is high, because its edges force
 short time steps.

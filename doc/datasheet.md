@@ -5,7 +5,7 @@ chops at 50 kHz, and it trims its own first-stage offset once after each enable 
 current DAC and a half unit, driven by a successive-approximation search at 1 MHz.
 
 Unless a figure says otherwise, it comes from one whole CI run (`.ci/run` on a clean clone of
-commit 5fd361c, 2026-12-25): its `signoff run signoff/vouchop.toml` at the corners tt (1.2 V,
+commit ebd3b61, 2026-12-25): its `signoff run signoff/vouchop.toml` at the corners tt (1.2 V,
 27 C), ss_cold (1.14 V, -40 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case
 passives), with 10 mismatch seeds at each corner for the calibration rows. In that run the
 first stage, the chopper and the trim DAC are simulated from their extracted layouts (devices
