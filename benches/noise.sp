@@ -22,6 +22,7 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vth trimh 0 {vdd}
+vrrl rrl 0 {vdd}
 
 * input at 350 mV through 1 kOhm
 vip sp 0 dc 0.35 ac 1
@@ -30,7 +31,7 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * DUT
-xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok vdd 0 vouchop
+xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh rrl cmp pok vdd 0 vouchop
 cloadp outp 0 2p
 cloadn outn 0 2p
 

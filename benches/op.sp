@@ -16,6 +16,7 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vth trimh 0 dc {vdd} pwl(0 0 30u 0 30.005u {vdd})
+vrrl rrl 0 dc {vdd} pwl(0 0 10u {vdd})
 vbal bal 0 0
 vstb strobe 0 0
 
@@ -33,7 +34,7 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * DUT
-xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok vdd 0 vouchop
+xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh rrl cmp pok vdd 0 vouchop
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -35,6 +35,7 @@ bt2 trim2 0 v={vdd}*tcode(v(code), 4)
 bt1 trim1 0 v={vdd}*tcode(v(code), 2)
 bt0 trim0 0 v={vdd}*tcode(v(code), 1)
 vth trimh 0 {vdd}
+vrrl rrl 0 0
 vip inp 0 0.35
 vin inn 0 0.35
 
@@ -50,7 +51,7 @@ cap ap gp_ota 1
 can an gn_ota 1
 
 * DUT
-xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok
+xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh rrl cmp pok
 + gp_net gp_ota gn_net gn_ota vdd 0 vouchop_amp
 cloadp outp 0 2p
 cloadn outn 0 2p

@@ -66,6 +66,7 @@ bt0 mt0 0 v = v(frz) > 0.5 ? v(h0) : v(ltrim0)
 rlt0 mt0 trim0 100
 bth mth 0 v = v(frz) > 0.5 ? v(vdd) : v(ltrimh)
 rlth mth trimh 100
+vrrl rrl 0 0
 
 * bench hold of cal after ready, and the servo windows
 vhold hold 0 pwl(0 0 135u 0 135.005u {vdd})
@@ -81,7 +82,7 @@ bjn gn_ota gn_net v = v(son)*(0.06*(v(outp) - v(outn)) + v(sint))/2
 bvos vos 0 v = -((v(gp_ota) - v(gp_net)) - (v(gn_ota) - v(gn_net)))
 
 * DUT
-xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok
+xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh rrl cmp pok
 + gp_net gp_ota gn_net gn_ota vdd 0 vouchop_amp
 cloadp outp 0 2p
 cloadn outn 0 2p

@@ -1,6 +1,6 @@
 * vouchop amplifier, every block and the wiring, OTA input joints brought out
 .subckt vouchop_amp inp inn outp outn vocm ib clk_chop cal bal strobe
-+ trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok gp_net gp_ota gn_net gn_ota vdd vss
++ trim5 trim4 trim3 trim2 trim1 trim0 trimh rrl cmp pok gp_net gp_ota gn_net gn_ota vdd vss
 
 * bias and phases
 xbias ib vocm vbn vcn vcp vbt vbr pok vdd vss vouchop_bias

@@ -38,6 +38,7 @@ rlt2 ltrim2 trim2 100
 rlt1 ltrim1 trim1 100
 rlt0 ltrim0 trim0 100
 rlth ltrimh trimh 100
+vrrl rrl 0 {vdd}
 
 * input: +2 mV from the start, -2 mV from the flip, 350 mV common mode through 1 kOhm
 vip inp 0 pwl(0 0.351 @FLIP@ 0.351 @FLIP_END@ 0.349)
@@ -46,7 +47,7 @@ rsp inp pinp 1k
 rsn inn pinn 1k
 
 * DUT
-xdut pinp pinn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok vdd 0 vouchop
+xdut pinp pinn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh rrl cmp pok vdd 0 vouchop
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -22,6 +22,7 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vth trimh 0 {vdd}
+vrrl rrl 0 0
 
 * input, 350 mV common mode through 1 kOhm
 vip sp 0 dc 0.35 ac 0
@@ -34,7 +35,7 @@ vjp gp_ota gp_net dc 0 ac 0.5
 vjn gn_net gn_ota dc 0 ac 0.5
 
 * DUT
-xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok
+xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh rrl cmp pok
 + gp_net gp_ota gn_net gn_ota vdd 0 vouchop_amp
 cloadp outp 0 2p
 cloadn outn 0 2p

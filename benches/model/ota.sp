@@ -27,6 +27,7 @@ bt2 trim2 0 v={vdd}*pwl(v(path), 0, 0, 2, 0, 3, 1, 4, 0, 6, 0, 7, 1, 8, 0, 10, 0
 bt1 trim1 0 v={vdd}*pwl(v(path), 0, 0, 1, 0, 2, 1, 3, 0, 6, 0, 7, 1, 8, 0, 10, 0)
 bt0 trim0 0 v={vdd}*pwl(v(path), 0, 0, 1, 1, 2, 0, 6, 0, 7, 1, 8, 0, 10, 0)
 bth trimh 0 v={vdd}*pwl(v(path), 0, 1, 8, 1, 9, 0, 10, 0)
+vrrl rrl 0 0
 vip inp 0 0.35
 vin inn 0 0.35
 
@@ -44,7 +45,7 @@ can an gn_ota 1
 iout outn outp dc 0 ac 0
 
 * DUT
-xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh cmp pok
+xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh rrl cmp pok
 + gp_net gp_ota gn_net gn_ota vdd 0 vouchop_amp
 cloadp outp 0 2p
 cloadn outn 0 2p
