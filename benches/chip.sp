@@ -45,7 +45,10 @@ rlt2 ltrim2 trim2 100
 rlt1 ltrim1 trim1 100
 rlt0 ltrim0 trim0 100
 rlth ltrimh trimh 100
-vrrl rrl 0 {vdd}
+
+* mode pin: the ripple-reduction loop runs unless a row sets rrl=0
+.param rrl=1
+vrrl rrl 0 {rrl*vdd}
 
 * DUT
 xdut pinp pinn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh rrl cmp pok vdd 0 vouchop

@@ -45,6 +45,8 @@ rlt2 ltrim2 trim2 100
 rlt1 ltrim1 trim1 100
 rlt0 ltrim0 trim0 100
 rlth ltrimh trimh 100
+
+* mode pin: the ripple-reduction loop runs
 vrrl rrl 0 {vdd}
 
 * DUT
@@ -68,7 +70,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn inp inn clk_chop clk_cal en ready trim5 trim4 trim3 trim2 trim1 trim0
-tran 20n 562u 0 100n
+tran 20n 662u 0 100n
 wrdata chip.txt v(outp) v(outn) v(inp) v(inn) v(clk_chop) v(clk_cal) v(en) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

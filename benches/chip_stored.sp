@@ -46,6 +46,8 @@ rlt2 ltrim2 trim2 100
 rlt1 ltrim1 trim1 100
 rlt0 ltrim0 trim0 100
 rlth ltrimh trimh 100
+
+* mode pin: the ripple-reduction loop runs
 vrrl rrl 0 {vdd}
 
 * DUT

@@ -14,12 +14,14 @@ rclk clk0 clk_chop 100
 vcal cal0 0 pwl(0 {vdd} 5u {vdd} 5.003u 0 52u 0 52.003u {vdd} 55u {vdd} 55.003u 0)
 rcal cal0 cal 100
 
-xdut clk_chop cal phs phx c1_aa c1_bb c1_ab c1_ba tie part vdd 0 vouchop_phases
+xdut clk_chop cal phs phx c1_aa c1_bb c1_ab c1_ba tie part ch3s ch3x vdd 0 vouchop_phases
 
-* CH2 and CH3 gates on phs and phx, and wire
+* CH2 gates on phs and phx, CH3 gates on ch3s and ch3x, and wire
 vmid mid 0 0.6
 xch2 mid mid mid mid phs phs phx phx 0 vouchop_chopper
-xch3 mid mid mid mid phs phs phx phx 0 vouchop_chopper
+xch3 mid mid mid mid ch3s ch3s ch3x ch3x 0 vouchop_chopper
+cwire_ch3s ch3s 0 10f
+cwire_ch3x ch3x 0 10f
 cwire_phs phs 0 20f
 cwire_phx phx 0 20f
 
@@ -49,7 +51,7 @@ cwire_part part 0 20f
 
 .control
 set num_threads=1
-save v(phs) v(phx) v(c1_aa) v(c1_bb) v(c1_ab) v(c1_ba) v(tie) v(part) i(vsup)
+save v(phs) v(phx) v(c1_aa) v(c1_bb) v(c1_ab) v(c1_ba) v(tie) v(part) v(ch3s) v(ch3x) i(vsup)
 tran 1n 100u 0 100n
 let failures = 0
 
@@ -57,16 +59,16 @@ let failures = 0
 let bad_levels = 0
 foreach sample 4.5u 15u 25u 54u
   if $sample eq 15u
-    compose want values 1 0 1 1 0 0 0 0
+    compose want values 1 0 1 1 0 0 0 0 1 0
   else
     if $sample eq 25u
-      compose want values 0 1 0 0 1 1 0 0
+      compose want values 0 1 0 0 1 1 0 0 0 1
     else
-      compose want values 1 0 1 0 1 0 1 1
+      compose want values 1 0 1 0 1 0 1 1 1 0
     end
   end
   let k = 0
-  foreach signal phs phx c1_aa c1_bb c1_ab c1_ba tie part
+  foreach signal phs phx c1_aa c1_bb c1_ab c1_ba tie part ch3s ch3x
     let level = -999
     meas tran level find v($signal) at=$sample > /dev/null
     if level lt -900
@@ -138,6 +140,32 @@ end
 let dead_time_ns = dead_min / 1n
 let dead_time_max_ns = dead_max / 1n
 
+* CH3 overlap: the pair that closes turns on before the other turns off, at every edge
+let overlap_min = 1
+foreach edge 10u 30u 50u 70u 90u
+  let s_on = -999
+  let x_off = -999
+  meas tran s_on when v(ch3s)=$&half rise=1 td=$edge > /dev/null
+  meas tran x_off when v(ch3x)=$&half fall=1 td=$edge > /dev/null
+  if (s_on lt -900) or (x_off lt -900)
+    let failures = failures + 1
+  end
+  compose low values overlap_min x_off-s_on
+  let overlap_min = vecmin(low)
+end
+foreach edge 20u 40u 60u 80u
+  let x_on = -999
+  let s_off = -999
+  meas tran x_on when v(ch3x)=$&half rise=1 td=$edge > /dev/null
+  meas tran s_off when v(ch3s)=$&half fall=1 td=$edge > /dev/null
+  if (x_on lt -900) or (s_off lt -900)
+    let failures = failures + 1
+  end
+  compose low values overlap_min s_off-x_on
+  let overlap_min = vecmin(low)
+end
+let ch3_overlap_ns = overlap_min / 1n
+
 * release order after cal falls, with the clock low and then high
 let step_min = 1
 let order_bad = 0
@@ -206,6 +234,7 @@ if failures gt 0
 else
   echo "dead_time_ns = $&dead_time_ns"
   echo "dead_time_max_ns = $&dead_time_max_ns"
+  echo "ch3_overlap_ns = $&ch3_overlap_ns"
   echo "release_order_ok = $&release_order_ok"
   echo "release_step_ns = $&release_step_ns"
   echo "entry_order_ok = $&entry_order_ok"

@@ -4,17 +4,16 @@
 
 * bias and phases
 xbias ib vocm vbn vcn vcp vbt vbr pok vdd vss vouchop_bias
-xphase clk_chop cal phs phx c1_aa c1_bb c1_ab c1_ba tie part vdd vss vouchop_phases
+xphase clk_chop cal phs phx c1_aa c1_bb c1_ab c1_ba tie part ch3s ch3x vdd vss vouchop_phases
 
 * input chopper and feedback network
-* Four quads in parallel charge the 8 pF of Cin in about 30 ns, so the gain loses 0.3 % to each chopper edge rather than 1 %.
+* One quad with the 1 kOhm source gives the Cin plates a time constant near 90 ns, which the
+* series resistors in vouchop_capnet match on the Cfb plates. Four quads settled the input in
+* 30 ns, well before the feedback charge, and left a spike at the outputs on every edge.
 xch1a inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
-xch1b inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
-xch1c inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
-xch1d inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
 xnet cinp cinn gp_net gn_net ch2p ch2n vocm tie part vbr vdd vss vouchop_capnet
-* CH2 as four quads too, so that with the part switch it stays near 80 kOhm at 0.7 V at ss_cold,
-* where the R_on·Cfb pole must sit ten times above the 190 kHz loop crossing.
+* CH2 as four quads, so that its own resistance stays small against the series resistors and
+* changes the feedback time constant little with the output level.
 xch2a outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
 xch2b outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
 xch2c outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
@@ -25,7 +24,7 @@ xs1 gp_ota gn_ota o1 o2 f1 f2 vbn ib vcn vcp vcmfb vdd vss vouchop_stage1
 xdac f1 f2 trim5 trim4 trim3 trim2 trim1 trim0 trimh vbt vdd vss vouchop_trimdac
 
 * demodulator and second stage
-xch3 o1 o2 g1 g2 phs phs phx phx vss vouchop_chopper
+xch3 o1 o2 g1 g2 ch3s ch3s ch3x ch3x vss vouchop_chopper
 xs2 g1 g2 outp outn bal ib vdd vss vouchop_stage2
 xcm outp outn vocm vcmfb vbn vdd vss vouchop_cmfb
 

@@ -1,6 +1,6 @@
 * vouchop chopper phase generator with calibration sequencing
 
-.subckt vouchop_phases clk_chop cal phs phx c1_aa c1_bb c1_ab c1_ba tie part vdd vss
+.subckt vouchop_phases clk_chop cal phs phx c1_aa c1_bb c1_ab c1_ba tie part ch3s ch3x vdd vss
 
 * clock input
 * small logic devices here and below, the loads are a few fF
@@ -118,8 +118,13 @@ xphx_late_n phx_late phx_slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p
 xphx_late_p phx_late phx_slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * CH1 straight gates
-xc1_aa_n c1_aa phs_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xc1_aa_p c1_aa phs_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* c1_aa is the same NOR as c1_bb with its second input held low, so that both plates of Cin
+* reconnect together. A plain inverter closed its switch about 1 ns sooner, and the 67 mV that
+* the opening switches take from the floating plates came back to one plate first.
+xc1_aa_na c1_aa phs_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc1_aa_nb c1_aa vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc1_aa_pa c1_aa_mid phs_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc1_aa_pb c1_aa vss c1_aa_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc1_bb_na c1_bb phs_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xc1_bb_nb c1_bb block vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xc1_bb_pa c1_bb_mid phs_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -130,8 +135,20 @@ xc1_ab_na c1_ab phx_n c1_ab_mid vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p a
 xc1_ab_nb c1_ab_mid cross_cal_n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xc1_ab_pa c1_ab phx_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc1_ab_pb c1_ab cross_cal_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xc1_ba_n c1_ba phx_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xc1_ba_p c1_ba phx_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* c1_ba is the same NAND as c1_ab with its second input held high
+xc1_ba_na c1_ba phx_n c1_ba_mid vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xc1_ba_nb c1_ba_mid vdd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xc1_ba_pa c1_ba phx_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xc1_ba_pb c1_ba vdd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* CH3 gates, each on while the other phase is low
+* CH3 closes both pairs through the dead time instead of opening them, so o1 and o2 never float.
+* Left open, they ran to 145 mV apart on the first stage's response to the edge and dumped that
+* onto g1 and g2 when the switches closed.
+xch3s_n ch3s phx vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xch3s_p ch3s phx vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xch3x_n ch3x phs vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xch3x_p ch3x phs vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * estimated wire load
 cw_clkn clkn vss 2f
@@ -167,6 +184,8 @@ cw_phx_slow phx_slow vss 2f
 cw_phx_late phx_late vss 2f
 cw_c1_bb_mid c1_bb_mid vss 1f
 cw_c1_ab_mid c1_ab_mid vss 1f
+cw_c1_aa_mid c1_aa_mid vss 1f
+cw_c1_ba_mid c1_ba_mid vss 1f
 cw_phs phs vss 2f
 cw_phx phx vss 2f
 cw_c1_aa c1_aa vss 2f
@@ -175,5 +194,7 @@ cw_c1_ab c1_ab vss 2f
 cw_c1_ba c1_ba vss 2f
 cw_tie tie vss 2f
 cw_part part vss 2f
+cw_ch3s ch3s vss 2f
+cw_ch3x ch3x vss 2f
 
 .ends vouchop_phases

@@ -154,11 +154,31 @@ def flip_windows(chop, flip, periods, discard):
     return float(chop[k0 - periods]), plus, minus
 
 
+# Edge ripple
+
+def edge_ripple(t, output, chop):
+    """Peak-to-peak deviation of the output from the mean of its own period, over whole periods.
+
+    chop holds the rising clk_chop edges that bound the periods. An ADC that samples at an
+    arbitrary time sees this on top of the period average: the spikes at the chopping edges and
+    whatever square wave is left.
+    """
+    low, high = math.inf, -math.inf
+    for start, stop in zip(chop[:-1], chop[1:]):
+        _, values = window(t, output, start, stop)
+        deviation = values - mean(t, output, start, stop)
+        low, high = min(low, float(deviation.min())), max(high, float(deviation.max()))
+    return high - low
+
+
 # Chip mode
 
-def measure_chip(waves, flip, periods, discard, vdd=None):
+def measure_chip(waves, flip, periods, discard, vdd=None, edge_periods=5, step_period=None):
     if not 0 <= discard < periods:
         raise MeasureError(f"--discard {discard} must be at least 0 and below --periods {periods}")
+    if not 0 < edge_periods <= periods - discard:
+        raise MeasureError(f"--edge-periods {edge_periods} must be at least 1 and at most "
+                           f"the {periods - discard} kept periods")
     t = waves["time"]
     enable, ready, cycles = startup(waves, vdd)
 
@@ -181,6 +201,18 @@ def measure_chip(waves, flip, periods, discard, vdd=None):
         raise MeasureError("the output does not change across the flip")
     offset = (out_plus + out_minus) / (2 * gain) - (in_plus + in_minus) / 2
     ripple = max(np.ptp(window(t, output, *span)[1]) for span in (plus, minus))
+
+    # Edge ripple over the last periods of each window, where the ripple-reduction loop has settled
+    k_plus, k_minus = np.searchsorted(chop, plus[1]), np.searchsorted(chop, minus[1])
+    edge = max(edge_ripple(t, output, chop[k - edge_periods:k + 1]) for k in (k_plus, k_minus))
+
+    # Square wave one period long, step_period periods after the flip
+    step_square = None
+    if step_period is not None:
+        k_flip = np.searchsorted(chop, plus[1])
+        if k_flip + step_period + 1 >= chop.size:
+            raise MeasureError(f"the record ends before period {step_period} after the flip")
+        step_square = square_wave(t, output, chop, k_flip + step_period, k_flip + step_period + 1)
     out_cm = ((integral(t, common, *plus) + integral(t, common, *minus))
               / (plus[1] - plus[0] + minus[1] - minus[0]))
 
@@ -193,14 +225,18 @@ def measure_chip(waves, flip, periods, discard, vdd=None):
             raise MeasureError(f"{bit} is at {value:.4g} V at {plus[1]:.9g} s, not a clean logic level")
         code = 2 * code + (value > level / 2)
 
-    return {
+    figures = {
         "gain_vv": gain,
         "offset_uv": offset * 1e6,
         "ripple_mvpp": ripple * 1e3,
+        "edge_mvpp": edge * 1e3,
         "out_cm_mv": out_cm * 1e3,
         "ready_cycles": cycles,
         "code": code,
     }
+    if step_square is not None:
+        figures["step_square_mvpp"] = step_square * 1e3
+    return figures
 
 
 # Trim mode
@@ -285,6 +321,10 @@ def main(argv=None):
                       help="chopping periods in each window, the discarded ones included (default 11)")
     chip.add_argument("--discard", type=int, default=1,
                       help="periods dropped at the start of each window (default 1)")
+    chip.add_argument("--edge-periods", type=int, default=5,
+                      help="periods at the end of each window that the edge ripple reads (default 5)")
+    chip.add_argument("--step-period", type=int, metavar="K",
+                      help="also print the square wave over the K-th period after the flip")
 
     trim = modes.add_parser("trim", help="offset before and after calibration, ready time, balance")
     trim.add_argument("file", help="wrdata file of the trim bench")
@@ -316,7 +356,8 @@ def main(argv=None):
             if not math.isfinite(args.flip):
                 raise MeasureError(f"--flip {args.flip} is not a time")
             waves = read_waves(args.file, CHIP_COLUMNS)
-            figures = measure_chip(waves, args.flip, args.periods, args.discard, args.vdd)
+            figures = measure_chip(waves, args.flip, args.periods, args.discard, args.vdd,
+                                   args.edge_periods, args.step_period)
         elif args.mode == "ripple":
             waves = read_waves(args.file, RIPPLE_COLUMNS)
             figures = measure_ripple(waves, args.zero, args.held, args.periods, args.discard, args.vdd)

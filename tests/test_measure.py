@@ -106,7 +106,7 @@ def chop_edge(k):
 
 def chip_record(path, gain=15.9, offset=37e-6, plus=2e-3, minus=-2e-3, ripple=(0.75e-3, 0.9e-3),
                 common=0.6012, drift=50.0, flip_edge=13, chop_edges=27, code=41, tau=None,
-                en_at=5.3 * US, ready_at=40 * US + 5e-9, bit_levels=None):
+                en_at=5.3 * US, ready_at=40 * US + 5e-9, bit_levels=None, spike_at=None):
     """Chip bench: clk_chop rises at 50 us + k * 20 us and the input steps at edge `flip_edge`."""
     stop = chop_edge(chop_edges) - CHOP / 4
     flip = chop_edge(flip_edge)
@@ -132,7 +132,10 @@ def chip_record(path, gain=15.9, offset=37e-6, plus=2e-3, minus=-2e-3, ripple=(0
                 late = t > at
                 settled[late] += step * (1 - np.exp(-(t[late] - at) / tau))
         square = columns["ripple"] * (2 * columns["clk_chop"] / VDD - 1)
-        return gain * (settled + offset) + square
+        spike = np.zeros_like(t)
+        if spike_at is not None:
+            spike[np.abs(t - spike_at) < 0.3 * US] = 5e-3
+        return gain * (settled + offset) + square + spike
 
     record.curve("diff", differential)
     record.curve("outp", lambda t, c: common + drift * t + c["diff"] / 2)
@@ -140,6 +143,8 @@ def chip_record(path, gain=15.9, offset=37e-6, plus=2e-3, minus=-2e-3, ripple=(0
     if tau is not None:
         record.dense(start, start + 20 * tau, tau / 50)
         record.dense(flip, flip + 20 * tau, tau / 50)
+    if spike_at is not None:
+        record.dense(spike_at - 0.5 * US, spike_at + 0.5 * US, 0.05 * US)
 
     # Trim bits walk through a search before ready and hold the code after it
     for i, bit in enumerate(TRIM_BITS):
@@ -286,6 +291,41 @@ def test_chip_discard_removes_the_settling_bias(tmp_path):
     assert raw_error > 5.0
     assert abs(kept["gain_vv"] / 15.9 - 1) < 1e-4
     assert abs(raw["gain_vv"] / 15.9 - 1) > 3e-3
+
+
+@pytest.mark.parametrize("ripple", [(0.75e-3, 0.9e-3), (0.9e-3, 0.75e-3)])
+def test_chip_edge_ripple_is_the_larger_window(tmp_path, ripple):
+    flip = chip_record(tmp_path / "chip.txt", ripple=ripple)
+    got = figures("chip", tmp_path / "chip.txt", "--flip", flip)
+    assert got["edge_mvpp"] == pytest.approx(2 * max(ripple) * 1e3, rel=1e-6)
+
+
+def test_chip_edge_ripple_reads_the_last_periods(tmp_path):
+    # A 5 mV spike in period 8 after the flip counts, one in period 2 does not. The spike lifts its
+    # own period's mean as much as its low half, so it adds exactly 5 mV to the 1 mV square wave.
+    ripple = (0.5e-3, 0.5e-3)
+    flip = chip_record(tmp_path / "late.txt", ripple=ripple, spike_at=chop_edge(13 + 8) + 0.5 * US)
+    late = figures("chip", tmp_path / "late.txt", "--flip", flip)
+    assert late["edge_mvpp"] == pytest.approx(6.0, rel=1e-6)
+    flip = chip_record(tmp_path / "early.txt", ripple=ripple, spike_at=chop_edge(13 + 2) + 0.5 * US)
+    early = figures("chip", tmp_path / "early.txt", "--flip", flip)
+    assert early["edge_mvpp"] == pytest.approx(1.0, rel=1e-6)
+    counted = figures("chip", tmp_path / "early.txt", "--flip", flip, "--edge-periods", 10)
+    assert counted["edge_mvpp"] > 5.0
+
+
+def test_chip_edge_periods_beyond_the_window_fail(tmp_path):
+    flip = chip_record(tmp_path / "chip.txt")
+    assert "--edge-periods" in fails("chip", tmp_path / "chip.txt", "--flip", flip, "--edge-periods", 11)
+    assert "--edge-periods" in fails("chip", tmp_path / "chip.txt", "--flip", flip, "--edge-periods", 0)
+
+
+def test_chip_step_square_wave(tmp_path):
+    flip = chip_record(tmp_path / "chip.txt", ripple=(0.4e-3, 1.3e-3), chop_edges=30)
+    got = figures("chip", tmp_path / "chip.txt", "--flip", flip, "--step-period", 15)
+    assert got["step_square_mvpp"] == pytest.approx(2.6, rel=1e-4)
+    assert "step_square_mvpp" not in figures("chip", tmp_path / "chip.txt", "--flip", flip)
+    assert "period 16" in fails("chip", tmp_path / "chip.txt", "--flip", flip, "--step-period", 16)
 
 
 def test_chip_bit_between_levels_fails(tmp_path):
