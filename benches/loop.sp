@@ -54,31 +54,35 @@ set num_threads=1
 save outp outn gp_net gn_net gp_ota gn_ota
 op
 
-* loop gain, phase taken from 1 kHz
+* loop gain, phase continuous from 1 kHz
+* cph starts from the principal phase at 1 kHz, where the dominant pole already holds a negative
+* loop near -90 deg, and follows it without jumps up to the crossing. No branch is picked by hand,
+* since a loop can sit on either side of -90 deg there.
 ac dec 20 1k 100meg
 let vf = v(gp_ota) - v(gn_ota)
 let vr = v(gp_net) - v(gn_net)
 let tl = -vr/vf
 let ph = cph(tl)
-let ph0 = ph[0]
-if ph0 > 1.5708
-  let ph = ph - 2*pi
-end
-if ph0 < -1.5708
-  let ph = ph + 2*pi
-end
 let tdb = db(tl)
 meas ac fc when tdb=0 fall=1
+let phc = 1e9
 meas ac phc find ph when tdb=0 fall=1
-* A positive loop starts at -180 deg here, so its margin comes out negative.
 let pm = 180 + phc*180/pi
 meas ac tmag10k find tdb at=10k
 let vo = v(outp) - v(outn)
 let bmag = abs(vr/vo)
 meas ac beta find bmag at=10k
+
+* margin only between 0 and 180 deg
+* Anything else prints as a failed measure: a positive loop reads 180 deg off, and a crossing
+* that was not found leaves phc at 1e9, since a failed meas keeps the old value.
+set pm_text = failed
+if pm > 0 & pm < 180
+  set pm_text = "$&pm"
+end
 echo "loop_gain_db = $&tmag10k"
 echo "crossing_hz = $&fc"
-echo "pm_deg = $&pm"
+echo "pm_deg = $pm_text"
 echo "beta = $&beta"
 
 * closed-loop response with the joints at zero

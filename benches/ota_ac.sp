@@ -62,19 +62,23 @@ set num_threads=1
 * offset at every code, from code 0 (every unit on f1) to 63
 * The step is taken between each pair of adjacent codes, since the MSB transition alone hides
 * the others. Each half is swept outward from mid-scale, the balanced state, where the first
-* operating point is easiest. Ten sweep points to a code; each sweep ends half a point past its
-* last code so that rounding keeps that code.
-dc vcode 32 -0.05 -0.1
+* operating point is easiest. Each sweep ends half a point past its last code so that rounding
+* keeps that code.
+* Twenty sweep points to a code. With ten, fast devices at -40 C and 1.26 V, a bit inverter's output
+* crossed most of the supply in one point and the next point found no operating point at all
+* (failure note "ota_ac sweep stopped with fast devices at -40 C").
+dc vcode 32 -0.025 -0.05
 let vlo = v(gp_ota) - v(gn_ota)
-dc vcode 32 63.05 0.1
+dc vcode 32 63.025 0.05
 let vhi = v(gp_ota) - v(gn_ota)
-* vlo[10k] is code 32-k and vhi[10k] is code 32+k; vlo stays with the first sweep's plot
+* vlo[n k] is code 32-k and vhi[n k] is code 32+k; vlo stays with the first sweep's plot
 let vlo = dc1.vlo
+let n = 20
 let lsb_max = 0
 let lsb_min = 1
 let k = 0
 while k < 32
-    let step = abs(vlo[10*k] - vlo[10*k+10])
+    let step = abs(vlo[n*k] - vlo[n*k+n])
     if step > lsb_max
         let lsb_max = step
     end
@@ -85,7 +89,7 @@ while k < 32
 end
 let k = 0
 while k < 31
-    let step = abs(vhi[10*k+10] - vhi[10*k])
+    let step = abs(vhi[n*k+n] - vhi[n*k])
     if step > lsb_max
         let lsb_max = step
     end
@@ -96,8 +100,8 @@ while k < 31
 end
 let lsb_mv = 1000*lsb_max
 let lsb_min_mv = 1000*lsb_min
-let range_low = abs(vlo[320] - vlo[0])
-let range_high = abs(vhi[310] - vhi[0])
+let range_low = abs(vlo[32*n] - vlo[0])
+let range_high = abs(vhi[31*n] - vhi[0])
 let range_mv = 1000*range_low
 if range_high < range_low
     let range_mv = 1000*range_high
