@@ -8,12 +8,12 @@ temperature range, at 1.14 V and 1.26 V. Passives stay at the process corner's o
 | Bench | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | ota_ac | slow devices at 85 C | OTA DC open-loop gain, chopper held | at least 66 | 73.527 | dB | ss_cold temp=85.0 vdd=1.14 | 73.527 | 80.816 | met on the schematic |
-| ota_ac | slow devices at 85 C | trim DAC step referred to the input | at most 0.4 | 0.39554 | mV | ss_cold temp=85.0 vdd=1.26 | 0.38677 | 0.39554 | met on the schematic |
-| ota_ac | fast devices at -40 C | OTA DC open-loop gain, chopper held | at least 66 |  | dB |  |  |  | not measured |
-| ota_ac | fast devices at -40 C | trim DAC step referred to the input | at most 0.4 |  | mV |  |  |  | not measured |
+| ota_ac | slow devices at 85 C | trim DAC step referred to the input | at most 0.4 | 0.39555 | mV | ss_cold temp=85.0 vdd=1.26 | 0.38677 | 0.39555 | met on the schematic |
+| ota_ac | fast devices at -40 C | OTA DC open-loop gain, chopper held | at least 66 | 86.831 | dB | ff_hot temp=-40.0 vdd=1.14 | 86.831 | 88.712 | met on the schematic |
+| ota_ac | fast devices at -40 C | trim DAC step referred to the input | at most 0.4 | 0.3201 | mV | ff_hot temp=-40.0 vdd=1.26 | 0.31067 | 0.3201 | met on the schematic |
 | loop | slow devices at 85 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 96.287 | deg | ss_cold temp=85.0 vdd=1.14 | 96.287 | 96.436 | met on the schematic |
 | loop | slow devices at 85 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 9.1028 | Hz | ss_cold temp=85.0 vdd=1.26 | 8.3382 | 9.1028 | met on the schematic |
-| loop | fast devices at -40 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 98.472 | deg | ff_hot temp=-40.0 vdd=1.14 | 98.472 | 458.58 | met on the schematic |
+| loop | fast devices at -40 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 98.472 | deg | ff_hot temp=-40.0 vdd=1.14 | 98.472 | 98.583 | met on the schematic |
 | loop | fast devices at -40 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 204.01 | Hz | ff_hot temp=-40.0 vdd=1.26 | 180.5 | 204.01 | missed on the schematic |
 | cm_step | slow devices at 85 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 0 | % | ss_cold temp=85.0 vdd=1.14 | 0 | 0 | met on the schematic |
 | cm_step | fast devices at -40 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 15.504 | % | ff_hot temp=-40.0 vdd=1.26 | 12.574 | 15.504 | met on the schematic |

@@ -16,6 +16,6 @@ Fix, in the bench only: each half of the code range is swept outward from mid-sc
 balanced state, and between two codes the bits move linearly from one code's levels to the
 next in ten sweep points, so that each point starts near its neighbour's solution. The offsets
 are read at the whole codes. The circuit is unchanged and no nodeset was added. This converges
-at ss_cold, tt and ff_hot. With fast devices at -40 C and 1.26 V the sweep still stops at a
-transient operating point (`make crossings`), so that crossing's ota_ac figures are missing from
-doc/crossings.md and the case is listed in signoff/pending.
+at ss_cold, tt and ff_hot. With fast devices at -40 C and 1.26 V the sweep still stopped
+(`make crossings`), until it was given twenty points to a code (failure note "ota_ac sweep
+stopped with fast devices at -40 C").
