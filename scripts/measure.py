@@ -205,6 +205,7 @@ def measure_chip(waves, flip, periods, discard, vdd=None, edge_periods=5, step_p
     # Edge ripple over the last periods of each window, where the ripple-reduction loop has settled
     k_plus, k_minus = np.searchsorted(chop, plus[1]), np.searchsorted(chop, minus[1])
     edge = max(edge_ripple(t, output, chop[k - edge_periods:k + 1]) for k in (k_plus, k_minus))
+    square = max(square_wave(t, output, chop, k - edge_periods, k) for k in (k_plus, k_minus))
 
     # Square wave one period long, step_period periods after the flip
     step_square = None
@@ -230,6 +231,7 @@ def measure_chip(waves, flip, periods, discard, vdd=None, edge_periods=5, step_p
         "offset_uv": offset * 1e6,
         "ripple_mvpp": ripple * 1e3,
         "edge_mvpp": edge * 1e3,
+        "square_mvpp": square * 1e3,
         "out_cm_mv": out_cm * 1e3,
         "ready_cycles": cycles,
         "code": code,

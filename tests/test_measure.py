@@ -298,6 +298,7 @@ def test_chip_edge_ripple_is_the_larger_window(tmp_path, ripple):
     flip = chip_record(tmp_path / "chip.txt", ripple=ripple)
     got = figures("chip", tmp_path / "chip.txt", "--flip", flip)
     assert got["edge_mvpp"] == pytest.approx(2 * max(ripple) * 1e3, rel=1e-6)
+    assert got["square_mvpp"] == pytest.approx(2 * max(ripple) * 1e3, rel=1e-4)
 
 
 def test_chip_edge_ripple_reads_the_last_periods(tmp_path):
@@ -310,6 +311,7 @@ def test_chip_edge_ripple_reads_the_last_periods(tmp_path):
     flip = chip_record(tmp_path / "early.txt", ripple=ripple, spike_at=chop_edge(13 + 2) + 0.5 * US)
     early = figures("chip", tmp_path / "early.txt", "--flip", flip)
     assert early["edge_mvpp"] == pytest.approx(1.0, rel=1e-6)
+    assert late["square_mvpp"] == pytest.approx(1.0, rel=1e-4)
     counted = figures("chip", tmp_path / "early.txt", "--flip", flip, "--edge-periods", 10)
     assert counted["edge_mvpp"] > 5.0
 

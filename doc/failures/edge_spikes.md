@@ -1,0 +1,58 @@
+# Spikes at the chopping edges
+
+At +2 mV input the outputs jumped by about 12 mV towards zero at every chopping edge and took
+some 50 ns to return, so the output ripple was 15.6 mVpp at tt where the square wave of the
+residual offset was only 3.2 mVpp. A chip bench at tt with gp, gn, o1, o2, g1, g2 and the plates
+of Cin and Cfb saved showed three things.
+
+- The gate drivers of CH1 were not matched. c1_aa was an inverter and c1_bb a NOR, so one Cin
+  plate reconnected about 1 ns before the other. The opening switches had pulled both floating
+  plates 67 mV down, and that charge came back to one plate first.
+- CH3 opened with CH1 and CH2, so o1 and o2 floated for the 9 ns dead time. The first stage
+  drove them 145 mV apart on its response to the edge, and CH3 dumped that on g1 and g2.
+- The main cause was timing. CH1 and CH2 move equal and opposite charges into gp and gn at every
+  edge, 8 pF times the input swing against 0.49 pF times the output swing. Four CH1 quads and the
+  1 kOhm source settle the input plates in about 27 ns, but four CH2 quads and the part switch
+  settled the feedback plates in about 7 ns. For 20 ns the virtual ground carried the feedback
+  charge alone, up to 12 mV between gp and gn, and the OTA answered it at full speed.
+
+## Attempts
+
+Each attempt is one chip bench run at tt on the schematic. The ripple figure is the edge ripple
+of `scripts/measure.py` (deviation of outp - outn from its own period average over the last five
+periods of each window), which still holds the 3.1 mVpp square wave of the residual offset
+because the ripple-reduction loop was not yet in the circuit.
+
+| Attempt | Change | Edge ripple |
+|---|---|---|
+| before | four CH1 quads, CH2 straight to the part switch | 16.0 mVpp (15.5 over the period from 380 us) |
+| 1 | CH1 drivers matched, CH3 on overlapping phases of its own | 15.5 mVpp over the period from 380 us (a run stopped at 420 us) |
+| 2 | 40 kOhm in series with each Cfb, so its plates settle in about 27 ns as the input does | 7.2 mVpp |
+| 3 | one CH1 quad (about 90 ns) and 160 kOhm in series with each Cfb | 4.7 mVpp |
+
+Attempt 1 removed the plate mismatch and the o1 float, but the spike stayed, because the
+feedback charge still came first. Attempt 2 matched the two time constants and halved the
+spike. Attempt 3 slowed both, which lowers the current that the outputs must supply to the Cfb
+plates. With the residual offset nulled by a bench source in the OTA input joint, the same
+circuit gives 1.8 mVpp at +-2 mV: a 1.3 mV step within 2 ns of the edge that decays over about
+200 ns, and a 0.3 mV undershoot over the next microsecond. Moving the resistors to the output
+side of CH2, or raising them to 200 kOhm, did not help (4.8 and 5.2 mVpp with the square wave).
+
+## What is left
+
+The remaining step has the size of the charge that the switched CH2 node (its junctions, its
+wire and the end of the series resistor, about 20 fF) shares with the 2 pF loads when CH2
+swaps 64 mV between the outputs. A slower feedback path needs a slower input path, and the
+input path can only be slowed by resistance in series with Cin, which adds its thermal noise
+to the input: one CH1 quad already takes the .noise estimate from 38.0 to 42.3 nV/rtHz at
+ff_hot. A larger series resistor on the Cfb side also lowers the feedback pole, which sits near
+2 MHz, ten times the loop crossing, with 160 kOhm. The edge ripple row stays listed in
+`signoff/pending` with its best figure.
+
+## Fix kept
+
+CH1 as one quad with matched NOR and NAND gate drivers, 160 kOhm rppd in series with each Cfb
+in vouchop_capnet, and CH3 on its own phases (ch3s and ch3x from vouchop_phases), which overlap
+through the dead time so that o1 and o2 never float. On the schematic the chip gain at tt moved
+from 15.915 to 16.003 V/V, because the edges no longer pull the output towards zero, and the
+.noise estimate at ff_hot from 38.0 to 42.3 nV/rtHz.
