@@ -11,13 +11,13 @@ xphase clk_chop cal phs phx c1_aa c1_bb c1_ab c1_ba tie part ch3s ch3x vdd vss v
 * series resistors in vouchop_capnet match on the Cfb plates. Four quads settled the input in
 * 30 ns, well before the feedback charge, and left a spike at the outputs on every edge.
 xch1a inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba vss vouchop_chopper
-xnet cinp cinn gp_net gn_net ch2p ch2n vocm tie part vbr vdd vss vouchop_capnet
+xnet cinp cinn gp_net gn_net outp outn fop fon ch2p ch2n vocm tie part vbr vdd vss vouchop_capnet
 * CH2 as four quads, so that its own resistance stays small against the series resistors and
 * changes the feedback time constant little with the output level.
-xch2a outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
-xch2b outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
-xch2c outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
-xch2d outp outn ch2p ch2n phs phs phx phx vss vouchop_chopper
+xch2a fop fon ch2p ch2n phs phs phx phx vss vouchop_chopper
+xch2b fop fon ch2p ch2n phs phs phx phx vss vouchop_chopper
+xch2c fop fon ch2p ch2n phs phs phx phx vss vouchop_chopper
+xch2d fop fon ch2p ch2n phs phs phx phx vss vouchop_chopper
 
 * first stage and trim
 xs1 gp_ota gn_ota o1 o2 f1 f2 vbn ib vcn vcp vcmfb vdd vss vouchop_stage1

@@ -1,5 +1,5 @@
 * vouchop feedback network
-.subckt vouchop_capnet cinp cinn gp gn ch2p ch2n vocm tie part vbt vdd vss
+.subckt vouchop_capnet cinp cinn gp gn outp outn fop fon ch2p ch2n vocm tie part vbt vdd vss
 
 * input capacitors, 16 units a side
 * One 0.49 pF unit is shared with Cfb so that the gain of 16 is a ratio of equal units.
@@ -44,11 +44,14 @@ xcfbn fbn gp cap_cmim w=18u l=18u
 * part switches, Cfb free plate to CH2 or to vocm
 xpartbp partb part vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpartbn partb part vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* series resistors, 160 kOhm, so the Cfb plates settle with the Cin plates' time constant
+* series resistors, 160 kOhm in two halves, so the Cfb plates settle with the Cin plates' time constant
 * The charges that CH1 and CH2 move at each edge then reach gp and gn together and cancel. The
-* feedback pole is near 2 MHz, ten times the loop crossing at tt.
-xrfp ch2p ch2rp vss rppd w=0.5u l=310u
-xrfn ch2n ch2rn vss rppd w=0.5u l=310u
+* feedback pole is near 2 MHz, ten times the loop crossing at tt. The half on the output side
+* keeps the node that CH2 swaps from sharing its charge with the loads.
+xrop outp fop vss rppd w=0.5u l=155u
+xron outn fon vss rppd w=0.5u l=155u
+xrfp ch2p ch2rp vss rppd w=0.5u l=155u
+xrfn ch2n ch2rn vss rppd w=0.5u l=155u
 * The switches to CH2 pass the output swing, so they are four times the vocm switches.
 xsfp ch2rp partb fbp vss sg13_lv_nmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
 xsfn ch2rn partb fbn vss sg13_lv_nmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
@@ -92,4 +95,6 @@ cw7 vgr vss 5f
 cw8 partb vss 2f
 cw9 ch2rp vss 5f
 cw10 ch2rn vss 5f
+cw11 fop vss 5f
+cw12 fon vss 5f
 .ends vouchop_capnet

@@ -29,20 +29,26 @@ because the ripple-reduction loop was not yet in the circuit.
 | 1 | CH1 drivers matched, CH3 on overlapping phases of its own | 15.5 mVpp over the period from 380 us (a run stopped at 420 us) |
 | 2 | 40 kOhm in series with each Cfb, so its plates settle in about 27 ns as the input does | 7.2 mVpp |
 | 3 | one CH1 quad (about 90 ns) and 160 kOhm in series with each Cfb | 4.7 mVpp |
+| 4 | as 3, with the 160 kOhm split into two halves, one on each side of CH2 | 4.6 mVpp |
 
 Attempt 1 removed the plate mismatch and the o1 float, but the spike stayed, because the
 feedback charge still came first. Attempt 2 matched the two time constants and halved the
 spike. Attempt 3 slowed both, which lowers the current that the outputs must supply to the Cfb
-plates. With the residual offset nulled by a bench source in the OTA input joint, the same
-circuit gives 1.8 mVpp at +-2 mV: a 1.3 mV step within 2 ns of the edge that decays over about
-200 ns, and a 0.3 mV undershoot over the next microsecond. Moving the resistors to the output
-side of CH2, or raising them to 200 kOhm, did not help (4.8 and 5.2 mVpp with the square wave).
+plates. With the residual offset nulled by a bench source in the OTA input joint, attempt 3
+gives 1.81 mVpp at +-2 mV: a 1.3 mV step within 2 ns of the edge that decays over about 200 ns,
+and a 0.3 mV undershoot over the next microsecond. The step is the charge that the node CH2
+swaps (its junctions, its wire and the end of the resistor, about 20 fF) shares with the 2 pF
+loads. Attempt 4 puts half of the resistor between each output and CH2, so that node no longer
+sees the loads, and gives 1.64 mVpp the same way: a 1.0 mV bump 50 ns after the edge and a
+0.4 mV undershoot near 400 ns. Other variants on the same bench, with the residual offset
+nulled: 2 x 65 kOhm 2.63 mVpp, 2 x 55 kOhm 3.73 mVpp, 2 x 72.5 kOhm 1.81 mVpp, and attempt 3
+with two CH2 quads instead of four 1.83 mVpp. The bump (feedback charge early) and the
+undershoot (input charge early) trade against each other, because the two paths do not settle
+with the same shape, so no single resistor removes both.
 
 ## What is left
 
-The remaining step has the size of the charge that the switched CH2 node (its junctions, its
-wire and the end of the series resistor, about 20 fF) shares with the 2 pF loads when CH2
-swaps 64 mV between the outputs. A slower feedback path needs a slower input path, and the
+A slower feedback path, which would lower the bump, needs a slower input path, and the
 input path can only be slowed by resistance in series with Cin, which adds its thermal noise
 to the input: one CH1 quad already takes the .noise estimate from 38.0 to 42.3 nV/rtHz at
 ff_hot. A larger series resistor on the Cfb side also lowers the feedback pole, which sits near
@@ -51,8 +57,9 @@ ff_hot. A larger series resistor on the Cfb side also lowers the feedback pole, 
 
 ## Fix kept
 
-CH1 as one quad with matched NOR and NAND gate drivers, 160 kOhm rppd in series with each Cfb
-in vouchop_capnet, and CH3 on its own phases (ch3s and ch3x from vouchop_phases), which overlap
+CH1 as one quad with matched NOR and NAND gate drivers, 160 kOhm of rppd in series with each
+Cfb in vouchop_capnet (half between the output and CH2, half between CH2 and the part switch),
+and CH3 on its own phases (ch3s and ch3x from vouchop_phases), which overlap
 through the dead time so that o1 and o2 never float. On the schematic the chip gain at tt moved
 from 15.915 to 16.003 V/V, because the edges no longer pull the output towards zero, and the
 .noise estimate at ff_hot from 38.0 to 42.3 nV/rtHz.
