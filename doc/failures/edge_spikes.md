@@ -29,7 +29,7 @@ because the ripple-reduction loop was not yet in the circuit.
 | 1 | CH1 drivers matched, CH3 on overlapping phases of its own | 15.5 mVpp over the period from 380 us (a run stopped at 420 us) |
 | 2 | 40 kOhm in series with each Cfb, so its plates settle in about 27 ns as the input does | 7.2 mVpp |
 | 3 | one CH1 quad (about 90 ns) and 160 kOhm in series with each Cfb | 4.7 mVpp |
-| 4 | as 3, with the 160 kOhm split into two halves, one on each side of CH2 | 4.6 mVpp |
+| 4 | as 3, with the 160 kOhm split into two halves, one on each side of CH2 | 4.0 mVpp |
 
 Attempt 1 removed the plate mismatch and the o1 float, but the spike stayed, because the
 feedback charge still came first. Attempt 2 matched the two time constants and halved the
