@@ -2,7 +2,9 @@
 // We integrate the differential half of the circuit at a fixed step: CH1 drives Cin through the source
 // and switch resistance, the feedback network sums charge at the OTA input, and the OTA is a two-pole
 // integrator behind CH3 whose output stage drives the load and the Cfb plates through CH2. The logic pins
-// set the calibration configuration, the balance and the latch as the cells do.
+// set the calibration configuration, the balance and the latch as the cells do. The ripple-reduction loop
+// senses outp - outn through Cs into Gm3, demodulates in CH4 onto Cint, and feeds the held V_int through Gm4
+// into the fold nodes beside the trim. It is held at its null while cal is high or rrl is low.
 
 `timescale 1ns / 1ps
 
@@ -33,6 +35,15 @@ module vouchop_model #(
     parameter real LATCH_OFFSET    = 0.0,           // V, added to outp - outn at the latch
     parameter real VOCM            = 0.6,           // V, output common mode
     parameter real SWING           = 0.8,           // V, largest |outp - outn|
+    parameter real G_M1            = 2.0e-4,        // A/V, fold-node current referred to the input
+    parameter real G_M3            = 8.69e-7,       // A/V, outp - outn through Cs to the current into CH4
+    parameter real F_SENSE         = 100.0,         // Hz, high-pass corner of Cs
+    parameter real VOS3            = 0.0,           // V, Gm3's offset, referred to outp - outn
+    parameter real C_INT           = 1.0e-11,       // F, Cint as seen by a differential current
+    parameter real INT_SWING       = 0.5,           // V, largest |V_int|
+    parameter real G_M4            = 3.0e-6,        // A/V, correction current per volt of the held V_int
+    parameter real I_FULL4         = 2.2e-7,        // A, Gm4's full-scale differential current
+    parameter int  RELEASE_EDGES   = 2,             // phs rising edges from the end of a hold to the release
     parameter real TIME_STEP       = 1.0            // ns, integration step
 )
 (
@@ -45,9 +56,11 @@ module vouchop_model #(
     input  logic       strobe,
     input  logic [5:0] trim,
     input  logic       trimh,
+    input  logic       rrl,
     output real        outp,      // V
     output real        outn,
-    output logic       cmp
+    output logic       cmp,
+    output real        correction // V, Gm4's current referred to the input (no pin of the chip)
 );
 
     localparam real PI = 3.14159265358979;
@@ -73,6 +86,7 @@ module vouchop_model #(
     real y;     // Miller integrator
     real vout;  // outp - outn
     real output_decay;
+    real sense_decay;
 
     // chopper phase
     integer request;
@@ -80,6 +94,14 @@ module vouchop_model #(
     real    phase_change;
 
     real    trim_shift;
+
+    // ripple-reduction loop
+    real    vout_last;
+    real    v_sense;    // Gm3's input, outp - outn through Cs
+    real    v_int;      // across Cint
+    real    v_hold;     // held copy of v_int that Gm4 sees
+    integer chop_last;
+    integer release_count;
 
     // trim, referred to the input, from mid-scale with the half unit on its calibration side
     function automatic real trim_offset(input logic [5:0] code, input logic half);
@@ -109,10 +131,18 @@ module vouchop_model #(
         y = 0.0;
         vout = 0.0;
         output_decay = $exp(-2.0 * PI * F_P2 * DT);
+        sense_decay = $exp(-2.0 * PI * F_SENSE * DT);
         request = 1;
         chop = 1;
         phase_change = -1.0e9;
         trim_shift = 0.0;
+        vout_last = 0.0;
+        v_sense = 0.0;
+        v_int = 0.0;
+        v_hold = 0.0;
+        chop_last = 1;
+        release_count = 0;
+        correction = 0.0;
         cmp = 1'b0;
         outp = VOCM;
         outn = VOCM;
@@ -129,8 +159,9 @@ module vouchop_model #(
         real a, b, c;
         real g1, u1, g2, u2, gt;
         real p1, q1, p2, q2;
-        real i2, x;
+        real i2, x, i3;
         logic calibrating;
+        logic phs_rise;
 
         calibrating = (cal !== 1'b0);
 
@@ -166,7 +197,7 @@ module vouchop_model #(
         i2 = g2 * (u2 - vf);
 
         // OTA: first stage and trim through CH3 into the Miller integrator
-        x = (calibrating ? 1 : chop) * (vg + vos - trim_shift);
+        x = (calibrating ? 1 : chop) * (vg + vos - trim_shift - correction);
         y = clip(y + DT * (W_U * x - W_P1 * y), SWING);
 
         // balance: outputs shorted, and the second stage's own offset waits at release
@@ -181,6 +212,31 @@ module vouchop_model #(
 
         outp = VOCM + vout / 2.0;
         outn = VOCM - vout / 2.0;
+
+        // Cs and Gm3
+        v_sense = (v_sense + vout - vout_last) * sense_decay;
+        vout_last = vout;
+        i3 = G_M3 * (v_sense + VOS3);
+
+        // CH4 into Cint, and the hold sampled on phs rising
+        // While cal is high or rrl is low Cint sits at its null, and it stays there until the
+        // RELEASE_EDGES-th phs edge after both have cleared, so that the outputs settle from the
+        // last trial before the loop sees them.
+        phs_rise = chop == 1 && chop_last != 1;
+        chop_last = chop;
+        if (calibrating || rrl !== 1'b1) begin
+            release_count = 0;
+            v_int = 0.0;
+            v_hold = 0.0;
+        end else if (release_count < RELEASE_EDGES) begin
+            if (phs_rise) release_count++;
+        end else begin
+            v_int = clip(v_int + chop * i3 * DT / C_INT, INT_SWING);
+            if (phs_rise) v_hold = v_int;
+        end
+
+        // Gm4 into the fold nodes
+        correction = I_FULL4 * $tanh(G_M4 * v_hold / I_FULL4) / G_M1;
     end
 
 endmodule

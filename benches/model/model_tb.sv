@@ -27,6 +27,15 @@ module model_tb #(
     parameter real BALANCE_RESIDUE = 0.0,
     parameter real LATCH_OFFSET    = 0.0,
     parameter real SWING           = 0.8,
+    parameter real G_M1            = 2.0e-4,
+    parameter real G_M3            = 8.69e-7,
+    parameter real F_SENSE         = 100.0,
+    parameter real VOS3            = 0.0,
+    parameter real C_INT           = 1.0e-11,
+    parameter real INT_SWING       = 0.5,
+    parameter real G_M4            = 3.0e-6,
+    parameter real I_FULL4         = 2.2e-7,
+    parameter int  RELEASE_EDGES   = 2,
     parameter real TIME_STEP       = 1.0
 ) ();
 
@@ -43,14 +52,17 @@ module model_tb #(
     real    input_step = 2e-3;
     real    flip_step = -2e-3;
     real    vos_value = 0.0;
+    integer rrl_level = 1;
+    real    rrl_toggle = -1.0;
 
     // pins
-    real        inp, inn, outp, outn;
+    real        inp, inn, outp, outn, correction;
     logic       clk_chop = 1'b1;
     logic       clk_cal = 1'b0;
     logic       en = 1'b0;
     logic       pok = 1'b1;
     logic       cal, bal, strobe, trimh, cmp, ready;
+    logic       rrl = 1'b1;
     logic [5:0] trim;
 
     // logic in the loop, or the pins held by the bench
@@ -86,10 +98,13 @@ module model_tb #(
         .TRIM_STEP(TRIM_STEP), .TRIM_ERROR0(TRIM_ERROR0), .TRIM_ERROR1(TRIM_ERROR1),
         .TRIM_ERROR2(TRIM_ERROR2), .TRIM_ERROR3(TRIM_ERROR3), .TRIM_ERROR4(TRIM_ERROR4),
         .TRIM_ERROR5(TRIM_ERROR5), .TRIM_HALF(TRIM_HALF), .VOS2(VOS2),
-        .BALANCE_RESIDUE(BALANCE_RESIDUE), .LATCH_OFFSET(LATCH_OFFSET), .SWING(SWING), .TIME_STEP(TIME_STEP)
+        .BALANCE_RESIDUE(BALANCE_RESIDUE), .LATCH_OFFSET(LATCH_OFFSET), .SWING(SWING), .G_M1(G_M1),
+        .G_M3(G_M3), .F_SENSE(F_SENSE), .VOS3(VOS3), .C_INT(C_INT), .INT_SWING(INT_SWING), .G_M4(G_M4),
+        .I_FULL4(I_FULL4), .RELEASE_EDGES(RELEASE_EDGES), .TIME_STEP(TIME_STEP)
     ) dut (
         .inp(inp), .inn(inn), .vos(vos_value), .clk_chop(clk_chop), .cal(cal), .bal(bal),
-        .strobe(strobe), .trim(trim), .trimh(trimh), .outp(outp), .outn(outn), .cmp(cmp)
+        .strobe(strobe), .trim(trim), .trimh(trimh), .rrl(rrl), .outp(outp), .outn(outn), .cmp(cmp),
+        .correction(correction)
     );
 
     // input difference, applied at 350 mV common mode
@@ -125,11 +140,14 @@ module model_tb #(
         void'($value$plusargs("input=%f", input_step));
         void'($value$plusargs("flip_input=%f", flip_step));
         void'($value$plusargs("vos=%f", vos_value));
+        void'($value$plusargs("rrl=%d", rrl_level));
+        void'($value$plusargs("rrl_toggle=%f", rrl_toggle));
         if (stimulus != "chip" && stimulus != "short") begin
             $display("model_tb: unknown stimulus %s", stimulus);
             $fatal(1);
         end
         difference = input_step;
+        rrl = rrl_level != 0;
 
         fd = $fopen(record, "w");
         if (fd == 0) begin
@@ -138,13 +156,14 @@ module model_tb #(
         end
         if (stimulus == "chip")
             $fwrite(fd, "time v(outp) v(outn) v(inp) v(inn) v(clk_chop) v(clk_cal) v(en) v(ready) v(cmp)",
-                    " v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)\n");
+                    " v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rrl) correction\n");
         else
-            $fwrite(fd, "time v(outp) v(outn) v(inp) v(inn) v(clk_chop) v(cal)\n");
+            $fwrite(fd, "time v(outp) v(outn) v(inp) v(inn) v(clk_chop) v(cal) v(rrl) correction\n");
 
         fork
             #(enable * 1.0e9) en = 1'b1;
             #(release_time * 1.0e9) cal_fixed = 1'b0;
+            if (rrl_toggle >= 0.0) #(rrl_toggle * 1.0e9) rrl = ~rrl;
 
             // the flip, a 100 ns ramp
             begin
@@ -158,13 +177,14 @@ module model_tb #(
                 #(TIME_STEP / 2.0);
                 while ($realtime * 1.0e-9 <= stop) begin
                     if (stimulus == "chip")
-                        $fwrite(fd, "%.6e %.9f %.9f %.9f %.9f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f\n",
+                        $fwrite(fd, "%.6e %.9f %.9f %.9f %.9f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.6e\n",
                                 $realtime * 1.0e-9, outp, outn, inp, inn, level(clk_chop), level(clk_cal),
                                 level(en), level(ready), level(cmp), level(trim[5]), level(trim[4]),
-                                level(trim[3]), level(trim[2]), level(trim[1]), level(trim[0]));
+                                level(trim[3]), level(trim[2]), level(trim[1]), level(trim[0]), level(rrl),
+                                correction);
                     else
-                        $fwrite(fd, "%.6e %.9f %.9f %.9f %.9f %.3f %.3f\n", $realtime * 1.0e-9, outp, outn,
-                                inp, inn, level(clk_chop), level(cal));
+                        $fwrite(fd, "%.6e %.9f %.9f %.9f %.9f %.3f %.3f %.3f %.6e\n", $realtime * 1.0e-9, outp,
+                                outn, inp, inn, level(clk_chop), level(cal), level(rrl), correction);
                     #(sample * 1.0e9);
                 end
                 $fclose(fd);

@@ -15,6 +15,7 @@ module vouchop_logic_tb;
     localparam int  RECORD      = READY_LIMIT + 4;
     localparam int  HOLD        = 100;
     localparam int  CYCLE_LIMIT = 20000;
+    localparam int  CHOP_PERIOD = 2 * CHOP_HALF;
     localparam real MV          = 1e-3;
 
     // The step is taken from the codes found at -8 and +8 mV, which must give 0.30 to 0.40 mV.
@@ -49,6 +50,8 @@ module vouchop_logic_tb;
     logic       cal, bal, strobe, trimh, ready;
     logic [5:0] trim;
     real        outp, outn;
+    real        correction;
+    logic       rrl = 1'b1;
     logic       cmp_chip;
     logic       cmp_forced = 1'b0;
     logic       force_cmp  = 1'b0;
@@ -81,7 +84,7 @@ module vouchop_logic_tb;
     vouchop_model chip (
         .inp(inp), .inn(inn), .vos(vos), .clk_chop(clk_chop),
         .cal(chip_cal), .bal(chip_bal), .strobe(chip_strobe), .trim(chip_trim), .trimh(chip_trimh),
-        .outp(outp), .outn(outn), .cmp(cmp_chip)
+        .rrl(rrl), .outp(outp), .outn(outn), .cmp(cmp_chip), .correction(correction)
     );
 
     // Results
@@ -93,6 +96,20 @@ module vouchop_logic_tb;
         failures++;
         $display("FAIL %s", message);
     endtask
+
+    // Loop held in calibration
+    // Whatever rrl does, the trim search must never see a correction. One failure is counted for
+    // each stretch of cal high in which the correction is not exactly zero.
+    bit loop_seen_in_cal = 0;
+
+    always @(negedge clk_ref) begin
+        if (chip_cal !== 1'b0 && correction != 0.0) begin
+            if (!loop_seen_in_cal)
+                fail($sformatf("correction %s with cal high, rrl %b", millivolts(correction), rrl));
+            loop_seen_in_cal = 1;
+        end else if (chip_cal === 1'b0)
+            loop_seen_in_cal = 0;
+    end
 
     function automatic logic [10:0] outputs();
         return {cal, bal, strobe, trim, trimh, ready};
@@ -337,6 +354,61 @@ module vouchop_logic_tb;
         inn       = 0.35;
     endtask
 
+    // Ripple-reduction loop after ready
+    task automatic check_loop_held(input string label, input int count);
+        bit done;
+        done = 0;
+        for (int n = 0; n < count && !done; n++) begin
+            @(negedge clk_ref);
+            if (correction != 0.0) begin
+                fail($sformatf("%s: correction %s after %0d cycles, rrl %b", label, millivolts(correction),
+                               n + 1, rrl));
+                done = 1;
+            end
+        end
+    endtask
+
+    // Square wave at the outputs, from the middle of each half of one chopping period
+    task automatic square_wave(output real size);
+        real straight;
+        @(posedge clk_chop);
+        wait_cycles(CHOP_HALF / 2);
+        straight = outp - outn;
+        wait_cycles(CHOP_HALF);
+        size = straight - (outp - outn);
+        if (size < 0.0) size = -size;
+    endtask
+
+    // The loop must move the correction off zero and shrink the square wave, and it must not jump:
+    // a correction that starts from its null moves by a small part of the residual in each period.
+    task automatic check_loop_runs(input string label, input int count);
+        real first;
+        real last;
+        real largest_move;
+        real previous;
+        real size_before;
+        real size_after;
+        square_wave(size_before);
+        first        = correction;
+        previous     = correction;
+        largest_move = 0.0;
+        for (int n = 0; n < count; n++) begin
+            @(negedge clk_ref);
+            if ((correction - previous) > largest_move) largest_move = correction - previous;
+            if ((previous - correction) > largest_move) largest_move = previous - correction;
+            previous = correction;
+        end
+        last = correction;
+        square_wave(size_after);
+        if (size_after > 0.5 * size_before)
+            fail($sformatf("%s: square wave %s before and %s after %0d cycles", label,
+                           millivolts(size_before), millivolts(size_after), count));
+        if (last == first)
+            fail($sformatf("%s: correction still %s after %0d cycles", label, millivolts(last), count));
+        if (largest_move > 0.7 * (last > first ? last - first : first - last))
+            fail($sformatf("%s: correction jumped by %s in one cycle", label, millivolts(largest_move)));
+    endtask
+
     // Cases
     localparam int SWEEP = 13;
 
@@ -488,6 +560,44 @@ module vouchop_logic_tb;
         clk_run = 1'b1;
         check_hold("clk_cal restarted after ready", 20);
         drop("en low after the clock stop", 1, 1);
+
+        // rrl against cal
+        // rrl toggles through a whole search, and the sequence and the code must be as ever.
+        fork
+            calibrate("rrl toggled during the search", 3.3 * MV, code);
+            repeat (12) begin
+                wait_cycles(9);
+                rrl = ~rrl;
+            end
+        join
+        rrl = 1'b1;
+        drop("rrl toggled during the search, en low", 1, 1);
+
+        // rrl low throughout: no correction, before or after ready
+        rrl = 1'b0;
+        calibrate("rrl low throughout", 1.2 * MV, code);
+        check_loop_held("rrl low throughout", 10 * CHOP_PERIOD);
+        drop("rrl low throughout, en low", 1, 1);
+
+        // rrl toggled after ready
+        // A part left about a fifth of a step from its null, so that the loop has a residual to take off.
+        rrl = 1'b1;
+        calibrate("rrl toggled after ready", 1.31 * MV, code);
+        check_loop_runs("loop after ready", 15 * CHOP_PERIOD);
+        @(negedge clk_ref);
+        rrl = 1'b0;
+        #1 if (correction != 0.0)
+            fail($sformatf("rrl fall: correction %s at once, expected zero", millivolts(correction)));
+        check_loop_held("rrl low after ready", 4 * CHOP_PERIOD);
+        @(negedge clk_ref);
+        rrl = 1'b1;
+        check_loop_held("rrl risen, first chopping period", CHOP_PERIOD);
+        check_loop_runs("rrl risen, loop from its null", 15 * CHOP_PERIOD);
+
+        // en dropped with the loop running: the new search must start with the loop held
+        drop("en low with the loop running", 1, 1);
+        calibrate("restart with rrl high", -0.7 * MV, code);
+        drop("restart with rrl high, en low", 1, 1);
 
         $display("failures = %0d", failures);
         $finish;
