@@ -35,14 +35,15 @@ module vouchop_model #(
     parameter real LATCH_OFFSET    = 0.0,           // V, added to outp - outn at the latch
     parameter real VOCM            = 0.6,           // V, output common mode
     parameter real SWING           = 0.8,           // V, largest |outp - outn|
-    parameter real G_M1            = 2.0e-4,        // A/V, fold-node current referred to the input
-    parameter real G_M3            = 8.69e-7,       // A/V, outp - outn through Cs to the current into CH4
-    parameter real F_SENSE         = 100.0,         // Hz, high-pass corner of Cs
+    parameter real G_M1            = 2.5751e-4,     // A/V, fold-node current referred to the input
+    parameter real G_M3            = -5.67598e-07,  // A/V, outp - outn through Cs to the current into CH4
+    parameter real T_TIE           = 100.0e-9,      // s, sense ties closed after each phs rise
     parameter real VOS3            = 0.0,           // V, Gm3's offset, referred to outp - outn
-    parameter real C_INT           = 1.0e-11,       // F, Cint as seen by a differential current
+    parameter real C_INT           = 7.93057e-12,   // F, Cint and the hold capacitor, as seen by a differential current
+    parameter real G_LEAK          = 5.9863e-08,    // S, leak across Cint
     parameter real INT_SWING       = 0.5,           // V, largest |V_int|
-    parameter real G_M4            = 3.0e-6,        // A/V, correction current per volt of the held V_int
-    parameter real I_FULL4         = 2.2e-7,        // A, Gm4's full-scale differential current
+    parameter real G_M4            = -4.21933e-06,  // A/V, correction current per volt of the held V_int
+    parameter real I_FULL4         = 3.37163e-07,   // A, Gm4's full-scale differential current
     parameter int  RELEASE_EDGES   = 2,             // phs rising edges from the end of a hold to the release
     parameter real TIME_STEP       = 1.0            // ns, integration step
 )
@@ -86,7 +87,6 @@ module vouchop_model #(
     real y;     // Miller integrator
     real vout;  // outp - outn
     real output_decay;
-    real sense_decay;
 
     // chopper phase
     integer request;
@@ -98,6 +98,7 @@ module vouchop_model #(
     // ripple-reduction loop
     real    vout_last;
     real    v_sense;    // Gm3's input, outp - outn through Cs
+    real    last_rise;  // ns, last phs rise
     real    v_int;      // across Cint
     real    v_hold;     // held copy of v_int that Gm4 sees
     integer chop_last;
@@ -131,13 +132,13 @@ module vouchop_model #(
         y = 0.0;
         vout = 0.0;
         output_decay = $exp(-2.0 * PI * F_P2 * DT);
-        sense_decay = $exp(-2.0 * PI * F_SENSE * DT);
         request = 1;
         chop = 1;
         phase_change = -1.0e9;
         trim_shift = 0.0;
         vout_last = 0.0;
         v_sense = 0.0;
+        last_rise = -1.0e9;
         v_int = 0.0;
         v_hold = 0.0;
         chop_last = 1;
@@ -162,6 +163,7 @@ module vouchop_model #(
         real i2, x, i3;
         logic calibrating;
         logic phs_rise;
+        logic held;
 
         calibrating = (cal !== 1'b0);
 
@@ -213,25 +215,31 @@ module vouchop_model #(
         outp = VOCM + vout / 2.0;
         outn = VOCM - vout / 2.0;
 
+        // loop held while cal is high or rrl is low, and released on the RELEASE_EDGES-th phs rise after both
+        // have cleared, so that the outputs settle from the last trial before the loop sees them
+        phs_rise = chop == 1 && chop_last != 1;
+        chop_last = chop;
+        if (phs_rise) last_rise = $realtime;
+        if (calibrating || rrl !== 1'b1) release_count = 0;
+        else if (phs_rise && release_count < RELEASE_EDGES) release_count++;
+        held = release_count < RELEASE_EDGES;
+
         // Cs and Gm3
-        v_sense = (v_sense + vout - vout_last) * sense_decay;
+        // The sense ties hold Gm3's inputs while the loop is held and for T_TIE after each phs rise, so
+        // Gm3 sees the change of outp - outn since the last rise.
+        if (held || ($realtime - last_rise) * 1.0e-9 < T_TIE) v_sense = 0.0;
+        else v_sense += vout - vout_last;
         vout_last = vout;
         i3 = G_M3 * (v_sense + VOS3);
 
-        // CH4 into Cint, and the hold sampled on phs rising
-        // While cal is high or rrl is low Cint sits at its null, and it stays there until the
-        // RELEASE_EDGES-th phs edge after both have cleared, so that the outputs settle from the
-        // last trial before the loop sees them.
-        phs_rise = chop == 1 && chop_last != 1;
-        chop_last = chop;
-        if (calibrating || rrl !== 1'b1) begin
-            release_count = 0;
+        // CH4 into Cint, and the hold sampled on each phs rise
+        // The hold capacitor shares its charge with Cint at each sample, so C_INT holds both and the
+        // sampled v_int is that of the cell.
+        if (held) begin
             v_int = 0.0;
             v_hold = 0.0;
-        end else if (release_count < RELEASE_EDGES) begin
-            if (phs_rise) release_count++;
         end else begin
-            v_int = clip(v_int + chop * i3 * DT / C_INT, INT_SWING);
+            v_int = clip(v_int + (chop * i3 - G_LEAK * v_int) * DT / C_INT, INT_SWING);
             if (phs_rise) v_hold = v_int;
         end
 
