@@ -37,7 +37,6 @@ module vouchop_model #(
     parameter real SWING           = 0.8,           // V, largest |outp - outn|
     parameter real G_M1            = 2.5751e-4,     // A/V, fold-node current referred to the input
     parameter real G_M3            = -5.67598e-07,  // A/V, outp - outn through Cs to the current into CH4
-    parameter real T_TIE           = 100.0e-9,      // s, sense ties closed after each phs rise
     parameter real VOS3            = 0.0,           // V, Gm3's offset, referred to outp - outn
     parameter real C_INT           = 7.93057e-12,   // F, Cint and the hold capacitor, as seen by a differential current
     parameter real G_LEAK          = 5.9863e-08,    // S, leak across Cint
@@ -98,7 +97,6 @@ module vouchop_model #(
     // ripple-reduction loop
     real    vout_last;
     real    v_sense;    // Gm3's input, outp - outn through Cs
-    real    last_rise;  // ns, last phs rise
     real    v_int;      // across Cint
     real    v_hold;     // held copy of v_int that Gm4 sees
     integer chop_last;
@@ -138,7 +136,6 @@ module vouchop_model #(
         trim_shift = 0.0;
         vout_last = 0.0;
         v_sense = 0.0;
-        last_rise = -1.0e9;
         v_int = 0.0;
         v_hold = 0.0;
         chop_last = 1;
@@ -219,15 +216,14 @@ module vouchop_model #(
         // have cleared, so that the outputs settle from the last trial before the loop sees them
         phs_rise = chop == 1 && chop_last != 1;
         chop_last = chop;
-        if (phs_rise) last_rise = $realtime;
         if (calibrating || rrl !== 1'b1) release_count = 0;
         else if (phs_rise && release_count < RELEASE_EDGES) release_count++;
         held = release_count < RELEASE_EDGES;
 
         // Cs and Gm3
-        // The sense ties hold Gm3's inputs while the loop is held and for T_TIE after each phs rise, so
-        // Gm3 sees the change of outp - outn since the last rise.
-        if (held || ($realtime - last_rise) * 1.0e-9 < T_TIE) v_sense = 0.0;
+        // The sense ties hold Gm3's inputs while the loop is held and in the dead time before each phs
+        // rise, so Gm3 sees the change of outp - outn since the end of the last phx half.
+        if (held || (chop == 0 && request == 1)) v_sense = 0.0;
         else v_sense += vout - vout_last;
         vout_last = vout;
         i3 = G_M3 * (v_sense + VOS3);
@@ -239,8 +235,8 @@ module vouchop_model #(
             v_int = 0.0;
             v_hold = 0.0;
         end else begin
-            v_int = clip(v_int + (chop * i3 - G_LEAK * v_int) * DT / C_INT, INT_SWING);
             if (phs_rise) v_hold = v_int;
+            v_int = clip(v_int + (chop * i3 - G_LEAK * v_int) * DT / C_INT, INT_SWING);
         end
 
         // Gm4 into the fold nodes

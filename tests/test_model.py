@@ -314,3 +314,183 @@ def test_testbench_defaults_are_the_models():
     assert bench
     for name, value in bench.items():
         assert float(model[name]) == float(value), name
+
+
+# Loop values from the cell runs
+
+def loop_cell(unit_na=40.0, gm3=-0.5e-6, vos3_current=-0.2e-9, gm4=-4e-6, full=3e-7, c_loop=8e-12, leak=50e-9):
+    # rrl.sp's figures for a cell of known values; the samples follow the model's exponential maps
+    decay = math.exp(-leak * 20e-6 / c_loop) if leak else 1.0
+    drive = gm3 * 2e-3 + vos3_current
+    start = -0.045
+    middle = decay * start
+    end = decay * middle + (drive * (1 - decay) / leak if leak else drive * 20e-6 / c_loop)
+    return {"unit_na": unit_na, "c_int_pf": 6.5, "i3_plus": drive, "i3_minus": -gm3 * 2e-3 + vos3_current,
+            "i3_zero": vos3_current, "i4_plus": gm4 * 10e-3, "i4_minus": -gm4 * 10e-3, "i4_full_plus": -full,
+            "i4_full_minus": full, "v_int_a": start, "v_int_b": middle, "v_int_c": end}
+
+
+def test_loop_values_of_a_known_cell():
+    printed = {}
+    values = model_bench.loop_values(loop_cell(), 5e-3, 0.06, printed)
+    assert values["G_M1"] == pytest.approx(32 * 40e-9 / 5e-3, rel=1e-12)
+    assert values["G_M3"] == pytest.approx(-0.5e-6, rel=1e-12)
+    assert values["G_M4"] == pytest.approx(-4e-6, rel=1e-12)
+    assert values["I_FULL4"] == pytest.approx(3e-7, rel=1e-12)
+    assert values["C_INT"] == pytest.approx(8e-12, rel=1e-9)
+    assert values["G_LEAK"] == pytest.approx(50e-9, rel=1e-9)
+    assert printed["vos3_mv"] == pytest.approx(-0.2e-9 / -0.5e-6 * 1e3, rel=1e-12)
+    conductance = 0.5e-6 * 4e-6 / (0.06 * values["G_M1"])
+    assert printed["loop_tau_us"] == pytest.approx(8e-12 / (conductance + 50e-9) * 1e6, rel=1e-9)
+    assert printed["loop_dc_gain"] == pytest.approx(conductance / 50e-9, rel=1e-9)
+    assert printed["correction_range_mv"] == pytest.approx(3e-7 / values["G_M1"] * 1e3, rel=1e-12)
+
+
+def test_loop_values_without_a_leak():
+    printed = {}
+    values = model_bench.loop_values(loop_cell(leak=0.0), 5e-3, 0.06, printed)
+    assert values["G_LEAK"] == 0.0
+    assert values["C_INT"] == pytest.approx(8e-12, rel=1e-9)
+    assert "loop_dc_gain" not in printed
+
+
+def test_loop_values_refuse_a_broken_cell():
+    growing = loop_cell()
+    growing["v_int_b"] = 1.2 * growing["v_int_a"]
+    with pytest.raises(model_bench.BenchError, match="no square wave"):
+        model_bench.loop_values(growing, 5e-3, 0.06, {})
+    backwards = loop_cell()
+    backwards["v_int_c"] = backwards["v_int_b"] * 0.5
+    with pytest.raises(model_bench.BenchError, match="against"):
+        model_bench.loop_values(backwards, 5e-3, 0.06, {})
+    flat = loop_cell()
+    flat["i4_full_plus"], flat["i4_full_minus"] = flat["i4_full_minus"], flat["i4_full_plus"]
+    with pytest.raises(model_bench.BenchError, match="full scale"):
+        model_bench.loop_values(flat, 5e-3, 0.06, {})
+    dead = loop_cell()
+    dead["i3_minus"] = dead["i3_plus"]
+    with pytest.raises(model_bench.BenchError, match="Gm3"):
+        model_bench.loop_values(dead, 5e-3, 0.06, {})
+
+
+# The loop in the model, in Icarus
+
+DEFAULTS = model_bench.model_defaults()
+SLOW = {"C_INT": 8 * DEFAULTS["C_INT"], "G_LEAK": 0.0}
+
+
+def build(folder, name, overrides):
+    binary = folder / f"{name}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary),
+                    *(f"-Pmodel_tb.{name}={value!r}" for name, value in overrides.items()),
+                    *map(str, model_bench.MODEL_SOURCES)], check=True)
+    return binary
+
+
+def short_run(binary, folder, name, residual, stop, **plusargs):
+    record = folder / f"{name}.txt"
+    settings = {"stimulus": "short", "stop": stop, "release": 15e-6, "flip": 1.0, "input": 0.0, "flip_input": 0.0,
+                "vos": residual + DEFAULTS["TRIM_HALF"], "sample": 100e-9, **plusargs}
+    subprocess.run(["vvp", "-n", str(binary), f"+record={record}",
+                    *(f"+{key}={value}" for key, value in settings.items())], check=True, capture_output=True)
+    return measure.read_waves(record, ("outp", "outn", "clk_chop", "cal", "rrl", "correction"))
+
+
+def at(waves, time):
+    return float(np.interp(time, waves["time"], waves["correction"]))
+
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+
+
+@pytest.fixture(scope="module")
+def builds(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.skip("needs Icarus")
+    folder = tmp_path_factory.mktemp("loop")
+    variants = {"default": {}, "slow": SLOW, "other": {"G_M3": -5e-6, "VOS3": 5e-3, "C_INT": 1e-12}}
+    return folder, {name: build(folder, name, {"TIME_STEP": 5.0, **overrides}) for name, overrides in variants.items()}
+
+
+@needs_icarus
+def test_rrl_low_leaves_the_outputs_as_they_were(builds):
+    folder, binaries = builds
+    runs = [short_run(binaries[name], folder, f"low_{name}", 0.3e-3, 150e-6, rrl=0) for name in ("default", "other")]
+    assert np.array_equal(runs[0]["outp"], runs[1]["outp"])
+    assert np.array_equal(runs[0]["outn"], runs[1]["outn"])
+    assert not np.any(runs[0]["correction"]) and not np.any(runs[1]["correction"])
+    running = short_run(binaries["other"], folder, "high_other", 0.3e-3, 150e-6, rrl=1)
+    assert not np.array_equal(running["outp"], runs[1]["outp"])
+
+
+@needs_icarus
+def test_loop_held_through_cal_and_one_period_after(builds):
+    folder, binaries = builds
+    # Gm3's offset of 5 mV would move Cint at once if the hold leaked
+    waves = short_run(binaries["other"], folder, "hold", 0.3e-3, 100e-6, rrl=1)
+    t = waves["time"]
+    # cal falls at 15 us, phs rises at 20 and 40 us, and the hold takes its first sample at 60 us
+    assert not np.any(waves["correction"][t < 60e-6])
+    assert at(waves, 61e-6) != 0.0
+
+
+def held_voltage(correction):
+    # V_hold behind a correction, through Gm4's tanh at the defaults
+    full = DEFAULTS["I_FULL4"]
+    return math.atanh(correction * DEFAULTS["G_M1"] / full) * full / DEFAULTS["G_M4"]
+
+
+def predicted_steps(waves, leak, capacitance):
+    """Steps of V_hold from one phs rise to the next, from the model's outputs and its loop equations:
+    Gm3 sees outp - outn less its level at the end of the last phx half, CH4 follows clk_chop, and Cint
+    integrates Gm3's current less its leak, from the held value at the rise."""
+    t = waves["time"]
+    output = waves["outp"] - waves["outn"]
+    rises = measure.edges(t, waves["clk_chop"])
+    steps = []
+    for k in range(3, 12):
+        start, stop = rises[k], rises[k + 1]
+        inside = (t > start) & (t < stop)
+        reference = np.interp(start - 20e-9, t, output)
+        sign = np.where(t[inside] < start + 10e-6, 1.0, -1.0)
+        current = DEFAULTS["G_M3"] * sign * (output[inside] - reference)
+        before = held_voltage(at(waves, start + 1e-6))
+        voltage = before
+        for step, value in zip(np.diff(t[inside]), current[:-1]):
+            voltage += (value - leak * voltage) * step / capacitance
+        steps.append((voltage - before, held_voltage(at(waves, stop + 1e-6)) - before))
+    return np.array(steps)
+
+
+@needs_icarus
+@pytest.mark.parametrize("residual", [0.3e-3, -0.2e-3])
+def test_loop_steps_follow_the_square_wave(builds, residual):
+    folder, binaries = builds
+    waves = short_run(binaries["slow"], folder, f"steps_{residual}", residual, 280e-6, rrl=1, sample=20e-9)
+    steps = predicted_steps(waves, 0.0, SLOW["C_INT"])
+    assert steps[:, 1] == pytest.approx(steps[:, 0], rel=0.02)
+    # the loop takes off the residual, whatever its sign
+    assert np.all(np.sign(steps[:, 1]) == -np.sign(residual))
+
+
+@needs_icarus
+def test_loop_steps_with_the_leak(builds):
+    folder, binaries = builds
+    waves = short_run(binaries["default"], folder, "steps_leak", 0.3e-3, 280e-6, rrl=1, sample=20e-9)
+    steps = predicted_steps(waves, DEFAULTS["G_LEAK"], DEFAULTS["C_INT"])
+    assert steps[:, 1] == pytest.approx(steps[:, 0], rel=0.02, abs=2e-5)
+
+
+@needs_icarus
+def test_rrl_fall_resets_and_rise_starts_from_the_null(builds):
+    folder, binaries = builds
+    falling = short_run(binaries["default"], folder, "fall", 0.3e-3, 300e-6, rrl=1, rrl_toggle=200.5e-6)
+    t = falling["time"]
+    assert at(falling, 199e-6) > 0.1e-3
+    assert not np.any(falling["correction"][t > 200.6e-6])
+    rising = short_run(binaries["default"], folder, "rise", 0.3e-3, 300e-6, rrl=0, rrl_toggle=105e-6)
+    t = rising["time"]
+    # phs rises at 120 us and releases the loop at 140 us; the first sample is at 160 us
+    assert not np.any(rising["correction"][t < 160e-6])
+    first = at(rising, 161e-6)
+    assert 0 < first < 0.5 * at(rising, 299e-6)

@@ -29,7 +29,6 @@ module model_tb #(
     parameter real SWING           = 0.8,
     parameter real G_M1            = 2.5751e-4,
     parameter real G_M3            = -5.67598e-07,
-    parameter real T_TIE           = 100.0e-9,
     parameter real VOS3            = 0.0,
     parameter real C_INT           = 7.93057e-12,
     parameter real G_LEAK          = 5.9863e-08,
@@ -100,7 +99,7 @@ module model_tb #(
         .TRIM_ERROR2(TRIM_ERROR2), .TRIM_ERROR3(TRIM_ERROR3), .TRIM_ERROR4(TRIM_ERROR4),
         .TRIM_ERROR5(TRIM_ERROR5), .TRIM_HALF(TRIM_HALF), .VOS2(VOS2),
         .BALANCE_RESIDUE(BALANCE_RESIDUE), .LATCH_OFFSET(LATCH_OFFSET), .SWING(SWING), .G_M1(G_M1),
-        .G_M3(G_M3), .T_TIE(T_TIE), .VOS3(VOS3), .C_INT(C_INT), .G_LEAK(G_LEAK), .INT_SWING(INT_SWING), .G_M4(G_M4),
+        .G_M3(G_M3), .VOS3(VOS3), .C_INT(C_INT), .G_LEAK(G_LEAK), .INT_SWING(INT_SWING), .G_M4(G_M4),
         .I_FULL4(I_FULL4), .RELEASE_EDGES(RELEASE_EDGES), .TIME_STEP(TIME_STEP)
     ) dut (
         .inp(inp), .inn(inn), .vos(vos_value), .clk_chop(clk_chop), .cal(cal), .bal(bal),

@@ -24,19 +24,19 @@ vsq sq 0 pwl(0 2m 59.9u 2m 60u -2m 79.9u -2m 80u 0 319.9u 0 320u 2m)
 bop outp 0 v=0.6 + 0.5*v(sq)*tanh(20*(v(phs) - v(phx)))
 bon outn 0 v=0.6 - 0.5*v(sq)*tanh(20*(v(phs) - v(phx)))
 
-* Cint's plates forced at the cell's own common mode, vbn, with vint between them: none to 100.5 us,
-* then +10 mV, -10 mV, +0.3 V and -0.3 V for two periods each, and -50 mV. Every step is taken just
-* after a phs rise, and the hold copies it at the next. The plates are let go at 290 us through
-* conductances of 1 S that fall to 1 pS.
+* Cint's plates forced apart by vint through a floating chain, their common mode left to the cell:
+* none to 100.5 us, then +10 mV, -10 mV, +0.3 V and -0.3 V for two periods each, and -50 mV. Every
+* step is taken just after a phs rise, and the hold copies it at the next. The chain lets go at 290 us
+* through conductances of 1 S that fall to 1 pS.
 vint vint 0 pwl(0 0 100.5u 0 100.6u 10m 140.5u 10m 140.6u -10m 180.5u -10m 180.6u 0.3 220.5u 0.3 220.6u -0.3
 + 260.5u -0.3 260.6u -50m)
-ed1 d1x 0 vol='v(vbn) + v(vint)/2'
-ed2 d2x 0 vol='v(vbn) - v(vint)/2'
-vd1 d1y d1x dc 0 ac 0.5
-vd2 d2y d2x dc 0 ac -0.5
 vforce force 0 pwl(0 1 290u 1 290.01u 0)
 bd1 d1 d1y i=v(d1,d1y)*(1e-12 + v(force))
-bd2 d2 d2y i=v(d2,d2y)*(1e-12 + v(force))
+vd1 d1y d1x dc 0 ac 0.5
+ed1 d1x dmid vol='v(vint)/2'
+ed2 dmid d2x vol='v(vint)/2'
+vd2 d2x d2y dc 0 ac 0.5
+bd2 d2y d2 i=v(d2y,d2)*(1e-12 + v(force))
 
 * fold nodes at their working level, ammeters
 vf1 f1 0 0.84
@@ -57,7 +57,7 @@ set num_threads=1
 * admittance at 100 kHz, where the hold switches' R_on against the hold capacitor is negligible
 op
 ac lin 1 100k 100k
-let c_int_pf = 1e12*imag((i(vd2) - i(vd1))/2)/(2*pi*100e3)
+let c_int_pf = -1e12*imag(i(vd1))/(2*pi*100e3)
 echo "c_int_pf = $&c_int_pf"
 
 * Gm3 through CH4 into the forced plates, averaged over whole periods, and Gm4 one sample after
@@ -65,7 +65,7 @@ echo "c_int_pf = $&c_int_pf"
 * square wave and with one, for the leak across Cint and for Cint with the hold capacitor, whose
 * charge is shared with Cint at every phs rise.
 tran 10n 343u 0 50n
-let i_int = (i(vd1) - i(vd2))/2
+let i_int = i(vd1)
 meas tran i3_plus avg i_int from=40u to=60u
 meas tran i3_minus avg i_int from=60u to=80u
 meas tran i3_zero avg i_int from=80u to=100u
