@@ -32,6 +32,8 @@ help:
 	@echo "make model    the model bench at $(CORNER): block runs, the model on the chip stimulus, its gain against the transistors'"
 	@echo "make ripple   spectra of the chip model's outp - outn after calibration at 0 and +-2 mV, into doc/model_ripple.md and .png"
 	@echo "make calibration200  the model bench at every corner, then the chip model's calibration over 200 seeds, into doc/model_calibration.md and .png"
+	@echo "make rrl200   the model bench at every corner, then the square wave after ready with the loop on and off over 200 seeds, into doc/model_rrl.md and .png"
+	@echo "make rrl_drift  the model bench at tt, -40, 27 and 85 C, then the parts of doc/drift.md with the loop running, into doc/model_rrl_drift.md"
 	@echo "make check    the kit and the tools that the flow needs"
 	@echo "make clean    remove $(BUILD_DIR)"
 
@@ -76,7 +78,7 @@ drift: check cosim layout
 model: check layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out $(BUILD_DIR)/model/run_$(CORNER)
 
-.PHONY: ripple calibration200
+.PHONY: ripple calibration200 rrl200 rrl_drift
 ripple:
 	$(PYTHON) scripts/model_ripple.py --out $(BUILD_DIR)/model/ripple \
 	    --png $(DOC_DIR)/model_ripple.png --table $(DOC_DIR)/model_ripple.md
@@ -90,6 +92,33 @@ calibration200: check layout
 	$(PYTHON) scripts/model_calibration.py --seeds 200 --out $(BUILD_DIR)/model/calibration \
 	    $(foreach corner,$(MODEL_CORNERS),--corner $(corner)=$(BUILD_DIR)/model/run_$(corner)/spec/model/$(corner)/model_parameters.txt) \
 	    --table $(DOC_DIR)/model_calibration.md --png $(DOC_DIR)/model_calibration.png || status=1; \
+	exit $$status
+
+MODEL_PARAMETERS = $(BUILD_DIR)/model/run_$(1)/spec/model/$(2)/model_parameters.txt
+
+rrl200: check layout
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out $(BUILD_DIR)/model/run_$$corner || status=1; \
+	done; \
+	$(PYTHON) scripts/model_rrl.py --seeds 200 --jobs 2 --out $(BUILD_DIR)/model/rrl \
+	    $(foreach corner,$(MODEL_CORNERS),--corner $(corner)=$(call MODEL_PARAMETERS,$(corner),$(corner))) \
+	    --table $(DOC_DIR)/model_rrl.md --png $(DOC_DIR)/model_rrl.png \
+	    --run "make rrl200, signoff sim of the model bench at each corner, core extracted" || status=1; \
+	exit $$status
+
+rrl_drift: check layout
+	@status=0; for temperature in -40 85; do \
+	    signoff sim $(CONFIG) model --corner tt --at temp=$$temperature --samples 0 -j 1 \
+	        --out $(BUILD_DIR)/model/run_tt_$$temperature || status=1; \
+	done; \
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(BUILD_DIR)/model/run_tt || status=1; \
+	$(PYTHON) scripts/model_rrl_drift.py --drift $(DOC_DIR)/drift.md --out $(BUILD_DIR)/model/rrl_drift \
+	    --parameters=-40=$(call MODEL_PARAMETERS,tt_-40,tt_temp_-40.0) \
+	    --parameters 27=$(call MODEL_PARAMETERS,tt,tt) \
+	    --parameters 85=$(call MODEL_PARAMETERS,tt_85,tt_temp_85.0) \
+	    --table $(DOC_DIR)/model_rrl_drift.md \
+	    --run "make rrl_drift, signoff sim of the model bench at tt and at tt with temp=-40 and temp=85, core extracted" \
+	    || status=1; \
 	exit $$status
 
 layout:

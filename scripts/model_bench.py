@@ -102,17 +102,20 @@ def ngspice(name, values, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(fill(DECKS / f"{name}.sp", values))
     log = folder / f"{name}.log"
+    notes = folder / f"{name}.err"
     start = cpu_seconds()
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    # ngspice's notes go to stderr, and in one file they can land in the middle of a printed figure
+    with open(log, "w") as handle, open(notes, "w") as other:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=other,
+                              stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
+    both = text + notes.read_text(errors="replace")
     print(f"model_bench.py: {name}.sp used {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
-    error = NGSPICE_ERRORS.search(text)
+    error = NGSPICE_ERRORS.search(both)
     if done.returncode != 0 or error:
         cause = error[0].strip() if error else f"exit status {done.returncode}"
-        raise BenchError(f"ngspice {name}.sp: {cause}; see {log}")
-    if "Transient op finished" in text:
+        raise BenchError(f"ngspice {name}.sp: {cause}; see {log} and {notes}")
+    if "Transient op finished" in both:
         print(f"model_bench.py: note: the operating point of {name}.sp converged only by ngspice's "
               "transient fallback", file=sys.stderr)
     return text

@@ -75,7 +75,7 @@ def main(argv=None):
             try:
                 record = model_bench.run_model(binary, folder, name, {
                     "stimulus": "chip", "stop": stop, "flip": 1.0, "input": level * 1e-3, "vos": args.vos,
-                    "sample": SAMPLE})
+                    "sample": SAMPLE, "rrl": 0})
                 waves = measure.read_waves(record, measure.CHIP_COLUMNS)
                 ready = measure.first_rise(waves, "ready", None)
                 if ready > args.start:
@@ -102,7 +102,7 @@ def main(argv=None):
         "<!-- made by scripts/model_ripple.py (make ripple) -->",
         "",
         f"Model runs with {source}, an untrimmed offset of {args.vos * 1e3:g} mV, the chip bench's clocks and "
-        f"calibration, and the input held from before enable. Each spectrum is the FFT of outp - outn over "
+        f"calibration, rrl low, and the input held from before enable. Each spectrum is the FFT of outp - outn over "
         f"{args.periods} whole chopping periods from the first rising clk_chop edge after {args.start * 1e6:g} us.",
         "",
         "The square-wave column is the 50 kHz line that a residual offset alone would give, 4/pi times "

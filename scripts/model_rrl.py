@@ -31,8 +31,9 @@ SETTLED_FROM = 16
 # that of the calibration record.
 SIGMA_VOS3 = 1.8e-3
 
-# A 5 ns step keeps the square wave within 0.1 % of that of the 1 ns step (seed 1 with the tt parameters)
-TIME_STEP = 5.0
+# A 10 ns step keeps the square wave within 0.2 % of that of the 1 ns step (seed 14 with the ff_hot
+# parameters) at half the CPU of a 5 ns step.
+TIME_STEP = 10.0
 SAMPLE = 100e-9
 READY_BY = 120e-6
 
@@ -195,7 +196,7 @@ def plot(results, png, seeds):
         axis.semilogy(time_off, off.max(axis=0), "r--", label="loop off, worst")
         axis.axhline(LIMIT * 1e3, color="k", linewidth=0.8, linestyle=":")
         axis.set_title(corner)
-        axis.set_xlabel("time after the first chopping period after ready (us)")
+        axis.set_xlabel("time from the first clk_chop rise after ready (us)")
     axes[0][0].set_ylabel("square wave (mVpp)")
     axes[0][0].legend(fontsize=7)
     figure.suptitle(f"chip model, {seeds} seeds at each corner", fontsize=10)

@@ -30,7 +30,10 @@ SAMPLE = 100e-9
 
 def read_drift(path):
     """Seeds, codes and held offsets (V) of the drift table, by temperature."""
-    text = Path(path).read_text()
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
     header = None
     parts = []
     for number, line in enumerate(text.splitlines(), 1):

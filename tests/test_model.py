@@ -494,3 +494,86 @@ def test_rrl_fall_resets_and_rise_starts_from_the_null(builds):
     assert not np.any(rising["correction"][t < 160e-6])
     first = at(rising, 161e-6)
     assert 0 < first < 0.5 * at(rising, 299e-6)
+
+
+# Loop records
+
+import model_rrl  # noqa: E402
+import model_rrl_drift  # noqa: E402
+
+
+def test_rrl_draws_keep_the_calibration_draws():
+    nominal = {"TRIM_STEP": 0.35e-3, "TRIM_HALF": 0.17e-3, "VOS_MID": -0.1e-3,
+               **{f"TRIM_ERROR{k}": 0.0 for k in range(6)}}
+    parameters, vos = model_rrl.draw(7, nominal)
+    calibration, calibration_vos = model_calibration.draw(7, nominal)
+    assert vos == calibration_vos
+    assert {name: value for name, value in parameters.items() if name not in ("VOS3", "TIME_STEP")} == \
+        {name: value for name, value in calibration.items() if name != "TIME_STEP"}
+    assert parameters["VOS3"] == model_rrl.draw(7, nominal)[0]["VOS3"] != model_rrl.draw(8, nominal)[0]["VOS3"]
+
+
+def test_square_after_ready_of_a_known_record():
+    t = np.arange(0, 260e-6, 20e-9)
+    clock = square(t)
+    ready = np.where(t > 111e-6, VDD, 0.0)
+    # 4 mVpp until 140 us, then 1 mVpp, on a 20 mV level
+    size = np.where(t < 140e-6, 4e-3, 1e-3)
+    output = 0.5 * size * np.where(clock > VDD / 2, 1, -1) + 20e-3
+    waves = {"time": t, "clk_chop": clock, "ready": ready, "outp": 0.6 + output / 2, "outn": 0.6 - output / 2}
+    when, sizes = model_rrl.square_after_ready(waves, 6)
+    assert when == pytest.approx(111e-6, abs=20e-9)
+    assert sizes == pytest.approx([4e-3, 1e-3, 1e-3, 1e-3, 1e-3, 1e-3], rel=3e-3)
+    with pytest.raises(MeasureError, match="8 needed"):
+        model_rrl.square_after_ready(waves, 7)
+
+
+def test_rrl_summary_picks_the_largest_square_wave():
+    def run(seed, on, off):
+        return {"seed": seed, "on": np.array([5e-3] * model_rrl.SETTLED_FROM + [on, on / 2]),
+                "off": np.array([off, off])}
+    runs = [run(1, 0.2e-3, 4e-3), run(2, 0.5e-3, 2e-3), run(3, 0.1e-3, 6e-3)]
+    for order in (runs, runs[::-1]):
+        figures = model_rrl.summary(order)
+        assert figures["on_worst"]["seed"] == 2
+        assert figures["off_worst"]["seed"] == 3
+        assert figures["on_inside"] == 2
+        assert figures["off_inside"] == 0
+        assert figures["on_median"] == pytest.approx(0.2e-3)
+    with pytest.raises(MeasureError, match="no seeds"):
+        model_rrl.summary([])
+
+
+DRIFT_TABLE = """# Trimmed offset against temperature
+
+| Seed | Code | After trim, 27 C (mV) | Held, -40 C (mV) | Held, 85 C (mV) | Held, 27 C (mV) | Ripple estimate, worst end (mVpp) |
+|---|---|---|---|---|---|---|
+| 1 | 33 | -0.097 | -0.082 | -0.104 | -0.091 | 3.5 |
+| 4 | 27 | -0.215 | -0.264 | -0.163 | -0.207 | 9.0 |
+"""
+
+
+def test_read_drift_of_a_known_table(tmp_path):
+    path = tmp_path / "drift.md"
+    path.write_text(DRIFT_TABLE)
+    parts = model_rrl_drift.read_drift(path)
+    assert [part["seed"] for part in parts] == [1, 4]
+    assert parts[1]["code"] == 27
+    assert parts[1]["-40"] == pytest.approx(-0.264e-3)
+    assert parts[1]["85"] == pytest.approx(-0.163e-3)
+    assert parts[0]["27"] == pytest.approx(-0.091e-3)
+
+
+def test_read_drift_refuses_garbled_and_missing_tables(tmp_path):
+    path = tmp_path / "drift.md"
+    path.write_text(DRIFT_TABLE.replace("-0.264", "n/a"))
+    with pytest.raises(MeasureError, match="line 6"):
+        model_rrl_drift.read_drift(path)
+    path.write_text(DRIFT_TABLE.replace("Held, 85 C (mV)", "Held, 80 C (mV)"))
+    with pytest.raises(MeasureError, match="85 C"):
+        model_rrl_drift.read_drift(path)
+    path.write_text(DRIFT_TABLE.split("| 1 |")[0])
+    with pytest.raises(MeasureError, match="no seeds"):
+        model_rrl_drift.read_drift(path)
+    with pytest.raises(MeasureError, match="cannot read"):
+        model_rrl_drift.read_drift(tmp_path / "missing.md")

@@ -580,7 +580,7 @@ module vouchop_logic_tb;
         drop("rrl low throughout, en low", 1, 1);
 
         // rrl toggled after ready
-        // A part left about a fifth of a step from its null, so that the loop has a residual to take off.
+        // A part left about 0.1 mV from its null, so that the loop has a residual to take off.
         rrl = 1'b1;
         calibrate("rrl toggled after ready", 1.31 * MV, code);
         check_loop_runs("loop after ready", 15 * CHOP_PERIOD);

@@ -155,7 +155,8 @@ the Makefile, then `signoff run` on every configuration in `signoff/`:
 `make model`, `make logic` and `make flow` run the model bench, the logic's testbench and the
 flow on their own, and the records that CI does not run are made by `make headroom` (the o1
 window on the schematic), `make crossings` (doc/crossings.md), `make drift` (doc/drift.md),
-`make ripple` (doc/model_ripple.md) and `make calibration200` (doc/model_calibration.md).
+`make ripple` (doc/model_ripple.md), `make calibration200` (doc/model_calibration.md), `make rrl200`
+(doc/model_rrl.md) and `make rrl_drift` (doc/model_rrl_drift.md).
 
 The whole CI run above (`.ci/run` on a clean clone of commit ebd3b61, 8 cores) took 1449 s, about
 24 minutes: the rows of signoff/vouchop.toml 933 s, its six planted faults 349 s and

@@ -28,6 +28,48 @@ The sign is the circuit's. A higher code lowers outp - outn, and cmp is 1 while 
 so the search keeps a bit while the offset is still positive. For example, with the tt defaults an
 untrimmed offset of +1.5 mV ends at code 36 and one of -1.5 mV at code 27.
 
+## Ripple-reduction loop
+
+The loop is modelled as the cell draws it. Gm3 sees outp - outn through Cs, and the sense ties
+reset its input in the dead time before each phs rise, so in each period it sees the change of the
+outputs since the end of the last phx half. Its current, with its own offset VOS3, goes through CH4,
+which follows the main phases and is open in their dead time, onto Cint. Cint leaks through
+G_LEAK. At every phs rise the hold takes V_int, and Gm4 turns the held value into a current of
+I_FULL4 tanh(G_M4 V_hold / I_FULL4), which enters the first stage beside the trim as
+correction = I / G_M1. While cal is high or rrl is low, V_int and the hold sit at zero and Gm3's
+input is tied. The loop is released on the RELEASE_EDGES-th phs rise (two) after both have cleared,
+as the cell's two flip-flops do, so a fall of rrl resets it at once and a rise starts it from its
+null one to two periods later. With rrl low the correction is exactly zero and every output is the
+same, bit for bit, as that of the model without the loop.
+
+The currents are in the cell's frame: G_M3 is the current into d1 less that into d2, halved, per
+volt of a square wave at the outputs, and G_M4 is the current that f2 sinks less that of f1 per volt
+across the hold. Both come out negative in the cell, and the loop is negative because their product
+is positive. The hold shares its charge with Cint at every sample, so C_INT is the capacitance that
+the sampled V_int sees, Cint and the hold capacitor together.
+
+| Parameter | tt | ss_cold | ff_hot | Taken from |
+|---|---|---|---|---|
+| G_M1 (mS) | 0.2575 | 0.3041 | 0.2295 | difference current of trim[4] (unit.sp) over its weight from ota.sp |
+| G_M3 (uA/V) | -0.584 | -0.561 | -0.248 | CH4's current into forced plates, averaged over periods of a +-2 mV square wave (rrl.sp) |
+| C_INT (pF) | 3.826 | 4.195 | 3.651 | sampled V_int one period apart with the plates free, once with no square wave and once with it (rrl.sp) |
+| G_LEAK (nS) | 4.02 | 2.34 | 9.85 | the same two periods (rrl.sp) |
+| G_M4 (uA/V) | -1.799 | -2.155 | -1.581 | fold currents a sample after +-10 mV across the plates (rrl.sp) |
+| I_FULL4 (nA) | 300 | 340 | 271 | the same at +-0.3 V (rrl.sp) |
+
+The bench also prints Cint alone from the plates' admittance at 100 kHz while held (c_int_pf, 3.16
+pF at tt), Gm3's offset from a period without a square wave (vos3_mv), the correction range
+I_FULL4/G_M1 (1.17, 1.12 and 1.18 mV), the loop's time constant C_INT/(G_M3 G_M4/(BETA G_M1) +
+G_LEAK) (52, 60 and 94 us) and its DC gain G_M3 G_M4/(BETA G_M1 G_LEAK) (17, 29 and 3). The figures
+above come from the draft of the loop cell at the time of the runs. VOS3 defaults to zero, and the
+200-seed record draws it. INT_SWING (0.5 V) limits |V_int|; the bench does not measure it.
+
+The model's time constant is longer than that formula. The outputs take about a microsecond to
+turn over after each chopping edge, and Gm3 sees that turn within its period, so the loop takes off
+about 0.8 of the residual per T/tau that an ideal square wave would give. tests/test_model.py
+checks the loop step by step: from the model's own outputs it predicts each period's step of the
+held voltage through Gm3, CH4, Cint and its leak, and the model must agree within 2 %.
+
 ## Ports
 
 | Port | Direction | Unit | Function |
@@ -36,8 +78,10 @@ untrimmed offset of +1.5 mV ends at code 36 and one of -1.5 mV at code 27.
 | vos | in | V | first-stage offset of the part at code 100000 with the half unit on its calibration side |
 | clk_chop | in | | chopping clock |
 | cal, bal, strobe, trim[5:0], trimh | in | | from vouchop_cal |
+| rrl | in | | ripple-reduction loop runs while high; low, floating or unknown holds it |
 | outp, outn | out | V | outputs at vocm |
 | cmp | out | | latch result, 0 until the first strobe |
+| correction | out | V | Gm4's current referred to the input, for the benches (no pin of the chip) |
 
 ## Parameters
 
@@ -82,6 +126,14 @@ $SIGNOFF_DIR, takes the parameters above from them, and then runs the model twic
   60 us, -2 mV after it, and one chopping period measured on each side with the period before it
   discarded. gain_error_pct compares the two gains.
 
+rrl is high in both runs and in chopped.sp, as on the chip, and low in ota.sp, loop.sp and slope.sp.
+The loop's values come from two more decks. rrl.sp holds vouchop_rrl with CH4, the bias block and
+ideal outputs. After an AC run of the held plates it runs one transient, in which a square wave of
++2 mV and then -2 mV at the outputs drives Gm3 into plates forced through a floating chain, the
+chain then steps the plates by +-10 mV and +-0.3 V for Gm4, and finally lets them go from -50 mV for
+a period without and a period with the square wave. unit.sp holds two trim DACs at codes 32 and 48
+for the unit current.
+
 The loop settles with a time constant near 1 us and the circuit is periodic after that, so one
 measured period on each side gives the same gain as ten. Any failed simulation, missing figure or
 unreadable record makes the bench exit with status 1. On the sweep in ota.sp the code returns to
@@ -89,18 +141,25 @@ mid-scale once, and the bench fails if the offset there differs by more than 2 u
 reading.
 
 Results of `signoff sim` with the model bench (build/model/run_CORNER), with the drawn core
-extracted and the other blocks on their schematics:
+extracted, the other blocks on their schematics and the draft loop cell added to a scratch copy of
+the tree. At ss_cold the operating point of ota.sp failed with the loop cell inside vouchop_amp, so
+that corner ran with vouchop_amp as it stands here, without the cell, and its transistor gain is
+that of a part without the loop.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain_error_pct | -0.020 | 0.000 | -0.030 |
-| model gain_vv, chip stimulus | 15.912 | 15.921 | 15.912 |
-| model gain, shared stimulus (V/V) | 15.912 | 15.921 | 15.912 |
-| transistor gain, shared stimulus (V/V) | 15.915 | 15.921 | 15.917 |
-| model offset_uv | 0.05 | 0.02 | 0.12 |
+| gain_error_pct | 0.001 | 0.009 | -0.386 |
+| model gain_vv, chip stimulus | 15.911 | 15.920 | 15.911 |
+| model gain, shared stimulus (V/V) | 15.916 | 15.922 | 15.914 |
+| transistor gain, shared stimulus (V/V) | 15.916 | 15.921 (no loop) | 15.976 |
+| model offset_uv | -0.22 | -0.21 | -0.12 |
 | model ripple_mvpp | 10.2 | 9.1 | 9.9 |
 | model code, ready_cycles | 31, 106 | 31, 106 | 31, 106 |
-| CPU of the bench (s) | 59 | 84 | 49 |
+| CPU of the bench (s) | 105 | 94 | 101 |
+
+Of that CPU, rrl.sp takes 22 to 25 s and unit.sp under 1 s. At ff_hot the transistors' gain with the
+loop running is 0.38 % above the model's and above their own 15.917 V/V without the cell, which the
+model does not follow (see the failure note "Loop gain error at ff_hot").
 
 The chopper edges matter. With T_DEAD at zero and R_CH1 and R_CH2 at 1 Ohm, the model's gain on
 the shared stimulus at tt is 15.960 V/V, 0.28 % above the transistors', against -0.02 % with the
@@ -108,8 +167,8 @@ measured edges.
 
 ## Long records
 
-`make ripple` writes doc/model_ripple.md and doc/model_ripple.png: the model with its tt defaults
-and an untrimmed offset of 1 mV is calibrated and then held at 0, +2 and -2 mV for 50 chopping
+`make ripple` writes doc/model_ripple.md and doc/model_ripple.png: the model with its tt defaults,
+rrl low and an untrimmed offset of 1 mV is calibrated and then held at 0, +2 and -2 mV for 50 chopping
 periods, and the spectrum of outp - outn is taken over whole periods. The 50 kHz line comes from
 the square wave that the residual offset leaves, 2/beta (about 34) times the residual peak to
 peak. The even harmonics appear only with an input, because the spikes at the chopping edges
@@ -123,10 +182,34 @@ scale, the second stage's offset and the latch offset, with the sigmas that the 
 sigmas other than the untrimmed offset's are estimates from the kit's A_VT, not measured. In the
 committed record every seed ends within 0.5 mV at every corner, the worst at 0.26 mV.
 
+`make rrl200` runs the model bench at the three corners and then runs each of seeds 1 to 200,
+drawn as in the calibration record and with Gm3's offset besides, once with rrl high and once with
+rrl low, at zero input and a 10 ns step, into doc/model_rrl.md and doc/model_rrl.png. The square wave
+of each chopping period after ready is read from the settled halves of the period, and the yield is
+counted against 0.3 mVpp from 15 periods after the loop's release. `make rrl_drift` runs the model
+bench at tt and at -40 C and 85 C, and gives each part of doc/drift.md its offset at that
+temperature with the loop running, into doc/model_rrl_drift.md.
+
+Both records need vouchop_rrl in the signoff configuration. The committed ones were made by the two
+scripts from the model bench runs of the results table above (tt and ff_hot with the draft loop cell
+in vouchop_amp, ss_cold, -40 C and 85 C with the cell in rrl.sp only), so they show that draft. The
+two records took about 10.5 and 0.3 minutes of CPU.
+
+Neither record meets the 0.3 mVpp budget. With the loop on, 143, 192 and 44 of 200 seeds settle
+within it at tt, ss_cold and ff_hot (worst 0.55, 0.43 and 2.64 mVpp), against 12, 13 and 13 with
+the loop off. At tt and ss_cold the median has nearly reached its floor well before the end of the
+record (doc/model_rrl.png), so speed is not what fails there: the leak across Cint leaves about
+1/(1 + DC gain) of the residual, and the DC gain is 17, 29 and 3. At ff_hot the loop is also slow
+(94 us). Over the drift record's parts, 23 of 30 runs settle within 0.3 mVpp, the worst at 0.63 mVpp
+(a part at 85 C), and the correction stays within Gm4's range everywhere.
+
 ## Limits of the model
 
 The common mode, noise, the first stage's slew limit, the release order of the ties, the input
 short and Cfb when cal falls (all three are released together), the charge injection of the
-switches and the second stage's offset outside the balance are not modelled. The model also runs in
+switches and the second stage's offset outside the balance are not modelled. Of the loop, Gm4's
+own offset (trimmed out with the rest while cal is high, but gone when rrl is low), the load of Cs
+on the outputs, the sense ties' charge and any difference between the spikes at the two chopping
+edges are not modelled. The model also runs in
 Verilator 5 (`verilator --binary --timing`), where it lints clean with -Wall and gives the same
 chip-stimulus figures as Icarus in a tenth of the time; the bench uses Icarus only.

@@ -1,6 +1,6 @@
 <!-- made by scripts/model_ripple.py (make ripple) -->
 
-Model runs with the model's tt defaults, an untrimmed offset of 1 mV, the chip bench's clocks and calibration, and the input held from before enable. Each spectrum is the FFT of outp - outn over 50 whole chopping periods from the first rising clk_chop edge after 140 us.
+Model runs with the model's tt defaults, an untrimmed offset of 1 mV, the chip bench's clocks and calibration, rrl low, and the input held from before enable. Each spectrum is the FFT of outp - outn over 50 whole chopping periods from the first rising clk_chop edge after 140 us.
 
 The square-wave column is the 50 kHz line that a residual offset alone would give, 4/pi times the residual over beta. Amplitudes are peak values. model_ripple.png plots the lines at the chopping harmonics from the same runs.
 
