@@ -64,7 +64,7 @@ echo "c_int_pf = $&c_int_pf"
 * each step. Then, with the plates let go from -50 mV, the sampled difference a period apart with no
 * square wave and with one, for the leak across Cint and for Cint with the hold capacitor, whose
 * charge is shared with Cint at every phs rise.
-tran 10n 343u 0 50n
+tran 10n 343u 0 200n
 let i_int = i(vd1)
 meas tran i3_plus avg i_int from=40u to=60u
 meas tran i3_minus avg i_int from=60u to=80u
