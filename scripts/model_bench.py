@@ -38,10 +38,12 @@ SHARED_STOP = FLIP + SHARED_PERIODS * 20e-6 + 0.5e-6
 SOURCE = 1e3
 LOAD = 2e-12
 
-# Loop cell runs (rrl.sp): square wave at the outputs, Cint's plates in the Gm4 periods
+# Loop cell runs (rrl.sp): square wave at the outputs, the charge into Cint for its value, the starts
+# of the periods read
 SENSE_SQUARE = 2e-3
-FOLD_SMALL = 10e-3
+INJECTION = 8e-9
 PERIOD = 20e-6
+HOLD_READINGS = (40, 60, 80, 100, 120, 140, 160, 180, 200, 260, 340)
 
 # Slope runs: balance released at 4 and 11 us, code 32 and then code 36
 RELEASES = (4e-6, 11e-6)
@@ -217,68 +219,78 @@ def block_parameters(values, folder, vdd):
 
 
 def loop_parameters(values, folder, trim, beta, printed):
-    """Loop values from rrl.sp and unit.sp, each current in the model's frame: into d1 less into d2,
-    halved, for Gm3, and sunk from f2 less from f1 for Gm4 and the trim, so that a positive correction
-    acts as a set trim bit. The loop is negative where G_M3 * G_M4 is positive."""
-    names = ["c_int_pf", "i3_plus", "i3_minus", "i3_zero", "i4_plus", "i4_minus", "i4_full_plus",
-             "i4_full_minus", "v_int_a", "v_int_b", "v_int_c"]
+    """Loop values from rrl.sp and unit.sp. Currents are in the model's frame: Gm3's is the current into
+    d1 less that into d2, halved, and Gm4's and the trim's are the currents that f2 sinks less those of
+    f1, so that a positive correction acts as a set trim bit. The loop is negative where
+    G_M3 * G_M4 is positive."""
+    names = [f"{kind}_{start}" for start in HOLD_READINGS for kind in ("v_hold", "i_fold")]
     cell = figures(ngspice("rrl", values, folder), names, "rrl.sp")
     cell.update(figures(ngspice("unit", values, folder), ["unit_na"], "unit.sp"))
     return loop_values(cell, trim["weights"][4], beta, printed)
 
 
 def loop_values(cell, weight4, beta, printed):
+    """The hold (V) and the fold current (A) in each period of rrl.sp, read by the period's start (us),
+    hold what the sample at that start took. Across one sample the hold moves as
+    V_next = decay * V + charge / C_INT, whatever the hold capacitor shares with Cint."""
+    def hold(start):
+        return cell[f"v_hold_{start}"]
+
+    def fold(start):
+        return cell[f"i_fold_{start}"]
+
     # trim[4] moves 16 units from f1 to f2, 32 units of difference current, for weight4 at the input
     gm1 = 32 * cell["unit_na"] * 1e-9 / weight4
-    gm3 = (cell["i3_plus"] - cell["i3_minus"]) / (2 * SENSE_SQUARE)
-    gm4 = (cell["i4_plus"] - cell["i4_minus"]) / (2 * FOLD_SMALL)
-    full = (cell["i4_full_plus"] - cell["i4_full_minus"]) / 2
     if not gm1 > 0:
         raise BenchError(f"unit.sp gives a trim unit of {cell['unit_na']:.4g} nA against a weight of "
                          f"{weight4 * 1e3:.4g} mV for trim[4]")
+
+    # leak: two periods without drive
+    if not hold(180) > 0 or not 0.5 < hold(200) / hold(180) <= 1.05:
+        raise BenchError(f"rrl.sp holds {hold(180):.4g} V and then {hold(200):.4g} V with no drive")
+    decay = hold(200) / hold(180)
+
+    def charge(start, stop):
+        return hold(stop) - decay * hold(start)
+
+    # Cint: 8 nA for one period, which the samples at 160 and 180 us take between them
+    step = charge(140, 160) + charge(160, 180)
+    if not step > 0:
+        raise BenchError(f"rrl.sp moves the hold by {step:.4g} V for a charge of {INJECTION * PERIOD:.4g} C")
+    c_int = INJECTION * PERIOD / step
+    leak = -math.log(decay) * c_int / PERIOD
+
+    # Gm3: a period of +2 mV and one of -2 mV, each between two samples
+    gm3 = c_int * (charge(40, 60) - charge(60, 80)) / (2 * SENSE_SQUARE * PERIOD)
+
+    # Gm4: the fold current against the hold over the +-2 nA periods; full scale after +-60 nA
+    moved = (hold(100) - hold(80)) - (hold(120) - hold(100))
+    if moved == 0:
+        raise BenchError("rrl.sp leaves the hold where it was through the +-2 nA periods")
+    gm4 = ((fold(100) - fold(80)) - (fold(120) - fold(100))) / moved
+    full = (fold(260) - fold(340)) / 2
     if gm3 == 0 or gm4 == 0:
         raise BenchError(f"rrl.sp gives Gm3 {gm3:.4g} A/V and Gm4 {gm4:.4g} A/V")
     # Gm4 at full scale must sit on the side of its small-signal slope, and beyond it.
-    if full * gm4 <= 0 or abs(full) < abs(gm4) * FOLD_SMALL:
+    if full * gm4 <= 0 or abs(full) < abs(gm4 * moved) / 2:
         raise BenchError(f"rrl.sp gives Gm4 {gm4:.4g} A/V and a full scale of {full:.4g} A")
     full = abs(full)
-
-    # Sampled difference a period apart, let go from -50 mV: first the leak alone, then the leak
-    # and Gm3's current. Both maps are exponential, as the model integrates.
-    start, middle, end = cell["v_int_a"], cell["v_int_b"], cell["v_int_c"]
-    if not start < 0 or not 0.5 < middle / start < 1.05:
-        raise BenchError(f"rrl.sp samples {start:.4g} V and then {middle:.4g} V with no square wave")
-    decay = middle / start
-    drive = end - decay * middle
-    if drive * cell["i3_plus"] <= 0:
-        raise BenchError(f"rrl.sp samples {middle:.4g} V and then {end:.4g} V with the square wave, against "
-                         f"Gm3's current of {cell['i3_plus']:.4g} A")
-    if abs(1 - decay) < 1e-6:
-        leak = 0.0
-        c_loop = cell["i3_plus"] * PERIOD / drive
-    else:
-        leak = cell["i3_plus"] * (1 - decay) / drive
-        c_loop = leak * PERIOD / -math.log(decay)
-    if not c_loop > 0:
-        raise BenchError(f"rrl.sp gives Cint with the hold capacitor as {c_loop:.4g} F")
 
     # first-order loop: the leak adds to the correction's own conductance across Cint
     conductance = gm3 * gm4 / (beta * gm1)
     printed.update({
         "gm1_us": gm1 * 1e6,
         "gm3_us": gm3 * 1e6,
-        "vos3_mv": cell["i3_zero"] / gm3 * 1e3,
-        "c_int_pf": cell["c_int_pf"],
-        "c_loop_pf": c_loop * 1e12,
+        "c_int_pf": c_int * 1e12,
         "leak_ns": leak * 1e9,
         "gm4_us": gm4 * 1e6,
         "i_full4_na": full * 1e9,
         "correction_range_mv": full / gm1 * 1e3,
-        "loop_tau_us": c_loop / (conductance + leak) * 1e6,
+        "loop_tau_us": c_int / (conductance + leak) * 1e6,
     })
     if leak > 0:
         printed["loop_dc_gain"] = conductance / leak
-    return {"G_M1": gm1, "G_M3": gm3, "C_INT": c_loop, "G_LEAK": leak, "G_M4": gm4, "I_FULL4": full}
+    return {"G_M1": gm1, "G_M3": gm3, "C_INT": c_int, "G_LEAK": leak, "G_M4": gm4, "I_FULL4": full}
 
 
 # Model runs

@@ -318,32 +318,36 @@ def test_testbench_defaults_are_the_models():
 
 # Loop values from the cell runs
 
-def loop_cell(unit_na=40.0, gm3=-0.5e-6, vos3_current=-0.2e-9, gm4=-4e-6, full=3e-7, c_loop=8e-12, leak=50e-9):
-    # rrl.sp's figures for a cell of known values; the samples follow the model's exponential maps
-    decay = math.exp(-leak * 20e-6 / c_loop) if leak else 1.0
-    drive = gm3 * 2e-3 + vos3_current
-    start = -0.045
-    middle = decay * start
-    end = decay * middle + (drive * (1 - decay) / leak if leak else drive * 20e-6 / c_loop)
-    return {"unit_na": unit_na, "c_int_pf": 6.5, "i3_plus": drive, "i3_minus": -gm3 * 2e-3 + vos3_current,
-            "i3_zero": vos3_current, "i4_plus": gm4 * 10e-3, "i4_minus": -gm4 * 10e-3, "i4_full_plus": -full,
-            "i4_full_minus": full, "v_int_a": start, "v_int_b": middle, "v_int_c": end}
+def loop_cell(unit_na=40.0, gm3=-0.5e-6, gm4=-4e-6, full=3e-7, capacitance=8e-12, leak=2e-9):
+    """rrl.sp's figures for a cell of known values, built with the sampled map that the bench reads."""
+    decay = math.exp(-leak * 20e-6 / capacitance)
+    drive = {40: gm3 * 2e-3 * 20e-6, 60: -gm3 * 2e-3 * 20e-6, 80: 2e-9 * 19.5e-6, 100: -2e-9 * 19e-6,
+             120: -2e-9 * 0.5e-6, 140: 8e-9 * 19.5e-6, 160: 8e-9 * 0.5e-6, 180: 0.0}
+    hold = {40: 0.0}
+    for start in range(40, 200, 20):
+        hold[start + 20] = decay * hold[start] + drive[start] / capacitance
+    hold[260], hold[340] = 0.9, -0.4
+    cell = {"unit_na": unit_na}
+    for start, value in hold.items():
+        cell[f"v_hold_{start}"] = value
+        cell[f"i_fold_{start}"] = full * math.tanh(gm4 * value / full)
+    return cell
 
 
 def test_loop_values_of_a_known_cell():
     printed = {}
     values = model_bench.loop_values(loop_cell(), 5e-3, 0.06, printed)
     assert values["G_M1"] == pytest.approx(32 * 40e-9 / 5e-3, rel=1e-12)
-    assert values["G_M3"] == pytest.approx(-0.5e-6, rel=1e-12)
-    assert values["G_M4"] == pytest.approx(-4e-6, rel=1e-12)
-    assert values["I_FULL4"] == pytest.approx(3e-7, rel=1e-12)
     assert values["C_INT"] == pytest.approx(8e-12, rel=1e-9)
-    assert values["G_LEAK"] == pytest.approx(50e-9, rel=1e-9)
-    assert printed["vos3_mv"] == pytest.approx(-0.2e-9 / -0.5e-6 * 1e3, rel=1e-12)
-    conductance = 0.5e-6 * 4e-6 / (0.06 * values["G_M1"])
-    assert printed["loop_tau_us"] == pytest.approx(8e-12 / (conductance + 50e-9) * 1e6, rel=1e-9)
-    assert printed["loop_dc_gain"] == pytest.approx(conductance / 50e-9, rel=1e-9)
-    assert printed["correction_range_mv"] == pytest.approx(3e-7 / values["G_M1"] * 1e3, rel=1e-12)
+    assert values["G_LEAK"] == pytest.approx(2e-9, rel=1e-6)
+    assert values["G_M3"] == pytest.approx(-0.5e-6, rel=1e-9)
+    # the small-signal slope of the tanh, read over +-10 mV
+    assert values["G_M4"] == pytest.approx(-4e-6, rel=3e-3)
+    assert values["I_FULL4"] == pytest.approx(3e-7, rel=1e-3)
+    conductance = values["G_M3"] * values["G_M4"] / (0.06 * values["G_M1"])
+    assert printed["loop_tau_us"] == pytest.approx(8e-12 / (conductance + 2e-9) * 1e6, rel=1e-9)
+    assert printed["loop_dc_gain"] == pytest.approx(conductance / 2e-9, rel=1e-9)
+    assert printed["correction_range_mv"] == pytest.approx(values["I_FULL4"] / values["G_M1"] * 1e3, rel=1e-12)
 
 
 def test_loop_values_without_a_leak():
@@ -354,23 +358,27 @@ def test_loop_values_without_a_leak():
     assert "loop_dc_gain" not in printed
 
 
+def test_loop_values_swapped_ch4_turns_gm3_over():
+    assert model_bench.loop_values(loop_cell(gm3=0.5e-6), 5e-3, 0.06, {})["G_M3"] == pytest.approx(0.5e-6, rel=1e-9)
+
+
 def test_loop_values_refuse_a_broken_cell():
     growing = loop_cell()
-    growing["v_int_b"] = 1.2 * growing["v_int_a"]
-    with pytest.raises(model_bench.BenchError, match="no square wave"):
+    growing["v_hold_200"] = 1.2 * growing["v_hold_180"]
+    with pytest.raises(model_bench.BenchError, match="no drive"):
         model_bench.loop_values(growing, 5e-3, 0.06, {})
-    backwards = loop_cell()
-    backwards["v_int_c"] = backwards["v_int_b"] * 0.5
-    with pytest.raises(model_bench.BenchError, match="against"):
-        model_bench.loop_values(backwards, 5e-3, 0.06, {})
     flat = loop_cell()
-    flat["i4_full_plus"], flat["i4_full_minus"] = flat["i4_full_minus"], flat["i4_full_plus"]
+    flat["i_fold_260"], flat["i_fold_340"] = flat["i_fold_340"], flat["i_fold_260"]
     with pytest.raises(model_bench.BenchError, match="full scale"):
         model_bench.loop_values(flat, 5e-3, 0.06, {})
-    dead = loop_cell()
-    dead["i3_minus"] = dead["i3_plus"]
+    dead = loop_cell(gm3=0.0)
     with pytest.raises(model_bench.BenchError, match="Gm3"):
         model_bench.loop_values(dead, 5e-3, 0.06, {})
+    stuck = loop_cell()
+    for start in (80, 100, 120):
+        stuck[f"v_hold_{start}"] = 0.0
+    with pytest.raises(model_bench.BenchError, match="where it was"):
+        model_bench.loop_values(stuck, 5e-3, 0.06, {})
 
 
 # The loop in the model, in Icarus

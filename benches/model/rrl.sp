@@ -1,4 +1,4 @@
-vouchop model: ripple-reduction loop cell, Cint, Gm3 through CH4, Gm4 and its full scale
+vouchop model: ripple-reduction loop cell, Gm3 through CH4, Cint, its leak, Gm4 and its full scale
 
 * include
 .include @HEADER@
@@ -17,26 +17,18 @@ vphx phx 0 pulse(0 {vdd} 10.01u 2n 2n 9.986u 20u)
 vcal cal 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
 vrrl rrl 0 {vdd}
 
-* Outputs at vocm with a square wave of sq volts peak, positive while phs is high: +2 mV from 40 to
-* 60 us, -2 mV to 80 us, none to 320 us and +2 mV after. The sign follows phs - phx, so both outputs
-* sit at vocm in the dead time.
-vsq sq 0 pwl(0 2m 59.9u 2m 60u -2m 79.9u -2m 80u 0 319.9u 0 320u 2m)
+* Outputs at vocm with a square wave of sq volts peak, positive while phs is high: +2 mV to 60 us,
+* -2 mV to 80 us, none after. The sign follows phs - phx, so both outputs sit at vocm in the dead time,
+* where sq changes.
+vsq sq 0 pwl(0 2m 60.001u 2m 60.008u -2m 80.001u -2m 80.008u 0)
 bop outp 0 v=0.6 + 0.5*v(sq)*tanh(20*(v(phs) - v(phx)))
 bon outn 0 v=0.6 - 0.5*v(sq)*tanh(20*(v(phs) - v(phx)))
 
-* Cint's plates forced apart by vint through a floating chain, their common mode left to the cell:
-* none to 100.5 us, then +10 mV, -10 mV, +0.3 V and -0.3 V for two periods each, and -50 mV. Every
-* step is taken just after a phs rise, and the hold copies it at the next. The chain lets go at 290 us
-* through conductances of 1 S that fall to 1 pS.
-vint vint 0 pwl(0 0 100.5u 0 100.6u 10m 140.5u 10m 140.6u -10m 180.5u -10m 180.6u 0.3 220.5u 0.3 220.6u -0.3
-+ 260.5u -0.3 260.6u -50m)
-vforce force 0 pwl(0 1 290u 1 290.01u 0)
-bd1 d1 d1y i=v(d1,d1y)*(1e-12 + v(force))
-vd1 d1y d1x dc 0 ac 0.5
-ed1 d1x dmid vol='v(vint)/2'
-ed2 dmid d2x vol='v(vint)/2'
-vd2 d2x d2y dc 0 ac 0.5
-bd2 d2y d2 i=v(d2y,d2)*(1e-12 + v(force))
+* Current into d1 and out of d2, which the cascodes pass on to Cint: +2 nA for the period from 80 us,
+* -2 nA for the next, +8 nA for the period from 140 us, none for two periods, +60 nA for three periods
+* and -60 nA for four. Each step comes half a microsecond after a phs rise, clear of its sample.
+iinj d2 d1 pwl(0 0 80.5u 0 80.51u 2n 100.5u 2n 100.51u -2n 120.5u -2n 120.51u 0 140.5u 0 140.51u 8n 160.5u 8n
++ 160.51u 0 200.5u 0 200.51u 60n 260.5u 60n 260.51u -60n 340.5u -60n 340.51u 0)
 
 * fold nodes at their working level, ammeters
 vf1 f1 0 0.84
@@ -53,40 +45,56 @@ cw18 d2 0 10f
 .control
 set num_threads=1
 
-* Cint with the hold capacitor, held at the operating point (cal high), from the differential
-* admittance at 100 kHz, where the hold switches' R_on against the hold capacitor is negligible
-op
-ac lin 1 100k 100k
-let c_int_pf = -1e12*imag(i(vd1))/(2*pi*100e3)
-echo "c_int_pf = $&c_int_pf"
-
-* Gm3 through CH4 into the forced plates, averaged over whole periods, and Gm4 one sample after
-* each step. Then, with the plates let go from -50 mV, the sampled difference a period apart with no
-* square wave and with one, for the leak across Cint and for Cint with the hold capacitor, whose
-* charge is shared with Cint at every phs rise.
-tran 10n 343u 0 200n
-let i_int = i(vd1)
-meas tran i3_plus avg i_int from=40u to=60u
-meas tran i3_minus avg i_int from=60u to=80u
-meas tran i3_zero avg i_int from=80u to=100u
+* The hold's difference and the fold currents in the settled part of each period, which hold what
+* the sample at its start took. The hold's plates are the cell's own nodes, the only ones that the
+* bench reads inside it.
+save v(xrrl.h1) v(xrrl.h2) i(vf1) i(vf2)
+tran 10n 360u 0 200n
+let v_hold = v(xrrl.h1) - v(xrrl.h2)
 let i_fold = i(vf1) - i(vf2)
-meas tran i4_plus avg i_fold from=125u to=140u
-meas tran i4_minus avg i_fold from=165u to=180u
-meas tran i4_full_plus avg i_fold from=205u to=220u
-meas tran i4_full_minus avg i_fold from=245u to=260u
-let v_int = v(d1) - v(d2)
-meas tran v_int_a find v_int at=302u
-meas tran v_int_b find v_int at=322u
-meas tran v_int_c find v_int at=342u
-echo "i3_plus = $&i3_plus"
-echo "i3_minus = $&i3_minus"
-echo "i3_zero = $&i3_zero"
-echo "i4_plus = $&i4_plus"
-echo "i4_minus = $&i4_minus"
-echo "i4_full_plus = $&i4_full_plus"
-echo "i4_full_minus = $&i4_full_minus"
-echo "v_int_a = $&v_int_a"
-echo "v_int_b = $&v_int_b"
-echo "v_int_c = $&v_int_c"
+meas tran v_hold_40 avg v_hold from=45u to=59u
+meas tran i_fold_40 avg i_fold from=45u to=59u
+meas tran v_hold_60 avg v_hold from=65u to=79u
+meas tran i_fold_60 avg i_fold from=65u to=79u
+meas tran v_hold_80 avg v_hold from=85u to=99u
+meas tran i_fold_80 avg i_fold from=85u to=99u
+meas tran v_hold_100 avg v_hold from=105u to=119u
+meas tran i_fold_100 avg i_fold from=105u to=119u
+meas tran v_hold_120 avg v_hold from=125u to=139u
+meas tran i_fold_120 avg i_fold from=125u to=139u
+meas tran v_hold_140 avg v_hold from=145u to=159u
+meas tran i_fold_140 avg i_fold from=145u to=159u
+meas tran v_hold_160 avg v_hold from=165u to=179u
+meas tran i_fold_160 avg i_fold from=165u to=179u
+meas tran v_hold_180 avg v_hold from=185u to=199u
+meas tran i_fold_180 avg i_fold from=185u to=199u
+meas tran v_hold_200 avg v_hold from=205u to=219u
+meas tran i_fold_200 avg i_fold from=205u to=219u
+meas tran v_hold_260 avg v_hold from=265u to=279u
+meas tran i_fold_260 avg i_fold from=265u to=279u
+meas tran v_hold_340 avg v_hold from=345u to=359u
+meas tran i_fold_340 avg i_fold from=345u to=359u
+echo "v_hold_40 = $&v_hold_40"
+echo "i_fold_40 = $&i_fold_40"
+echo "v_hold_60 = $&v_hold_60"
+echo "i_fold_60 = $&i_fold_60"
+echo "v_hold_80 = $&v_hold_80"
+echo "i_fold_80 = $&i_fold_80"
+echo "v_hold_100 = $&v_hold_100"
+echo "i_fold_100 = $&i_fold_100"
+echo "v_hold_120 = $&v_hold_120"
+echo "i_fold_120 = $&i_fold_120"
+echo "v_hold_140 = $&v_hold_140"
+echo "i_fold_140 = $&i_fold_140"
+echo "v_hold_160 = $&v_hold_160"
+echo "i_fold_160 = $&i_fold_160"
+echo "v_hold_180 = $&v_hold_180"
+echo "i_fold_180 = $&i_fold_180"
+echo "v_hold_200 = $&v_hold_200"
+echo "i_fold_200 = $&i_fold_200"
+echo "v_hold_260 = $&v_hold_260"
+echo "i_fold_260 = $&i_fold_260"
+echo "v_hold_340 = $&v_hold_340"
+echo "i_fold_340 = $&i_fold_340"
 .endc
 .end
