@@ -36,13 +36,13 @@ module vouchop_model #(
     parameter real VOCM            = 0.6,           // V, output common mode
     parameter real SWING           = 0.8,           // V, largest |outp - outn|
     parameter real G_M1            = 2.5751e-4,     // A/V, fold-node current referred to the input
-    parameter real G_M3            = -5.83693e-07,  // A/V, outp - outn through Cs to the current into CH4
+    parameter real G_M3            = -6.77603e-07,  // A/V, outp - outn through Cs to the current into CH4
     parameter real VOS3            = 0.0,           // V, Gm3's offset, referred to outp - outn
-    parameter real C_INT           = 3.82568e-12,   // F, Cint and the hold capacitor, as seen by a differential current
-    parameter real G_LEAK          = 4.01612e-09,   // S, leak across Cint
+    parameter real C_INT           = 3.77073e-12,   // F, Cint and the hold capacitor, as seen by a differential current
+    parameter real G_LEAK          = 1.10362e-09,   // S, leak across Cint
     parameter real INT_SWING       = 0.5,           // V, largest |V_int|
-    parameter real G_M4            = -1.79899e-06,  // A/V, correction current per volt of the held V_int
-    parameter real I_FULL4         = 3.00286e-07,   // A, Gm4's full-scale differential current
+    parameter real G_M4            = -2.05828e-06,  // A/V, correction current per volt of the held V_int
+    parameter real I_FULL4         = 3.4618e-07,    // A, Gm4's full-scale differential current
     parameter int  RELEASE_EDGES   = 2,             // phs rising edges from the end of a hold to the release
     parameter real TIME_STEP       = 1.0            // ns, integration step
 )

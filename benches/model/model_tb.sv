@@ -28,13 +28,13 @@ module model_tb #(
     parameter real LATCH_OFFSET    = 0.0,
     parameter real SWING           = 0.8,
     parameter real G_M1            = 2.5751e-4,
-    parameter real G_M3            = -5.83693e-07,
+    parameter real G_M3            = -6.77603e-07,
     parameter real VOS3            = 0.0,
-    parameter real C_INT           = 3.82568e-12,
-    parameter real G_LEAK          = 4.01612e-09,
+    parameter real C_INT           = 3.77073e-12,
+    parameter real G_LEAK          = 1.10362e-09,
     parameter real INT_SWING       = 0.5,
-    parameter real G_M4            = -1.79899e-06,
-    parameter real I_FULL4         = 3.00286e-07,
+    parameter real G_M4            = -2.05828e-06,
+    parameter real I_FULL4         = 3.4618e-07,
     parameter int  RELEASE_EDGES   = 2,
     parameter real TIME_STEP       = 1.0
 ) ();

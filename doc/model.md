@@ -51,18 +51,17 @@ the sampled V_int sees, Cint and the hold capacitor together.
 | Parameter | tt | ss_cold | ff_hot | Taken from |
 |---|---|---|---|---|
 | G_M1 (mS) | 0.2575 | 0.3041 | 0.2295 | difference current of trim[4] (unit.sp) over its weight from ota.sp |
-| G_M3 (uA/V) | -0.584 | -0.561 | -0.248 | CH4's current into forced plates, averaged over periods of a +-2 mV square wave (rrl.sp) |
-| C_INT (pF) | 3.826 | 4.195 | 3.651 | sampled V_int one period apart with the plates free, once with no square wave and once with it (rrl.sp) |
-| G_LEAK (nS) | 4.02 | 2.34 | 9.85 | the same two periods (rrl.sp) |
-| G_M4 (uA/V) | -1.799 | -2.155 | -1.581 | fold currents a sample after +-10 mV across the plates (rrl.sp) |
-| I_FULL4 (nA) | 300 | 340 | 271 | the same at +-0.3 V (rrl.sp) |
+| G_M3 (uA/V) | -0.678 | -0.615 | -0.292 | the hold's steps over a period of +2 mV and one of -2 mV at the outputs (rrl.sp) |
+| C_INT (pF) | 3.771 | 4.126 | 3.421 | the hold's step for 8 nA into d1 and out of d2 over one period (rrl.sp) |
+| G_LEAK (nS) | 1.10 | 0.73 | 1.46 | the hold's decay over a period without drive (rrl.sp) |
+| G_M4 (uA/V) | -2.058 | -2.255 | -1.909 | fold currents against the hold over periods of +-2 nA (rrl.sp) |
+| I_FULL4 (nA) | 346 | 369 | 313 | fold currents after +-60 nA for three and four periods (rrl.sp) |
 
-The bench also prints Cint alone from the plates' admittance at 100 kHz while held (c_int_pf, 3.16
-pF at tt), Gm3's offset from a period without a square wave (vos3_mv), the correction range
-I_FULL4/G_M1 (1.17, 1.12 and 1.18 mV), the loop's time constant C_INT/(G_M3 G_M4/(BETA G_M1) +
-G_LEAK) (52, 60 and 94 us) and its DC gain G_M3 G_M4/(BETA G_M1 G_LEAK) (17, 29 and 3). The figures
-above come from the draft of the loop cell at the time of the runs. VOS3 defaults to zero, and the
-200-seed record draws it. INT_SWING (0.5 V) limits |V_int|; the bench does not measure it.
+The bench also prints the correction range I_FULL4/G_M1 (1.34, 1.21 and 1.36 mV), the loop's time constant
+C_INT/(G_M3 G_M4/(BETA G_M1) + G_LEAK) (40, 53 and 80 us) and its DC gain G_M3 G_M4/(BETA G_M1 G_LEAK)
+(84, 106 and 28). The figures come from the draft of the loop cell at the time of the runs. VOS3 defaults
+to zero, and the 200-seed record draws it. INT_SWING (0.5 V) limits |V_int|; the bench does not
+measure it.
 
 The model's time constant is longer than that formula. The outputs take about a microsecond to
 turn over after each chopping edge, and Gm3 sees that turn within its period, so the loop takes off
@@ -127,12 +126,14 @@ $SIGNOFF_DIR, takes the parameters above from them, and then runs the model twic
   discarded. gain_error_pct compares the two gains.
 
 rrl is high in both runs and in chopped.sp, as on the chip, and low in ota.sp, loop.sp and slope.sp.
-The loop's values come from two more decks. rrl.sp holds vouchop_rrl with CH4, the bias block and
-ideal outputs. After an AC run of the held plates it runs one transient, in which a square wave of
-+2 mV and then -2 mV at the outputs drives Gm3 into plates forced through a floating chain, the
-chain then steps the plates by +-10 mV and +-0.3 V for Gm4, and finally lets them go from -50 mV for
-a period without and a period with the square wave. unit.sp holds two trim DACs at codes 32 and 48
-for the unit current.
+The loop's values come from two more decks. rrl.sp holds vouchop_rrl with CH4 as wired in
+vouchop_amp, the bias block, ideal outputs and the fold nodes held at 0.84 V. One transient
+releases the loop at 40 us and then gives it a period each of a +2 mV and a -2 mV square wave at the
+outputs, of +2 nA and -2 nA into d1 and out of d2 (the cascodes behind d1 and d2 pass that on to
+Cint), a period of 8 nA, two periods of nothing, and +-60 nA to saturate Gm4. The hold's difference
+and the fold currents are read in the settled part of each period, and the hold's plates are the
+only nodes that the bench reads inside the cell. unit.sp holds two trim DACs at codes 32 and 48 for
+the unit current.
 
 The loop settles with a time constant near 1 us and the circuit is periodic after that, so one
 measured period on each side gives the same gain as ten. Any failed simulation, missing figure or
@@ -140,26 +141,26 @@ unreadable record makes the bench exit with status 1. On the sweep in ota.sp the
 mid-scale once, and the bench fails if the offset there differs by more than 2 uV from the first
 reading.
 
-Results of `signoff sim` with the model bench (build/model/run_CORNER), with the drawn core
-extracted, the other blocks on their schematics and the draft loop cell added to a scratch copy of
-the tree. At ss_cold the operating point of ota.sp failed with the loop cell inside vouchop_amp, so
-that corner ran with vouchop_amp as it stands here, without the cell, and its transistor gain is
-that of a part without the loop.
+Results of `signoff sim` with the model bench (build/model/run_CORNER) in a scratch copy of the
+tree that holds the draft loop cell in vouchop_amp and in the configuration, with the drawn core
+extracted and the other blocks on their schematics:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain_error_pct | 0.001 | 0.009 | -0.386 |
-| model gain_vv, chip stimulus | 15.911 | 15.920 | 15.911 |
-| model gain, shared stimulus (V/V) | 15.916 | 15.922 | 15.914 |
-| transistor gain, shared stimulus (V/V) | 15.916 | 15.921 (no loop) | 15.976 |
-| model offset_uv | -0.22 | -0.21 | -0.12 |
+| gain_error_pct | 0.024 | -0.009 | 0.678 |
+| model gain_vv, chip stimulus | 15.910 | 15.920 | 15.911 |
+| model gain, shared stimulus (V/V) | 15.918 | 15.922 | 15.914 |
+| transistor gain, shared stimulus (V/V) | 15.914 | 15.924 | 15.807 |
+| model offset_uv | -0.23 | -0.22 | -0.21 |
 | model ripple_mvpp | 10.2 | 9.1 | 9.9 |
 | model code, ready_cycles | 31, 106 | 31, 106 | 31, 106 |
-| CPU of the bench (s) | 105 | 94 | 101 |
+| CPU of the bench (s) | 115 | 121 | 95 |
 
-Of that CPU, rrl.sp takes 22 to 25 s and unit.sp under 1 s. At ff_hot the transistors' gain with the
-loop running is 0.38 % above the model's and above their own 15.917 V/V without the cell, which the
-model does not follow (see the failure note "Loop gain error at ff_hot").
+Of that CPU, rrl.sp takes 18 to 20 s and unit.sp under 1 s, and chopped.sp, which now holds the
+loop, 42 to 46 s. model_agreement fails at ff_hot: the transistors' gain with the loop running is
+0.7 % below the model's and below their own 15.917 V/V without the cell, which the model does not
+follow (see the failure note "Loop gain error at ff_hot"). The same happens at tt and 85 C (15.829
+V/V, 0.42 %), while at -40 C the two agree within 0.15 %.
 
 The chopper edges matter. With T_DEAD at zero and R_CH1 and R_CH2 at 1 Ohm, the model's gain on
 the shared stimulus at tt is 15.960 V/V, 0.28 % above the transistors', against -0.02 % with the
@@ -190,18 +191,18 @@ counted against 0.3 mVpp from 15 periods after the loop's release. `make rrl_dri
 bench at tt and at -40 C and 85 C, and gives each part of doc/drift.md its offset at that
 temperature with the loop running, into doc/model_rrl_drift.md.
 
-Both records need vouchop_rrl in the signoff configuration. The committed ones were made by the two
-scripts from the model bench runs of the results table above (tt and ff_hot with the draft loop cell
-in vouchop_amp, ss_cold, -40 C and 85 C with the cell in rrl.sp only), so they show that draft. The
-two records took about 10.5 and 0.3 minutes of CPU.
+Both records need vouchop_rrl in the signoff configuration and in vouchop_amp. The committed ones
+were made by the two scripts from the model bench runs of the results table above and from two more
+at tt with temp=-40 and temp=85, all in the scratch copy of the tree with the draft loop cell, so
+they show that draft. The two records took about 9 and 0.3 minutes of CPU.
 
-Neither record meets the 0.3 mVpp budget. With the loop on, 143, 192 and 44 of 200 seeds settle
-within it at tt, ss_cold and ff_hot (worst 0.55, 0.43 and 2.64 mVpp), against 12, 13 and 13 with
-the loop off. At tt and ss_cold the median has nearly reached its floor well before the end of the
-record (doc/model_rrl.png), so speed is not what fails there: the leak across Cint leaves about
-1/(1 + DC gain) of the residual, and the DC gain is 17, 29 and 3. At ff_hot the loop is also slow
-(94 us). Over the drift record's parts, 23 of 30 runs settle within 0.3 mVpp, the worst at 0.63 mVpp
-(a part at 85 C), and the correction stays within Gm4's range everywhere.
+With the loop on, 200, 200 and 155 of 200 seeds settle within 0.3 mVpp at tt, ss_cold and ff_hot
+(worst 0.12, 0.14 and 0.60 mVpp), against 12, 13 and 13 with the loop off. At tt and ss_cold the
+median falls to about 0.04 mVpp, near the floor of 1/(1 + DC gain) that the leak leaves. At ff_hot
+the loop is slower (80 us against the 57 us that the architecture allows), so many parts are still
+settling 15 periods after the release, and the budget is missed there. Every part of the drift
+record settles within 0.3 mVpp at -40 C, 27 C and 85 C (worst 0.13 mVpp, seed 4 at 85 C), with its
+correction inside Gm4's range.
 
 ## Limits of the model
 

@@ -4,6 +4,6 @@ The chip model calibrated by rtl/vouchop_cal.sv at zero input over seeds 1 to 20
 
 | Corner | Seeds | Loop off, median (mVpp) | Loop off, worst (mVpp) | Loop off, within 0.3 mVpp | Loop on, settled median (mVpp) | Loop on, worst (mVpp) | Worst seed | Loop on, within 0.3 mVpp | Median ratio on/off |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 200 | 2.895 | 7.621 | 12 of 200 (6.0 %) | 0.201 | 0.548 | 110 | 143 of 200 (71.5 %) | 0.071 |
-| ss_cold | 200 | 2.638 | 8.625 | 13 of 200 (6.5 %) | 0.131 | 0.427 | 14 | 192 of 200 (96.0 %) | 0.049 |
-| ff_hot | 200 | 2.596 | 8.400 | 13 of 200 (6.5 %) | 0.823 | 2.642 | 14 | 44 of 200 (22.0 %) | 0.315 |
+| tt | 200 | 2.895 | 7.621 | 12 of 200 (6.0 %) | 0.042 | 0.121 | 173 | 200 of 200 (100.0 %) | 0.015 |
+| ss_cold | 200 | 2.638 | 8.626 | 13 of 200 (6.5 %) | 0.041 | 0.136 | 14 | 200 of 200 (100.0 %) | 0.015 |
+| ff_hot | 200 | 2.595 | 8.400 | 13 of 200 (6.5 %) | 0.183 | 0.601 | 14 | 155 of 200 (77.5 %) | 0.070 |
