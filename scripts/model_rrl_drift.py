@@ -129,8 +129,9 @@ def main(argv=None):
         "Each part of the drift record (trimmed at 27 C by the transistors, its code held) is given the offset "
         "that the servo read there at -40 C, 27 C and 85 C, and the chip model runs it at that temperature with "
         f"the parameters of the model bench at tt and the same temperature{' (' + args.run + ')' if args.run else ''}. "
-        "The model starts from the release of cal at code 100000, its own offset set so that the part's offset "
-        "is left, and the loop starts from its null one period later. The square wave is taken as in the "
+        "Each run starts at the release of cal, at code 100000 and with the model's offset set so that the "
+        "part's offset remains, and the loop starts from its null one to two periods later. The square wave is "
+        "taken as in the "
         f"200-seed record: settled is the largest of periods {SETTLED_FROM} to {PERIODS_ON - 1} after the first "
         f"clk_chop rise after the release, and loop off is the mean of the first {PERIODS_OFF}. The correction is "
         "Gm4's current at the end of the run, referred to the input.",

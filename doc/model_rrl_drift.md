@@ -1,6 +1,6 @@
 <!-- made by scripts/model_rrl_drift.py (make rrl_drift) -->
 
-Each part of the drift record (trimmed at 27 C by the transistors, its code held) is given the offset that the servo read there at -40 C, 27 C and 85 C, and the chip model runs it at that temperature with the parameters of the model bench at tt and the same temperature (signoff sim of the model bench at tt, and at tt with temp=-40 and temp=85). The model starts from the release of cal at code 100000, its own offset set so that the part's offset is left, and the loop starts from its null one period later. The square wave is taken as in the 200-seed record: settled is the largest of periods 16 to 19 after the first clk_chop rise after the release, and loop off is the mean of the first 3. The correction is Gm4's current at the end of the run, referred to the input.
+Each part of the drift record (trimmed at 27 C by the transistors, its code held) is given the offset that the servo read there at -40 C, 27 C and 85 C, and the chip model runs it at that temperature with the parameters of the model bench at tt and the same temperature (signoff sim of the model bench at tt, and at tt with temp=-40 and temp=85). Each run starts at the release of cal, at code 100000 and with the model's offset set so that the part's offset remains, and the loop starts from its null one to two periods later. The square wave is taken as in the 200-seed record: settled is the largest of periods 16 to 19 after the first clk_chop rise after the release, and loop off is the mean of the first 3. The correction is Gm4's current at the end of the run, referred to the input.
 
 | Seed | Code | Temperature (C) | Offset (mV) | Loop off (mVpp) | Loop on, settled (mVpp) | Correction (mV) |
 |---|---|---|---|---|---|---|
