@@ -26,9 +26,9 @@ PERIODS_ON = 20
 PERIODS_OFF = 5
 SETTLED_FROM = 16
 
-# Gm3's offset, two 2/2 um PMOS at 2.2 mV um, referred to the outputs through Cs (an estimate from the
-# kit's A_VT, not a simulation). It is drawn from its own stream, so that every other draw of a seed is
-# that of the calibration record.
+# Gm3's offset, its 2/4 um PMOS pair at 2.2 mV um with a share for the 0.8/5 um NMOS sinks, referred to
+# the outputs through Cs (an estimate from the kit's A_VT, not a simulation). It is drawn from its own
+# stream, so that every other draw of a seed is that of the calibration record.
 SIGMA_VOS3 = 1.8e-3
 
 # A 10 ns step keeps the square wave within 0.2 % of that of the 1 ns step (seed 14 with the ff_hot

@@ -98,16 +98,20 @@ module vouchop_logic_tb;
     endtask
 
     // Loop held in calibration
-    // Whatever rrl does, the trim search must never see a correction. One failure is counted for
-    // each stretch of cal high in which the correction is not exactly zero.
+    // Whatever rrl does, the trim search must never see a correction, and the hold stays for a
+    // chopping period after cal falls. One failure is counted for each stretch of cal high, with the
+    // period after it, in which the correction is not exactly zero.
     bit loop_seen_in_cal = 0;
+    int since_cal        = 0;
 
     always @(negedge clk_ref) begin
-        if (chip_cal !== 1'b0 && correction != 0.0) begin
+        since_cal = chip_cal !== 1'b0 ? 0 : since_cal + 1;
+        if (since_cal < CHOP_PERIOD && correction != 0.0) begin
             if (!loop_seen_in_cal)
-                fail($sformatf("correction %s with cal high, rrl %b", millivolts(correction), rrl));
+                fail($sformatf("correction %s with cal high or %0d cycles after its fall, rrl %b",
+                               millivolts(correction), since_cal, rrl));
             loop_seen_in_cal = 1;
-        end else if (chip_cal === 1'b0)
+        end else if (since_cal >= CHOP_PERIOD)
             loop_seen_in_cal = 0;
     end
 
