@@ -206,3 +206,27 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
        clk_cal once ready is high. The stretch row residual_offset keeps
        its seeds at tt.
      - The time of the last whole run is in the README.
+   * - DR20
+     - At +2 mV input each chopping edge pulled the outputs about 12 mV towards zero for some
+       50 ns, so the output ripple was 15.6 mVpp where the square wave of the residual offset was
+       3.2 mVpp. An ADC sampling at an arbitrary time reads that as a gain error.
+     - A
+     - The cause was timing. Four CH1 quads and the 1 kOhm source settled the Cin plates in
+       about 27 ns, four CH2 quads and the part switch settled the Cfb plates in about 7 ns, so
+       the virtual ground carried the feedback charge alone for some 20 ns. CH1 is now one quad
+       (about 90 ns) and 160 kOhm of rppd sits in series with each Cfb, half on each side of
+       CH2, so both charges reach gp and gn together. CH1's four gate drivers are matched gates,
+       and CH3 runs on phases of its own that overlap through the dead time, so o1 and o2 never
+       float (``doc/failures/edge_spikes.md``, four attempts).
+     - Row edge_ripple on the chip bench (the deviation of outp - outn from its own period
+       average over the last five periods at +2 and -2 mV, at most 1 mVpp) at every corner;
+       chip_range prints the same figure at +-12 mV. Row ch3_overlap on the phases bench.
+   * - DR24
+     - Two other cures of the edge spike break this design. CH3 at the folded cascode's sources
+       would sit near 0.8 V at ss_cold, where an NMOS switch with 1.14 V on its gate does not
+       conduct. A loop crossing below 50 kHz would cut the balance's integration to 0.07 V per
+       mV and need trials of about 45 cycles, far beyond 120 cycles to ready.
+     - B
+     - Both struck. CH3 stays at o1 and o2 with its own overlapping phases, and the loop crossing
+       stays near 190 kHz; CH1 and CH2 are matched in time constant instead.
+     - Rows edge_ripple, ready_time and loop_phase_margin.

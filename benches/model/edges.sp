@@ -30,19 +30,18 @@ cloadn outn 0 2p
 * OTA inputs held at vocm by ammeters, the virtual ground that the OTA keeps
 vgp gp 0 0.6
 vgn gn 0 0.6
+vmid mid 0 0.55
 
 * blocks as wired in vouchop_amp
 xbias ib vocm vbn vcn vcp vbt vbr pok vdd 0 vouchop_bias
-xphase clk_chop cal phs phx c1_aa c1_bb c1_ab c1_ba tie part vdd 0 vouchop_phases
+xphase clk_chop cal phs phx c1_aa c1_bb c1_ab c1_ba tie part ch3s ch3x vdd 0 vouchop_phases
 xch1a inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba 0 vouchop_chopper
-xch1b inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba 0 vouchop_chopper
-xch1c inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba 0 vouchop_chopper
-xch1d inp inn cinp cinn c1_aa c1_bb c1_ab c1_ba 0 vouchop_chopper
-xnet cinp cinn gp gn ch2p ch2n vocm tie part vbr vdd 0 vouchop_capnet
-xch2a outp outn ch2p ch2n phs phs phx phx 0 vouchop_chopper
-xch2b outp outn ch2p ch2n phs phs phx phx 0 vouchop_chopper
-xch2c outp outn ch2p ch2n phs phs phx phx 0 vouchop_chopper
-xch2d outp outn ch2p ch2n phs phs phx phx 0 vouchop_chopper
+xnet cinp cinn gp gn outp outn fop fon ch2p ch2n vocm tie part vbr vdd 0 vouchop_capnet
+xch2a fop fon ch2p ch2n phs phs phx phx 0 vouchop_chopper
+xch2b fop fon ch2p ch2n phs phs phx phx 0 vouchop_chopper
+xch2c fop fon ch2p ch2n phs phs phx phx 0 vouchop_chopper
+xch2d fop fon ch2p ch2n phs phs phx phx 0 vouchop_chopper
+xch3 mid mid mid mid ch3s ch3s ch3x ch3x 0 vouchop_chopper
 
 * estimated wire load, as in vouchop_amp
 cw9 ch2p 0 10f
