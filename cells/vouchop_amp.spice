@@ -32,6 +32,10 @@ xcm outp outn vocm vcmfb vbn vdd vss vouchop_cmfb
 * comparator
 xlat outp outn strobe cmp vdd vss vouchop_latch
 
+* ripple-reduction loop
+xch4 s1 s2 d1 d2 phs phs phx phx vss vouchop_chopper
+xrrl outp outn s1 s2 d1 d2 f1 f2 cal rrl phs phx vbt vbn vdd vss vouchop_rrl
+
 * estimated wire load
 cw1 gp_ota vss 10f
 cw2 gn_ota vss 10f
@@ -47,4 +51,8 @@ cw11 cinp vss 20f
 cw12 cinn vss 20f
 cw13 phs vss 20f
 cw14 phx vss 20f
+cw15 s1 vss 5f
+cw16 s2 vss 5f
+cw17 d1 vss 10f
+cw18 d2 vss 10f
 .ends vouchop_amp
