@@ -54,12 +54,12 @@ cloadn outn 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn clk_chop cal
-tran 20n 420u 0 100n
-wrdata rrl_plus.txt v(outp) v(outn) v(clk_chop) v(cal)
+save outp outn clk_chop cal xdut.xrrl.run
+tran 20n 500u 0 100n
+wrdata rrl_plus.txt v(outp) v(outn) v(clk_chop) v(cal) v(xdut.xrrl.run)
 alter @vjp[pwl] = [ 0 -0.15m 362u -0.15m 362.1u -1.5m ]
 alter @vjn[pwl] = [ 0 -0.15m 362u -0.15m 362.1u -1.5m ]
-tran 20n 420u 0 100n
-wrdata rrl_minus.txt v(outp) v(outn) v(clk_chop) v(cal)
+tran 20n 500u 0 100n
+wrdata rrl_minus.txt v(outp) v(outn) v(clk_chop) v(cal) v(xdut.xrrl.run)
 .endc
 .end

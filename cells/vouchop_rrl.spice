@@ -42,10 +42,12 @@ xcpf vcp3 vbn vss vss sg13_lv_nmos w=0.4u l=5u as=0.136p ad=0.136p ps=1.48u pd=1
 xcpr vcp3 vcp3 q4 vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcpq q4 vcp3 vdd vdd sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* integrator level, a Gm4 device over a long diode, so the Gm4 tails keep about 0.2 V of V_DS
-xvrf vref vp vdd vdd sg13_lv_pmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xvr1 vref vref r4 vss sg13_lv_nmos w=1.6u l=2u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xvr2 r4 r4 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* integrator level, a long NMOS diode under a long PMOS diode, about 0.55 V at every corner
+* The cascodes below Cint need 0.15 V of V_DS above the 0.15 V cascode sources, and the Gm4
+* tails 0.12 V under the Gm4 gates, so a fixed middle level suits both ends of the range where
+* a level built from NMOS thresholds fell to 0.24 V fast and hot.
+xvrn vref vref vss vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xvrp vref vref vdd vdd sg13_lv_pmos w=0.45u l=20u as=0.153p ad=0.153p ps=1.5u pd=1.5u
 
 * integrator common mode held at vref
 * A difference-difference pair, so it loads neither side of Cint.
@@ -72,11 +74,11 @@ xnd2p i2 run vref vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd
 
 * hold capacitor, sampled once per period on the phs rise
 * Gm3's own offset leaves a triangle on Cint that is the same at every phs rise, so Gm4 never sees it.
-xsa h1 samp i1 vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsap h1 sampn i1 vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsb h2 samp i2 vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsbp h2 sampn i2 vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xch h1 h2 cap_cmim w=18u l=18u
+xsa h1 samp i1 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsap h1 sampn i1 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsb h2 samp i2 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbp h2 sampn i2 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xch h1 h2 cap_cmim w=14u l=14u
 
 * correction transconductor Gm4 into the fold nodes
 * Eight trim units of tail, about 0.25 uA, steer up to 1.4 mV referred to the input at every
@@ -105,13 +107,22 @@ xrspb rstb rrlb rsm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 xpnn pn phs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpnp pn phs vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* release chain, four set-reset latches set in turn by phx, phs, phx and phs
-* Each latch is set only while its phase is high and the one before it is set, and the two
-* phases never overlap, so no stage can pass through in one phase. rstb low clears them all.
+* release chain, four set-reset latches set in turn while phs is low, phs is high, phx is high
+* and phs is high
+xpln pl phs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpln2 pl dlb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xplp1 plm phs vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xplp2 pl dlb plm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Each latch is set only while its phase is high and the one before it is set, and no two
+* neighbouring phases overlap, so no stage can pass through in one phase. rstb low clears them
+* all. The first stage waits until phs has been low for the length of the sample delay, about
+* 40 ns. In the loop bench the chain released one period early when it took phx, and again when
+* it took the phs complement, each time in one of the two runs: a glitch on the phase while phs
+* was still high after cal fell set two stages at once.
 * stage a
-xstana sna phx sma vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xstana sna pl sma vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xstanb sma rstb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xstapa sna phx vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xstapa sna pl vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xstapb sna rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xlaqna qa sna lma vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xlaqnb lma qba vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -168,14 +179,25 @@ xldrpb qbd run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 xhn hold run vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhp hold run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* sample pulse after each phs rise
-* The 20 um pull-down discharges 150 fF in about 100 ns, long enough for the hold switches to
-* share charge and short beside the 10 us half period.
-xd1p dl phs vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xd1n dl phs vss vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xd1c dl vss cap_cmim w=10u l=10u
-xd2n dlb dl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd2p dlb dl vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* sample pulse after each phs rise, about 30 ns
+* Eight starved inverters delay phs. A single slow RC ramp did the same, but its slow crossing at
+* every chopping edge made ngspice stop with a time step too small.
+xdl1n dl1 phs vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdl1p dl1 phs vdd vdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdl2n dl2 dl1 vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdl2p dl2 dl1 vdd vdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdl3n dl3 dl2 vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdl3p dl3 dl2 vdd vdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdl4n dl4 dl3 vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdl4p dl4 dl3 vdd vdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdl5n dl5 dl4 vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdl5p dl5 dl4 vdd vdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdl6n dl6 dl5 vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdl6p dl6 dl5 vdd vdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdl7n dl7 dl6 vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdl7p dl7 dl6 vdd vdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdl8n dlb dl7 vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdl8p dlb dl7 vdd vdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsmna smp pn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsmnb smp dlb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsmpa smm pn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -192,20 +214,23 @@ xtin sampn samp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 xtip sampn samp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * refresh pulse in the dead time before each phs rise
-* xr1 rises about 200 ns after phx falls, long after phs has risen and ended the pulse.
-xx1p xr1 phx vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xx1n xr1 phx vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xx1c xr1 vss cap_cmim w=6u l=6u
-xx2n xr2 xr1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xx2p xr2 xr1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx3n xr3 xr2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xx3p xr3 xr2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* lx is set while phx is high and cleared while phs is high, so it marks the dead time after phx.
+xpxn pxn phx vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpxp pxn phx vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xlxna lx pxn lxm vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlxnb lxm lxb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlxpa lx pxn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xlxpb lx lxb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xlxbna lxb pn lxbm vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlxbnb lxbm lx vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlxbpa lxb pn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xlxbpb lxb lx vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xrfna rfr phs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrfnb rfr phx vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrfnc rfr xr3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrfnc rfr lxb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrfpa rfm1 phs vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xrfpb rfm2 phx rfm1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xrfpc rfr xr3 rfm2 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xrfpc rfr lxb rfm2 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xrfin rfrb rfr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrfip rfrb rfr vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
@@ -238,7 +263,6 @@ cw19 samp vss 3f
 cw20 tieg vss 3f
 cw21 hold vss 3f
 cw22 smp vss 2f
-cw23 dl vss 2f
 cw24 run vss 2f
 cw25 qa vss 2f
 cw26 pn vss 2f
@@ -250,4 +274,53 @@ cw31 d2 vss 3f
 cw32 sampn vss 3f
 cw33 qb vss 2f
 cw34 qc vss 2f
+cw35 dlb vss 1f
+cw36 lma vss 1f
+cw37 lmb vss 1f
+cw38 lmc vss 1f
+cw39 lmd vss 1f
+cw40 q3 vss 1f
+cw41 q4 vss 1f
+cw42 qba vss 1f
+cw43 qbb vss 1f
+cw44 qbc vss 1f
+cw45 qbd vss 1f
+cw46 rfm1 vss 1f
+cw47 rfm2 vss 1f
+cw48 rfrb vss 1f
+cw49 rma vss 1f
+cw50 rmb vss 1f
+cw51 rmc vss 1f
+cw52 rmd vss 1f
+cw53 rrlb vss 1f
+cw54 rsm vss 1f
+cw55 rstb vss 1f
+cw56 run4 vss 1f
+cw57 sampx vss 1f
+cw58 sma vss 1f
+cw59 smb vss 1f
+cw60 smc vss 1f
+cw61 smd vss 1f
+cw62 smm vss 1f
+cw63 smpb vss 1f
+cw64 sna vss 1f
+cw65 snb vss 1f
+cw66 snc vss 1f
+cw67 snd vss 1f
+cw68 t4ae vss 1f
+cw69 t4be vss 1f
+cw70 tiegx vss 1f
+cw71 dl1 vss 5f
+cw72 dl2 vss 5f
+cw73 dl3 vss 5f
+cw74 dl4 vss 5f
+cw75 dl5 vss 5f
+cw76 dl6 vss 5f
+cw77 dl7 vss 5f
+cw78 pxn vss 1f
+cw79 lx vss 1f
+cw80 lxm vss 1f
+cw81 lxbm vss 1f
+cw82 pl vss 1f
+cw83 plm vss 1f
 .ends vouchop_rrl

@@ -9,10 +9,8 @@ import numpy as np
 
 from measure import MeasureError, edges, mean, read_waves, square_wave
 
-COLUMNS = ("outp", "outn", "clk_chop", "cal")
-
-# The hold releases on the second phs rise after cal falls
-RELEASE_EDGE = 2
+COLUMNS = ("outp", "outn", "clk_chop", "cal", "xdut.xrrl.run")
+RUN = "xdut.xrrl.run"
 
 # Each half period is read after its first quarter, as in measure.square_wave
 SETTLE_FRACTION = 0.25
@@ -21,14 +19,23 @@ SETTLE_FRACTION = 0.25
 FIT_FLOOR = 0.05
 
 
-def release_index(t, cal, chop, vdd=None):
+def release_index(t, cal, run, chop, vdd=None):
+    """The clk_chop edge on which the loop's hold released, at least one period after cal fell."""
     falls = edges(t, cal, vdd, rising=False)
     if falls.size == 0:
         raise MeasureError("cal never falls")
-    after = np.flatnonzero(chop > falls[0])
-    if after.size < RELEASE_EDGE:
-        raise MeasureError("too few clk_chop edges after cal falls")
-    return int(after[RELEASE_EDGE - 1])
+    rises = edges(t, run, vdd)
+    rises = rises[rises > falls[0]]
+    if rises.size == 0:
+        raise MeasureError("the loop's hold never released after cal fell")
+    period = float(np.median(np.diff(chop)))
+    k = int(np.argmin(np.abs(chop - rises[0])))
+    if abs(chop[k] - rises[0]) > period / 4:
+        raise MeasureError(f"the hold released at {rises[0]:.9g} s, away from every clk_chop rise")
+    if chop[k] - falls[0] < 0.95 * period:
+        raise MeasureError(f"the hold released {(chop[k] - falls[0]) * 1e6:.3g} us after cal fell, "
+                           f"less than one chopping period")
+    return k
 
 
 def step(t, output, chop, k):
@@ -45,7 +52,7 @@ class Run:
         self.chop = edges(self.t, waves["clk_chop"], vdd)
         if self.chop.size < 2:
             raise MeasureError("clk_chop has fewer than two rising edges")
-        self.release = release_index(self.t, waves["cal"], self.chop, vdd)
+        self.release = release_index(self.t, waves["cal"], waves[RUN], self.chop, vdd)
 
     def need(self, k, what):
         if not 0 <= k < self.chop.size - 1:
@@ -123,24 +130,43 @@ def measure(plus_waves, minus_waves, residual, beyond, periods, fit_periods, tai
     }
 
 
+def measure_square(waves, periods, vdd=None):
+    run = Run(waves, vdd)
+    return {"square_mvpp": run.square(run.release + periods) * 1e3}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of the vouchop ripple-reduction loop bench.")
-    parser.add_argument("plus", help="wrdata file of the run with the positive residual")
-    parser.add_argument("minus", help="wrdata file of the run with the negative residual")
-    parser.add_argument("--residual", type=float, required=True, help="placed residual (V)")
-    parser.add_argument("--beyond", type=float, required=True, help="residual beyond the range at the end (V)")
-    parser.add_argument("--periods", type=int, default=15, help="periods from the release to the square wave")
-    parser.add_argument("--fit", type=int, default=15, help="periods from the release open to the fit")
-    parser.add_argument("--tail", type=int, default=2, help="last periods read for the range")
-    parser.add_argument("--vdd", type=float, help="supply (V): logic threshold vdd/2")
+    parser = argparse.ArgumentParser(description="Figures of the vouchop ripple-reduction loop benches.")
+    modes = parser.add_subparsers(dest="mode", required=True)
+
+    loop = modes.add_parser("loop", help="square wave, time constant and range from the two residual runs")
+    loop.add_argument("plus", help="wrdata file of the run with the positive residual")
+    loop.add_argument("minus", help="wrdata file of the run with the negative residual")
+    loop.add_argument("--residual", type=float, required=True, help="placed residual (V)")
+    loop.add_argument("--beyond", type=float, required=True, help="residual beyond the range at the end (V)")
+    loop.add_argument("--fit", type=int, default=15, help="periods from the release open to the fit")
+    loop.add_argument("--tail", type=int, default=2, help="last periods read for the range")
+
+    square = modes.add_parser("square", help="square wave of one run")
+    square.add_argument("file", help="wrdata file of the run")
+
+    for mode in (loop, square):
+        mode.add_argument("--periods", type=int, default=15, help="periods from the release to the square wave")
+        mode.add_argument("--vdd", type=float, help="supply (V): logic threshold vdd/2")
     args = parser.parse_args(argv)
 
     try:
-        if min(args.periods, args.fit, args.tail) < 1:
-            raise MeasureError("--periods, --fit and --tail must be at least 1")
-        plus = read_waves(args.plus, COLUMNS)
-        minus = read_waves(args.minus, COLUMNS)
-        figures = measure(plus, minus, args.residual, args.beyond, args.periods, args.fit, args.tail, args.vdd)
+        if args.mode == "loop":
+            if min(args.periods, args.fit, args.tail) < 1:
+                raise MeasureError("--periods, --fit and --tail must be at least 1")
+            plus = read_waves(args.plus, COLUMNS)
+            minus = read_waves(args.minus, COLUMNS)
+            figures = measure(plus, minus, args.residual, args.beyond, args.periods, args.fit, args.tail,
+                              args.vdd)
+        else:
+            if args.periods < 1:
+                raise MeasureError("--periods must be at least 1")
+            figures = measure_square(read_waves(args.file, COLUMNS), args.periods, args.vdd)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} came out as {value}")

@@ -40,14 +40,15 @@ def loop_output(t, sign, gain=34.0, own=-0.25e-3, tau=45e-6, floor=0.0, reach=1.
     return np.where(phase, size / 2, -size / 2)
 
 
-def write_run(path, sign, **loop):
+def write_run(path, sign, release=RELEASE, **loop):
     t = np.concatenate(([0.0], np.arange(10e-9, STOP, 50e-9)))
     output = loop_output(t, sign, **loop)
     chop = np.where((t % CHOP) < CHOP / 2, VDD, 0.0)
     cal = np.where(t < CAL_FALL, VDD, 0.0)
+    run = np.where(t < release + 2e-9, 0.0, VDD)
     with open(path, "w") as handle:
-        handle.write("time v(outp) v(outn) v(clk_chop) v(cal)\n")
-        for row in zip(t, 0.6 + output / 2, 0.6 - output / 2, chop, cal):
+        handle.write("time v(outp) v(outn) v(clk_chop) v(cal) v(xdut.xrrl.run)\n")
+        for row in zip(t, 0.6 + output / 2, 0.6 - output / 2, chop, cal, run):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     return path
 
@@ -58,7 +59,7 @@ def figures(tmp_path, plus=None, minus=None, extra=()):
     p = write_run(tmp_path / "plus.txt", 1, **plus)
     m = write_run(tmp_path / "minus.txt", -1, **minus)
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(p), str(m), "--residual", str(RESIDUAL), "--beyond", str(BEYOND),
+        [sys.executable, str(SCRIPT), "loop", str(p), str(m), "--residual", str(RESIDUAL), "--beyond", str(BEYOND),
          "--tail", "1", *extra],
         capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -117,7 +118,7 @@ def test_correction_the_wrong_way_reads_negative(tmp_path):
 def test_runs_of_one_sign_fail(tmp_path):
     p = write_run(tmp_path / "plus.txt", 1)
     m = write_run(tmp_path / "minus.txt", 1)
-    result = subprocess.run([sys.executable, str(SCRIPT), str(p), str(m), "--residual", str(RESIDUAL),
+    result = subprocess.run([sys.executable, str(SCRIPT), "loop", str(p), str(m), "--residual", str(RESIDUAL),
                              "--beyond", str(BEYOND), "--tail", "1"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "does not follow" in result.stderr
@@ -126,7 +127,7 @@ def test_runs_of_one_sign_fail(tmp_path):
 # Bad input
 
 def run_script(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args), "--residual", str(RESIDUAL),
+    return subprocess.run([sys.executable, str(SCRIPT), "loop", *map(str, args), "--residual", str(RESIDUAL),
                            "--beyond", str(BEYOND)], capture_output=True, text=True)
 
 
@@ -152,10 +153,26 @@ def test_garbled_line_fails(tmp_path):
 def test_missing_column_fails(tmp_path):
     p = write_run(tmp_path / "plus.txt", 1)
     m = tmp_path / "minus.txt"
-    m.write_text("\n".join(" ".join(line.split()[:4]) for line in p.read_text().splitlines()) + "\n")
+    m.write_text("\n".join(" ".join(line.split()[:5]) for line in p.read_text().splitlines()) + "\n")
     result = run_script(p, m)
     assert result.returncode != 0
-    assert "no column cal" in result.stderr
+    assert "no column xdut.xrrl.run" in result.stderr
+
+
+def test_early_release_fails(tmp_path):
+    p = write_run(tmp_path / "plus.txt", 1, release=20e-6)
+    m = write_run(tmp_path / "minus.txt", -1, release=20e-6)
+    result = run_script(p, m)
+    assert result.returncode != 0
+    assert "less than one chopping period" in result.stderr
+
+
+def test_no_release_fails(tmp_path):
+    p = write_run(tmp_path / "plus.txt", 1, release=1)
+    m = write_run(tmp_path / "minus.txt", -1, release=1)
+    result = run_script(p, m)
+    assert result.returncode != 0
+    assert "never released" in result.stderr
 
 
 def test_short_record_fails(tmp_path):
@@ -164,3 +181,21 @@ def test_short_record_fails(tmp_path):
     m.write_text("\n".join(p.read_text().splitlines()[:5000]) + "\n")
     result = run_script(p, m)
     assert result.returncode != 0
+
+
+# One run
+
+def test_square_of_one_run(tmp_path):
+    p = write_run(tmp_path / "minus.txt", -1, floor=-0.2e-3)
+    result = subprocess.run([sys.executable, str(SCRIPT), "square", str(p)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    decayed = 34 * 0.55e-3 * math.exp(-15 * CHOP / 45e-6)
+    assert float(result.stdout.split(" = ")[1]) == pytest.approx((0.2e-3 + decayed) * 1e3, rel=0.01)
+
+
+def test_square_of_a_run_that_ends_early_fails(tmp_path):
+    p = write_run(tmp_path / "minus.txt", -1)
+    p.write_text("\n".join(p.read_text().splitlines()[:6000]) + "\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), "square", str(p)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "record ends" in result.stderr

@@ -15,5 +15,6 @@ conductance and settled at a loop gain of about 2.
 Fix: CH4 now sits between Gm3's drains and the sources of two NMOS cascodes, and Cint hangs on
 the cascode drains with cascoded PMOS loads. The swapped nodes are low-impedance cascode
 sources whose difference is only the signal current over g_m, so they carry almost no charge
-across. With the fix, the loop bench at tt settles to 0.29 mVpp and 0.05 mVpp from the two
-signs, which still points to a loop gain near 60 and leaves no margin.
+across. With the fix, the loop bench at tt leaves 0.24 mVpp and 0.04 mVpp from the two signs 15
+periods after the release, which still points to a loop gain near 70: the rrl_ripple row is met
+with little margin, and the rest of the leak is not yet found.

@@ -1,0 +1,14 @@
+# Slow ramps in the loop cell stopped ngspice at chopping edges
+
+With the loop cell in the amplifier, the op bench stopped at 60 us with "Timestep too small ...
+trouble with node vocm", and the loop bench stopped the same way at 220 us at tt in one version
+and at 400 and 420 us at ss_cold in two others. Each stop fell on a chopping edge.
+
+The cell then made its sample pulse and its refresh window from single slow stages, a 20 um
+pull-down into 150 fF and a 10 um pull-up into 54 fF, whose outputs crossed the next inverter's
+threshold over some 100 ns, right across the chopping edges. The timestep control could not
+settle both those slow crossings and the fast edges of the choppers at once.
+
+Fix: the sample delay is a chain of eight starved inverters with 4 um devices, each of a few ns,
+and the refresh window comes from a set-reset latch set by phx and cleared by phs, with no delay
+at all. After the change the op bench ran through at tt (147.7 uA, 601.4 mV).
