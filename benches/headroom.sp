@@ -10,6 +10,7 @@ vouchop first-stage headroom around o1, choppers held, trim at mid-scale
 .include $ROOT/cells/vouchop_stage2.spice
 .include $ROOT/cells/vouchop_cmfb.spice
 .include $ROOT/cells/vouchop_latch.spice
+.include $ROOT/cells/vouchop_rrl.spice
 .include $ROOT/cells/vouchop_amp.spice
 
 * supplies and references

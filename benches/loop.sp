@@ -10,6 +10,7 @@ vouchop loop gain with the capacitive network, choppers held straight
 .include $ROOT/cells/vouchop_stage2.spice
 .include $ROOT/cells/vouchop_cmfb.spice
 .include $ROOT/cells/vouchop_latch.spice
+.include $ROOT/cells/vouchop_rrl.spice
 .include $ROOT/cells/vouchop_amp.spice
 
 * supplies and references

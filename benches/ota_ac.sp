@@ -10,6 +10,7 @@ vouchop OTA open-loop gain and trim steps, follower closed at DC through 1 TH, c
 .include $ROOT/cells/vouchop_stage2.spice
 .include $ROOT/cells/vouchop_cmfb.spice
 .include $ROOT/cells/vouchop_latch.spice
+.include $ROOT/cells/vouchop_rrl.spice
 .include $ROOT/cells/vouchop_amp.spice
 
 * supplies and references

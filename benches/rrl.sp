@@ -3,6 +3,11 @@ vouchop rrl: ripple-reduction loop from a placed first-stage residual of +0.3 mV
 * include
 .include $ROOT/cells/vouchop_amp.spice
 
+* options
+* More Newton iterations per time point: with the default ngspice stopped with a time step too
+* small on one chopping edge at ff_hot, and at other edges in earlier versions of the loop cell.
+.option itl4=100
+
 * supplies and references
 vdd vdd 0 {vdd}
 vocm vocmx 0 0.6

@@ -3,6 +3,11 @@ vouchop rrl_seeds: the loop's square wave after an ideal trim of the part's own 
 * include
 .include $ROOT/cells/vouchop_amp.spice
 
+* options
+* More Newton iterations per time point: with the default ngspice stopped with a time step too
+* small on one chopping edge at ff_hot, and at other edges in earlier versions of the loop cell.
+.option itl4=100
+
 * supplies and references
 vdd vdd 0 {vdd}
 vocm vocmx 0 0.6
@@ -10,11 +15,11 @@ rocm vocmx vocm 100
 iib ib 0 5u
 
 * chopping clock
-vclk clkx 0 pulse(0 {vdd} 0 5n 5n 9.995u 20u)
+vclk clkx 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
 rclk clkx clk_chop 100
 
-* logic pins: calibration configuration until 10 us, then the code held at mid-scale
-vcal calx 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
+* logic pins: calibration configuration until 21 us, then the code held at mid-scale
+vcal calx 0 pwl(0 {vdd} 21u {vdd} 21.005u 0)
 rcal calx cal 100
 vbal bal 0 0
 vstb strobe 0 0
@@ -41,8 +46,8 @@ rsn sn inn 1k
 * It nulls the part's own first-stage offset while cal holds the OTA open loop, then keeps its
 * integrator's value, and -0.3 mV is added, so each seed starts from the same residual and its
 * mismatch reaches Gm3, Gm4 and the hold.
-vson son 0 pwl(0 0 1u 0 1.01u 1 8u 1 8.01u 0)
-vres res 0 pwl(0 0 8.5u 0 8.6u -0.3m)
+vson son 0 pwl(0 0 1u 0 1.01u 1 20u 1 20.01u 0)
+vres res 0 pwl(0 0 20.5u 0 20.6u -0.3m)
 bint 0 sint i = v(son)*18.8k*(v(outp) - v(outn))
 cint sint 0 1
 rint sint 0 1e12
@@ -60,7 +65,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn clk_chop cal xdut.xrrl.run
-tran 20n 362u 0 100n
+tran 20n 372u 0 100n
 wrdata rrl_seeds.txt v(outp) v(outn) v(clk_chop) v(cal) v(xdut.xrrl.run)
 .endc
 .end

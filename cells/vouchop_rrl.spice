@@ -2,7 +2,7 @@
 .subckt vouchop_rrl outp outn s1 s2 d1 d2 f1 f2 cal rrl phs phx vbt vbn vdd vss
 
 * sense capacitors
-* 0.25 pF each, so the outputs carry an eighth more load and the sense gates lose about 15 %
+* 0.25 pF each, an eighth more load on the outputs, and still several times the Gm3 gates
 xcs1 outp a1 cap_cmim w=13u l=13u
 xcs2 outn a2 cap_cmim w=13u l=13u
 
@@ -42,7 +42,7 @@ xcpf vcp3 vbn vss vss sg13_lv_nmos w=0.4u l=5u as=0.136p ad=0.136p ps=1.48u pd=1
 xcpr vcp3 vcp3 q4 vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcpq q4 vcp3 vdd vdd sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* integrator level, a long NMOS diode under a long PMOS diode, about 0.55 V at every corner
+* integrator level, a long NMOS diode under a long PMOS diode, near the middle of the supply
 * The cascodes below Cint need 0.15 V of V_DS above the 0.15 V cascode sources, and the Gm4
 * tails 0.12 V under the Gm4 gates, so a fixed middle level suits both ends of the range where
 * a level built from NMOS thresholds fell to 0.24 V fast and hot.
@@ -59,14 +59,14 @@ xcb1 vdd i2 cb vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcb2 cmp vref cb vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcmd cmp cmp vdd vdd sg13_lv_pmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* integrating capacitor
+* integrating capacitor, 3 pF, which with Gm3 and Gm4 puts tau near 35 us at tt
 xcint i1 i2 cap_cmim w=45u l=45u
 * small grounded halves keep the common-mode loop well damped
 xcd1 i1 vss cap_cmim w=8u l=8u
 xcd2 i2 vss cap_cmim w=8u l=8u
 
 * null, held while cal is high, while rrl is low and until the release
-* Both plates go to vref. Transmission gates, since vref reaches 0.55 V slow and cold.
+* Both plates go to vref. Transmission gates, since vref sits near 0.5 V.
 xnd1 i1 hold vref vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnd1p i1 run vref vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnd2 i2 hold vref vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -81,9 +81,9 @@ xsbp h2 sampn i2 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xch h1 h2 cap_cmim w=14u l=14u
 
 * correction transconductor Gm4 into the fold nodes
-* Eight trim units of tail, about 0.25 uA, steer up to 1.4 mV referred to the input at every
+* Eight trim units of tail, about 0.25 uA, steer some 1.4 mV referred to the input at every
 * corner, because vbt follows g_m1. The 0.5 MOhm between the sources flattens Gm4 over
-* temperature, where g_m/I alone would spread tau by 2.4.
+* temperature, where g_m/I alone would spread tau by about 2.4 over the corners.
 xg4a f1 h1 t4a vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xg4b f2 h2 t4b vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xr4 t4a t4b vss rppd w=0.5u l=960u
@@ -116,9 +116,8 @@ xplp2 pl dlb plm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * Each latch is set only while its phase is high and the one before it is set, and no two
 * neighbouring phases overlap, so no stage can pass through in one phase. rstb low clears them
 * all. The first stage waits until phs has been low for the length of the sample delay, about
-* 40 ns. In the loop bench the chain released one period early when it took phx, and again when
-* it took the phs complement, each time in one of the two runs: a glitch on the phase while phs
-* was still high after cal fell set two stages at once.
+* 40 ns, because a glitch on its phase while phs was still high after cal fell once set two
+* stages at once and released the hold a period early.
 * stage a
 xstana sna pl sma vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xstanb sma rstb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -179,9 +178,9 @@ xldrpb qbd run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 xhn hold run vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhp hold run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* sample pulse after each phs rise, about 30 ns
-* Eight starved inverters delay phs. A single slow RC ramp did the same, but its slow crossing at
-* every chopping edge made ngspice stop with a time step too small.
+* sample pulse after each phs rise, about 40 ns
+* Eight starved inverters rather than one slow RC stage, whose slow crossing across the chopping
+* edges stopped ngspice with a time step too small.
 xdl1n dl1 phs vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdl1p dl1 phs vdd vdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdl2n dl2 dl1 vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
