@@ -4,8 +4,8 @@ vouchop rrl: ripple-reduction loop from a placed first-stage residual of +0.3 mV
 .include $ROOT/cells/vouchop_amp.spice
 
 * options
-* More Newton iterations per time point: with the default ngspice stopped with a time step too
-* small on one chopping edge at ff_hot, and at other edges in earlier versions of the loop cell.
+* More Newton iterations per time point, and a 10 ns print step below: with the defaults and
+* 20 ns ngspice stopped with a time step too small on a chopping edge at ff_hot.
 .option itl4=100
 
 * supplies and references
@@ -60,11 +60,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn clk_chop cal xdut.xrrl.run
-tran 20n 500u 0 100n
+tran 10n 500u 0 100n
 wrdata rrl_plus.txt v(outp) v(outn) v(clk_chop) v(cal) v(xdut.xrrl.run)
 alter @vjp[pwl] = [ 0 -0.15m 362u -0.15m 362.1u -1.5m ]
 alter @vjn[pwl] = [ 0 -0.15m 362u -0.15m 362.1u -1.5m ]
-tran 20n 500u 0 100n
+tran 10n 500u 0 100n
 wrdata rrl_minus.txt v(outp) v(outn) v(clk_chop) v(cal) v(xdut.xrrl.run)
 .endc
 .end

@@ -4,8 +4,8 @@ vouchop rrl_seeds: the loop's square wave after an ideal trim of the part's own 
 .include $ROOT/cells/vouchop_amp.spice
 
 * options
-* More Newton iterations per time point: with the default ngspice stopped with a time step too
-* small on one chopping edge at ff_hot, and at other edges in earlier versions of the loop cell.
+* More Newton iterations per time point, and a 10 ns print step below: with the defaults and
+* 20 ns ngspice stopped with a time step too small on a chopping edge at ff_hot.
 .option itl4=100
 
 * supplies and references
@@ -65,7 +65,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn clk_chop cal xdut.xrrl.run
-tran 20n 372u 0 100n
+tran 10n 372u 0 100n
 wrdata rrl_seeds.txt v(outp) v(outn) v(clk_chop) v(cal) v(xdut.xrrl.run)
 .endc
 .end

@@ -12,3 +12,9 @@ settle both those slow crossings and the fast edges of the choppers at once.
 Fix: the sample delay is a chain of eight starved inverters with 4 um devices, each of a few ns,
 and the refresh window comes from a set-reset latch set by phx and cleared by phs, with no delay
 at all. After the change the op bench ran through at tt (147.7 uA, 601.4 mV).
+
+The loop bench still stopped at ff_hot, 0.9 ns into the clock edge at 40 us, in its first run,
+with itl4=100 as well. With a 10 ns print step instead of 20 ns it ran through; with a 50 ns
+maximum step it stopped at 490 us. The loop benches now use itl4=100 and the 10 ns step. The
+stop depends on the path of time steps rather than on one event in the cell, so the other
+benches that hold the amplifier may meet it at corners that were not run here.
