@@ -44,8 +44,8 @@ rsn sn inn 1k
 
 * placed residual in the OTA input joints, half on each side
 * 0.3 mV until 362 us, then 3 mV, beyond the loop's range, so the last periods show its full
-* correction. vjn points from gn_ota to gn_net, so the same values lower gn_ota. The values are
-* numbers because this ngspice reads a braced expression inside pwl() as zero.
+* correction. vjn points from gn_ota to gn_net, so the same values lower gn_ota. The second run
+* gives both sources the negative values through alter.
 vjp gp_ota gp_net pwl(0 0.15m 362u 0.15m 362.1u 1.5m)
 vjn gn_net gn_ota pwl(0 0.15m 362u 0.15m 362.1u 1.5m)
 
