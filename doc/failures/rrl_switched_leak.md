@@ -7,7 +7,7 @@ it fell from 1.55 to 0.14 mVpp: a loop gain near 12 where the budget needs more 
 
 The cause is CH4 itself. It swaps s1 and s2 between d1 and d2 twice a period, so whatever
 capacitance sits on s1 and s2 (Gm3's drains, the common-mode sense gates, CH4's junctions, about
-50 fF) carries C·V_int across Cint at every swap. That is a switched-capacitor resistor of about
+50 fF by estimate) carries C·V_int across Cint at every swap. That is a switched-capacitor resistor of about
 4·C·f_chop, some 10 nS, across a 3 pF integrator that needs a leak time constant a hundred
 times tau. An earlier version without cascodes had the same fault through Gm3's output
 conductance and settled at a loop gain of about 2.
@@ -15,6 +15,6 @@ conductance and settled at a loop gain of about 2.
 Fix: CH4 now sits between Gm3's drains and the sources of two NMOS cascodes, and Cint hangs on
 the cascode drains with cascoded PMOS loads. The swapped nodes are low-impedance cascode
 sources whose difference is only the signal current over g_m, so they carry almost no charge
-across. With the fix, the loop bench at tt leaves 0.24 mVpp and 0.04 mVpp from the two signs 15
+across. With the fix, the loop bench at tt leaves 0.243 mVpp and 0.044 mVpp from the two signs 15
 periods after the release, which still points to a loop gain near 70: the rrl_ripple row is met
 with little margin, and the rest of the leak is not yet found.
