@@ -11,8 +11,9 @@ The next version was four set-reset latches in a chain, set in turn by phx, phs,
 each only once the one before it is set, and all cleared while cal is high or rrl is low. phs and
 phx never overlap, and the reset fixes every latch in the operating point. It released on time in
 the +0.3 mV run but one period early, 10 us after cal fell, in the -0.3 mV run, first at ss_cold
-and then at tt with the first stage set by the phs complement. A glitch on the phase that sets the
-first stage, while phs was still high after cal fell, can set two stages at once.
+and then at tt with the first stage set by the phs complement. The likely cause, not shown in a saved waveform, is a
+glitch on the phase that sets the first stage while phs was still high after cal fell, which
+sets two stages at once.
 
 Fix: the first stage is set only once phs has been low for the length of the sample delay, about
 40 ns, so a short glitch cannot set it. The loop bench reads the release from the cell's run node
