@@ -116,8 +116,8 @@ xplp2 pl dlb plm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * Each latch is set only while its phase is high and the one before it is set, and no two
 * neighbouring phases overlap, so no stage can pass through in one phase. rstb low clears them
 * all. The first stage waits until phs has been low for the length of the sample delay, about
-* 40 ns, because a glitch on its phase while phs was still high after cal fell once set two
-* stages at once and released the hold a period early.
+* 40 ns. Set straight from its phase, it once released the hold a period early, most likely
+* because a glitch on that phase while phs was still high after cal fell set two stages at once.
 * stage a
 xstana sna pl sma vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xstanb sma rstb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
