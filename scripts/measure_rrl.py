@@ -130,11 +130,6 @@ def measure(plus_waves, minus_waves, residual, beyond, periods, fit_periods, tai
     }
 
 
-def measure_square(waves, periods, vdd=None):
-    run = Run(waves, vdd)
-    return {"square_mvpp": run.square(run.release + periods) * 1e3}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the vouchop ripple-reduction loop benches.")
     modes = parser.add_subparsers(dest="mode", required=True)
@@ -147,26 +142,17 @@ def main(argv=None):
     loop.add_argument("--fit", type=int, default=15, help="periods from the release open to the fit")
     loop.add_argument("--tail", type=int, default=2, help="last periods read for the range")
 
-    square = modes.add_parser("square", help="square wave of one run")
-    square.add_argument("file", help="wrdata file of the run")
-
-    for mode in (loop, square):
-        mode.add_argument("--periods", type=int, default=15, help="periods from the release to the square wave")
-        mode.add_argument("--vdd", type=float, help="supply (V): logic threshold vdd/2")
+    loop.add_argument("--periods", type=int, default=15, help="periods from the release to the square wave")
+    loop.add_argument("--vdd", type=float, help="supply (V): logic threshold vdd/2")
     args = parser.parse_args(argv)
 
     try:
-        if args.mode == "loop":
-            if min(args.periods, args.fit, args.tail) < 1:
-                raise MeasureError("--periods, --fit and --tail must be at least 1")
-            plus = read_waves(args.plus, COLUMNS)
-            minus = read_waves(args.minus, COLUMNS)
-            figures = measure(plus, minus, args.residual, args.beyond, args.periods, args.fit, args.tail,
-                              args.vdd)
-        else:
-            if args.periods < 1:
-                raise MeasureError("--periods must be at least 1")
-            figures = measure_square(read_waves(args.file, COLUMNS), args.periods, args.vdd)
+        if min(args.periods, args.fit, args.tail) < 1:
+            raise MeasureError("--periods, --fit and --tail must be at least 1")
+        plus = read_waves(args.plus, COLUMNS)
+        minus = read_waves(args.minus, COLUMNS)
+        figures = measure(plus, minus, args.residual, args.beyond, args.periods, args.fit, args.tail,
+                          args.vdd)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} came out as {value}")

@@ -182,20 +182,3 @@ def test_short_record_fails(tmp_path):
     result = run_script(p, m)
     assert result.returncode != 0
 
-
-# One run
-
-def test_square_of_one_run(tmp_path):
-    p = write_run(tmp_path / "minus.txt", -1, floor=-0.2e-3)
-    result = subprocess.run([sys.executable, str(SCRIPT), "square", str(p)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    decayed = 34 * 0.55e-3 * math.exp(-15 * CHOP / 45e-6)
-    assert float(result.stdout.split(" = ")[1]) == pytest.approx((0.2e-3 + decayed) * 1e3, rel=0.01)
-
-
-def test_square_of_a_run_that_ends_early_fails(tmp_path):
-    p = write_run(tmp_path / "minus.txt", -1)
-    p.write_text("\n".join(p.read_text().splitlines()[:6000]) + "\n")
-    result = subprocess.run([sys.executable, str(SCRIPT), "square", str(p)], capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "record ends" in result.stderr
