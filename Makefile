@@ -57,7 +57,7 @@ logic:
 headroom: check
 	signoff sim $(CONFIG) headroom --schematic --corner ss_cold,tt,ff_hot --samples 0 --out $(BUILD_DIR)/headroom
 
-CROSSING_BENCHES := ota_ac loop cm_step op chopper phases latch
+CROSSING_BENCHES := ota_ac loop cm_step op chopper phases latch rrl
 
 crossings: check cosim layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \

@@ -6,8 +6,10 @@ vouchop chip at the edge of the input range: calibration, then gain for +12 mV a
 
 * supplies and references
 vdd vdd 0 {vdd}
-vocm vocmx 0 0.6
-rocm vocmx vocm 100
+* vocm straight from its source
+* Through 100 Ohm, ngspice stopped with a time step too small at node vocm on chopping edges at
+* ss_cold once the loop cell was in, also with 1 nF on the pin or a shorter time step.
+vocm vocm 0 0.6
 iib ib 0 5u
 
 * clocks and enable
@@ -57,6 +59,9 @@ cloadn outn 0 2p
 * The latch output and pok cross the bridges' threshold while the operating point source-steps
 * the supply, so the event and analog solutions get more alternations than the default 10.
 .option maxopalter=200
+
+* More Newton iterations per time point, as on the loop bench
+.option itl4=100
 
 * starting point for the operating point, near-typical values for the high-impedance nodes
 .nodeset v(xdut.gp)=0.59 v(xdut.gn)=0.59 v(outp)=0.6 v(outn)=0.6

@@ -10,8 +10,10 @@ vouchop rrl: ripple-reduction loop from a placed first-stage residual of +0.3 mV
 
 * supplies and references
 vdd vdd 0 {vdd}
-vocm vocmx 0 0.6
-rocm vocmx vocm 100
+* vocm straight from its source, as on the loop bench
+* Through 100 Ohm, ngspice stopped with a time step too small at node vocm on chopping edges at
+* tt and ss_cold, with 2 pF on the pin as well.
+vocm vocm 0 0.6
 iib ib 0 5u
 
 * chopping clock

@@ -221,6 +221,36 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - Row edge_ripple on the chip bench (the deviation of outp - outn from its own period
        average over the last five periods at +2 and -2 mV, at most 1 mVpp) at every corner;
        chip_range prints the same figure at +-12 mV. Row ch3_overlap on the phases bench.
+   * - DR21
+     - CH4 turns Gm3's own offset into a 50 kHz current, which Cint integrates into a triangle.
+       Copied by Gm4 into the fold nodes, it would leave a sawtooth of about V_os3 T/(2 tau) at
+       the outputs, 0.6 mVpp for 3 mV, against the 0.3 mVpp budget.
+     - B
+     - Gm4 reads Cint through a hold capacitor that is sampled about 40 ns after each phs rise,
+       where the triangle is the same every period.
+     - Row rrl_ripple on the loop bench at every corner. The stretch row rrl_square_seeds reads
+       the square wave of the chip bench's ten seeds, whose mismatch reaches Gm3 and Gm4.
+   * - DR22
+     - A step at the outputs kicks the correction by beta dV T/(4 tau). When cal falls the last
+       trial leaves up to 80 mV at the outputs, a kick of 0.45 mV if the loop were running, and
+       a +-12 mV input step kicks it by about 1.1 mV. The tau window between the settling and
+       unity-gain budgets is narrow.
+     - B
+     - The hold releases on a phs rise at least one chopping period after cal falls, from a
+       chain of four set-reset latches whose first stage waits until phs has been low for about
+       40 ns (``doc/failures/rrl_release_race.md``). Settling is judged 15 periods after the
+       release.
+     - The loop bench prints tau_us (row rrl_tau, 32 to 57 us) and refuses its figures unless the
+       hold released on a clk_chop rise at least one period after cal fell. Row rrl_step on
+       chip_range: the square wave 15 periods after the +12 mV to -12 mV step.
+   * - DR23
+     - A fixed Gm4 full scale of +-0.18 uA covers +-1 mV at ff_hot but only +-0.69 mV at ss_cold,
+       where g_m1 is highest.
+     - B
+     - Gm4's tail is eight trim units on vbt, the g_m-following trim reference, so its full
+       scale follows g_m1 and covers about 1.3 to 1.4 mV at every corner.
+     - Row rrl_range on the loop bench (at least 1 mV, the smaller of the two sides) at every
+       corner.
    * - DR24
      - Two other cures of the edge spike break this design. CH3 at the folded cascode's sources
        would sit near 0.8 V at ss_cold, where an NMOS switch with 1.14 V on its gate does not

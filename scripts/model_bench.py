@@ -354,7 +354,8 @@ def main():
         shared = {"RELEASE": RELEASE, "RELEASE_END": RELEASE + 1e-9, "FLIP": FLIP, "FLIP_END": FLIP + 100e-9,
                   "STOP": SHARED_STOP}
         record = run_model(binary, folder, "model_short", {"stimulus": "short", "stop": SHARED_STOP, "sample": 2e-9,
-                                                           "release": RELEASE, "flip": FLIP, "vos": offset})
+                                                           "release": RELEASE, "flip": FLIP, "vos": offset,
+                                                           "rrl": 0})
         columns = ("outp", "outn", "inp", "inn", "clk_chop")
         model_gain = model_measure.chopped_gain(measure.read_waves(record, columns), FLIP, SHARED_PERIODS,
                                                 SHARED_DISCARD, RELEASE, vdd)

@@ -5,8 +5,11 @@ between a bridge sensor and a microcontroller's ADC. It is built on IHP SG13G2 l
 at 1.2 V (1.14 to 1.26 V, -40 to 85 C) and takes differential inputs up to +-12 mV. At start-up a
 successive-approximation search trims the first stage's offset through a 6-bit current DAC whose
 unit current follows the input pair's g_m, so that the chopper leaves little ripple for the ADC to
-see. Every analog block is hand-written SPICE on the kit's devices; the first stage, the chopper
-and the trim DAC are drawn by one KLayout script. The calibration logic is synthesisable
+see. After calibration a continuous ripple-reduction loop (the rrl mode) senses the 50 kHz square
+wave that the residual offset leaves at the outputs and steers a correction current into the
+first stage's fold nodes, so that a 12-bit ADC sees less than a code of it. Every analog block is
+hand-written SPICE on the kit's devices; the first stage, the chopper and the trim DAC are drawn
+by one KLayout script. The calibration logic is synthesisable
 SystemVerilog, co-simulated in ngspice through d_cosim and Verilator, checked by its own
 testbench in Icarus and taken through the OpenROAD flow on sg13g2_stdcell. A real-number
 SystemVerilog model of the whole amplifier (rtl/vouchop_model.sv, described in
@@ -19,13 +22,19 @@ carries the records that are too long for the transistors.
          CH1          Cin (16 units)                  OTA                          CH2        Cfb (1 unit)
 inp --o-[chop]--+--||--+-- gp --[stage 1]--o1--[CH3]--g1--[stage 2]--outp--[chop]--+--||-- to gn
 inn --o-[chop]--+--||--+-- gn --[ +trim  ]--o2--[CH3]--g2--[ Miller ]--outn--[chop]--+--||-- to gp
-   1 kOhm       inp on both    |       ^                      |    ^                  pseudo-R across
-                plates in cal  tie to  trim[5:0]            bal   CMFB                each Cfb
-                               vocm                               latch --> cmp --> vouchop_cal
+   1 kOhm       inp on both    |       ^  ^                   |    ^                  pseudo-R across
+                plates in cal  tie to  |  trim[5:0]         bal   CMFB                each Cfb,
+                               vocm    |                          latch --> cmp      80k + 80k
+                                       |                                    |        around CH2
+                                       +--[Gm4]--hold--Cint--[CH4]--[Gm3]--||-- outp, outn
+                                            ripple-reduction loop (rrl)      Cs
 ```
 
 CH1 modulates the input ahead of the input capacitors, CH3 demodulates between the two OTA stages
-and CH2 modulates the output again before the feedback capacitors. Both stages invert, so each Cfb
+and CH2 modulates the output again before the feedback capacitors. CH1 is one switch quad and
+each Cfb has 160 kOhm of rppd in series, half on each side of CH2, so that at every chopping edge
+the charges through Cin and Cfb reach the OTA inputs with the same time constant and cancel. CH3
+runs on phases of its own that overlap through the dead time, so o1 and o2 never float. Both stages invert, so each Cfb
 crosses to the opposite OTA input. During calibration the OTA inputs are tied to vocm, Cfb is
 parted from CH2, CH1 holds both input plates at inp, and the latch reads the sign of the output at
 full open-loop gain.
@@ -189,6 +198,7 @@ short time steps.
 | ib | in | 5 uA bias current, drawn out of the pin |
 | clk_chop | in | 50 kHz chopping clock |
 | cal, bal, strobe, trim5 to trim0 | in | from vouchop_cal |
+| rrl | in | mode: high runs the ripple-reduction loop after calibration, low holds it at its null |
 | cmp, pok | out | to vouchop_cal |
 | vdd, vss | supply | 1.2 V, ground |
 

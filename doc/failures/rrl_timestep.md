@@ -18,3 +18,11 @@ with itl4=100 as well. With a 10 ns print step instead of 20 ns it ran through; 
 maximum step it stopped at 490 us. The loop benches now use itl4=100 and the 10 ns step. The
 stop depends on the path of time steps rather than on one event in the cell, so the other
 benches that hold the amplifier may meet it at corners that were not run here.
+
+With the quieter chopping edges in the amplifier as well, the loop bench stopped again at node
+vocm, at 310 us at tt and at 320 us at ss_cold, and 2 pF on the vocm pin moved the stop at tt to
+30 us. chip_range, lengthened to 662 us for the step row, stopped at 620 us at ss_cold, at 540 us
+with a 50 ns maximum step, and in its operating point with 1 nF on the pin. Both benches ran
+through once vocm came straight from its source instead of through 100 Ohm, as on the loop
+bench; the chip bench and the other chip benches keep the 100 Ohm and ran through at the corners
+tried. We did not find what makes node vocm the one that fails.
