@@ -39,6 +39,15 @@ crosses to the opposite OTA input. During calibration the OTA inputs are tied to
 parted from CH2, CH1 holds both input plates at inp, and the latch reads the sign of the output at
 full open-loop gain.
 
+The ripple-reduction loop (cells/vouchop_rrl.spice) senses the outputs through two 0.25 pF
+capacitors into a small PMOS transconductor Gm3. CH4, a fifth instance of the chopper cell on the
+main phases, demodulates its current into a 3 pF integrating capacitor behind cascodes, a hold
+capacitor samples that once per period just after each phs rise, and Gm4, whose tail is eight
+trim units on the g_m-following trim reference, steers the correction into the fold nodes beside
+the trim DAC. While cal is high or rrl is low the integrator is held at its null, and after cal
+falls a chain of four latches releases it on a phs rise at least one chopping period later, so
+the search never sees the loop and the transient of the last trial is over before it starts.
+
 The trim DAC steers 63 unit currents and a half unit between the two fold nodes of stage 1. Its
 unit current comes from the bias block, as the difference of the drain currents of a quarter-size
 replica of the input pair with 40 mV between its gates, so the step, 2 I_unit/g_m1, stays near

@@ -8,24 +8,32 @@ temperature range, at 1.14 V and 1.26 V. Passives stay at the process corner's o
 | Bench | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | ota_ac | slow devices at 85 C | OTA DC open-loop gain, chopper held | at least 66 | 73.527 | dB | ss_cold temp=85.0 vdd=1.14 | 73.527 | 80.816 | met on the schematic |
-| ota_ac | slow devices at 85 C | trim DAC step referred to the input | at most 0.4 | 0.39555 | mV | ss_cold temp=85.0 vdd=1.26 | 0.38677 | 0.39555 | met on the schematic |
-| ota_ac | fast devices at -40 C | OTA DC open-loop gain, chopper held | at least 66 | 86.831 | dB | ff_hot temp=-40.0 vdd=1.14 | 86.831 | 88.712 | met on the schematic |
-| ota_ac | fast devices at -40 C | trim DAC step referred to the input | at most 0.4 | 0.3201 | mV | ff_hot temp=-40.0 vdd=1.26 | 0.31067 | 0.3201 | met on the schematic |
-| loop | slow devices at 85 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 96.287 | deg | ss_cold temp=85.0 vdd=1.14 | 96.287 | 96.436 | met on the schematic |
-| loop | slow devices at 85 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 9.1028 | Hz | ss_cold temp=85.0 vdd=1.26 | 8.3382 | 9.1028 | met on the schematic |
-| loop | fast devices at -40 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 98.472 | deg | ff_hot temp=-40.0 vdd=1.14 | 98.472 | 98.583 | met on the schematic |
-| loop | fast devices at -40 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 204.01 | Hz | ff_hot temp=-40.0 vdd=1.26 | 180.5 | 204.01 | missed on the schematic |
+| ota_ac | slow devices at 85 C | trim DAC step referred to the input | at most 0.4 | 0.39554 | mV | ss_cold temp=85.0 vdd=1.26 | 0.38677 | 0.39554 | met on the schematic |
+| ota_ac | fast devices at -40 C | OTA DC open-loop gain, chopper held | at least 66 |  | dB |  |  |  | not measured |
+| ota_ac | fast devices at -40 C | trim DAC step referred to the input | at most 0.4 |  | mV |  |  |  | not measured |
+| loop | slow devices at 85 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 95.043 | deg | ss_cold temp=85.0 vdd=1.26 | 95.043 | 95.916 | met on the schematic |
+| loop | slow devices at 85 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 9.1081 | Hz | ss_cold temp=85.0 vdd=1.26 | 8.3399 | 9.1081 | met on the schematic |
+| loop | fast devices at -40 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 94.557 | deg | ff_hot temp=-40.0 vdd=1.26 | 94.557 | 95.141 | met on the schematic |
+| loop | fast devices at -40 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 204.41 | Hz | ff_hot temp=-40.0 vdd=1.26 | 180.65 | 204.41 | missed on the schematic |
 | cm_step | slow devices at 85 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 0 | % | ss_cold temp=85.0 vdd=1.14 | 0 | 0 | met on the schematic |
-| cm_step | fast devices at -40 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 15.504 | % | ff_hot temp=-40.0 vdd=1.26 | 12.574 | 15.504 | met on the schematic |
-| op | slow devices at 85 C | output common mode after a supply ramp from zero: bias and common-mode loop start up | at least 580, at most 620 | 600.9 | mV | ss_cold temp=85.0 vdd=1.26 | 600.26 | 600.9 | met on the schematic |
-| op | slow devices at 85 C | supply current, choppers clocked | at most 200 | 146.28 | uA | ss_cold temp=85.0 vdd=1.26 | 145.46 | 146.28 | met on the schematic |
-| op | fast devices at -40 C | output common mode after a supply ramp from zero: bias and common-mode loop start up | at least 580, at most 620 | 601.04 | mV | ff_hot temp=-40.0 vdd=1.26 | 600.51 | 601.04 | met on the schematic |
-| op | fast devices at -40 C | supply current, choppers clocked | at most 200 | 149.39 | uA | ff_hot temp=-40.0 vdd=1.14 | 148.78 | 149.39 | met on the schematic |
+| cm_step | fast devices at -40 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 14.965 | % | ff_hot temp=-40.0 vdd=1.26 | 13.615 | 14.965 | met on the schematic |
+| op | slow devices at 85 C | output common mode after a supply ramp from zero: bias and common-mode loop start up | at least 580, at most 620 | 601.71 | mV | ss_cold temp=85.0 vdd=1.26 | 601.06 | 601.71 | met on the schematic |
+| op | slow devices at 85 C | supply current, choppers clocked | at most 200 | 147.1 | uA | ss_cold temp=85.0 vdd=1.26 | 146.22 | 147.1 | met on the schematic |
+| op | fast devices at -40 C | output common mode after a supply ramp from zero: bias and common-mode loop start up | at least 580, at most 620 | 601.66 | mV | ff_hot temp=-40.0 vdd=1.26 | 601.12 | 601.66 | met on the schematic |
+| op | fast devices at -40 C | supply current, choppers clocked | at most 200 | 150.44 | uA | ff_hot temp=-40.0 vdd=1.14 | 149.93 | 150.44 | met on the schematic |
 | chopper | slow devices at 85 C | one chopper switch passing 0.5 V, the CH3 level, under 300 kOhm | at most 300 | 26.836 | kOhm | ss_cold temp=85.0 vdd=1.14 | 18.779 | 26.836 | met |
 | chopper | fast devices at -40 C | one chopper switch passing 0.5 V, the CH3 level, under 300 kOhm | at most 300 | 11.431 | kOhm | ff_hot temp=-40.0 vdd=1.14 | 8.2968 | 11.431 | met |
 | phases | slow devices at 85 C | non-overlap between the chopper phases after every clock edge | at least 2 | 10.91 | ns | ss_cold temp=85.0 vdd=1.26 | 10.91 | 13.14 | met on the schematic |
 | phases | slow devices at 85 C | ties, then the input short, then Cfb and the choppers when cal falls | at least 1 | 1 |  | ss_cold temp=85.0 vdd=1.14 | 1 | 1 | met on the schematic |
-| phases | fast devices at -40 C | non-overlap between the chopper phases after every clock edge | at least 2 | 5.51 | ns | ff_hot temp=-40.0 vdd=1.26 | 5.51 | 6.37 | met on the schematic |
+| phases | slow devices at 85 C | CH3 closes its next pair before it opens the last one at every clock edge, so o1 and o2 never float | at least 2 | 11.01 | ns | ss_cold temp=85.0 vdd=1.26 | 11.01 | 13.23 | met on the schematic |
+| phases | fast devices at -40 C | non-overlap between the chopper phases after every clock edge | at least 2 | 5.52 | ns | ff_hot temp=-40.0 vdd=1.26 | 5.52 | 6.39 | met on the schematic |
 | phases | fast devices at -40 C | ties, then the input short, then Cfb and the choppers when cal falls | at least 1 | 1 |  | ff_hot temp=-40.0 vdd=1.14 | 1 | 1 | met on the schematic |
+| phases | fast devices at -40 C | CH3 closes its next pair before it opens the last one at every clock edge, so o1 and o2 never float | at least 2 | 5.58 | ns | ff_hot temp=-40.0 vdd=1.26 | 5.58 | 6.45 | met on the schematic |
 | latch | slow devices at 85 C | wrong or late latch decisions at 5 mV over 0.3 to 0.9 V common mode | at most 0 | 0 |  | ss_cold temp=85.0 vdd=1.14 | 0 | 0 | met on the schematic |
 | latch | fast devices at -40 C | wrong or late latch decisions at 5 mV over 0.3 to 0.9 V common mode | at most 0 | 0 |  | ff_hot temp=-40.0 vdd=1.14 | 0 | 0 | met on the schematic |
+| rrl | slow devices at 85 C | 50 kHz square wave at the outputs 15 chopping periods after the loop's release, from a placed residual of +0.3 mV and of -0.3 mV, the worse of the two | at most 0.3 | 0.43042 | mVpp | ss_cold temp=85.0 vdd=1.26 | 0.23389 | 0.43042 | missed on the schematic |
+| rrl | slow devices at 85 C | largest correction of the loop referred to the input, read with a 3 mV residual on each side, the smaller side | at least 1 | 1.5067 | mV | ss_cold temp=85.0 vdd=1.14 | 1.5067 | 1.5116 | met on the schematic |
+| rrl | slow devices at 85 C | time constant of the loop, fitted to the decay of the difference between the +0.3 mV and -0.3 mV runs | at least 32, at most 57 | 22.911 | us | ss_cold temp=85.0 vdd=1.14 | 22.911 | 50.962 | missed on the schematic |
+| rrl | fast devices at -40 C | 50 kHz square wave at the outputs 15 chopping periods after the loop's release, from a placed residual of +0.3 mV and of -0.3 mV, the worse of the two | at most 0.3 |  | mVpp |  |  |  | not measured |
+| rrl | fast devices at -40 C | largest correction of the loop referred to the input, read with a 3 mV residual on each side, the smaller side | at least 1 |  | mV |  |  |  | not measured |
+| rrl | fast devices at -40 C | time constant of the loop, fitted to the decay of the difference between the +0.3 mV and -0.3 mV runs | at least 32, at most 57 |  | us |  |  |  | not measured |

@@ -25,6 +25,7 @@ measured at the same corner.
 | clk_cal | in | 0 to vdd | 1 MHz calibration clock, may stop once ready is high |
 | en | in | 0 to vdd | enable; each rise starts a calibration |
 | ready | out | 0 to vdd | high once the code is found; the outputs are undefined while it is low |
+| rrl | in | 0 to vdd | mode: high runs the ripple-reduction loop after calibration, low holds it at its null |
 | vdd, vss | supply | 1.14 to 1.26 V, 0 V | supply and ground |
 
 The analog top (cells/vouchop.spice) brings out cal, bal, strobe, trim5 to trim0, trimh, cmp and
@@ -155,18 +156,20 @@ charge at every edge. The model's spectra at zero input and at +-2 mV are in
 |---|---|---|---|
 | vouchop_stage1 | 4654.9 | 46.12 x 100.93 | drawn |
 | vouchop_trimdac | 12168 | 151.76 x 80.18 | drawn |
-| vouchop_chopper | 52.98 | 9.94 x 5.33 | drawn, nine used |
-| vouchop_capnet | 14555 | | estimated |
+| vouchop_chopper | 52.98 | 9.94 x 5.33 | drawn, seven used |
+| vouchop_capnet | 16817 | | estimated |
 | vouchop_stage2 | 20995 | | estimated |
 | vouchop_bias | 11408 | | estimated |
+| vouchop_rrl | 10172 | | estimated |
 | vouchop_cmfb | 3129 | | estimated |
-| vouchop_phases | 1061 | | estimated |
+| vouchop_phases | 1141 | | estimated |
 | vouchop_latch | 320 | | estimated |
-| Whole amplifier, without the logic | about 68800 | | estimated |
+| Whole amplifier, without the logic | about 81200 | | estimated |
 | Calibration logic, routed (98 cells, 2010 um2 of them) | 11686 | 110.4 x 105.8 core | OpenROAD |
 
 The drawn areas are the CELL.area_um2 figures of `signoff run signoff/vouchop_core.toml` in the
-same CI run. The nine choppers (CH1 and CH2 as four quads each, and CH3) use the one drawn cell.
+same CI run. The seven choppers (CH1 as one quad, CH2 as four, CH3 and the loop's CH4) use the
+one drawn cell.
 The other blocks are not drawn yet, and their areas are estimates from scripts/area_estimate.py:
 each transistor and resistor footprint, times the ratio of drawn area to device footprint of the
 three drawn cells (4.0), plus the MIM plates as they are.
