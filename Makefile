@@ -46,10 +46,14 @@ check:
 	    command -v $$tool >/dev/null 2>&1 || { echo "check: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 
+# The plot is drawn even when a row of the bench is missed, and make then still fails with
+# signoff's status, so a missed row is never hidden.
 chip: check cosim layout
-	signoff sim $(CONFIG) chip --corner $(CORNER) --samples 0
+	@status=0; signoff sim $(CONFIG) chip --corner $(CORNER) --samples 0 || status=$$?; \
+	test -f $(CHIP_RUN)/chip.txt || exit 1; \
 	$(PYTHON) scripts/plot_chip.py $(CHIP_RUN)/chip.txt -o doc/chip_$(CORNER).png \
-	    --title "chip bench, $(CORNER), core extracted, other blocks schematic"
+	    --title "chip bench, $(CORNER), rrl high, core extracted, other blocks schematic" || exit 1; \
+	exit $$status
 
 logic:
 	sh scripts/logic_bench.sh

@@ -55,90 +55,111 @@ replica of the input pair with 40 mV between its gates, so the step, 2 I_unit/g_
 
 ## Results
 
-Every figure below comes from one whole CI run (`.ci/run` on a clean clone of commit ebd3b61, 2026-12-25), in
-its `signoff run signoff/vouchop.toml` at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, worst-case
-passives) and ff_hot (1.26 V, 85 C, best-case passives). In that run the first stage, the
-chopper and the trim DAC are simulated from their extracted layouts (devices and wire
-capacitance, column "Netlist": extracted); the other blocks (bias, phases, feedback network,
-second stage, CMFB, latch) from their schematics with estimated wire loads, so signoff prints
-"met on the schematic" for every row that holds one of them. The chopper, phases and latch
-benches hold one block each. "Worst" is the value nearest its limit. signoff notes that the operating points of the
-chip, chip_range, chip_ramp, trim and trim_vos2 benches converged only through ngspice's
-transient fallback, so a node there may start unsettled; those benches are transients that run
-tens to hundreds of microseconds before they measure.
+Every figure below comes from one whole CI run (`.ci/run` on a clean clone of commit 16ca129,
+2026-12-25), in its `signoff run signoff/vouchop.toml` at tt (1.2 V, 27 C), ss_cold (1.14 V,
+-40 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). In that run the first
+stage, the chopper and the trim DAC are simulated from their extracted layouts (devices and wire
+capacitance); the other blocks (bias, phases, feedback network, second stage, CMFB, latch and
+the ripple-reduction loop) from their schematics with estimated wire loads, so signoff prints
+"met on the schematic" for every row that holds one of them. "Worst" is the value nearest its
+limit. signoff notes that the operating points of the chip, trim and chip_ramp benches converged
+only through ngspice's transient fallback, so a node there may start unsettled; those benches are
+transients that run tens to hundreds of microseconds before they measure. The chip benches run
+with rrl high, the product's main mode.
 
-| Row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| OTA DC open-loop gain, choppers held | at least 66 dB | 82.9 dB | ff_hot | extracted core, schematic rest | met |
-| Loop phase margin, choppers held | at least 55 deg | 94.6 deg | ff_hot | extracted core, schematic rest | met |
-| High-pass corner | at most 100 Hz | 67.2 Hz | ff_hot | extracted core, schematic rest | met |
-| Common-mode overshoot, 50 mV step on vocm | at most 25 % | 14.9 % | ss_cold | extracted core, schematic rest | met |
-| Gain at typical, choppers clocked (main function) | 15.68 to 16.32 V/V | 15.915 V/V | tt | extracted core, schematic rest | met |
-| Gain, choppers clocked | 15.68 to 16.32 V/V | 15.915 V/V | tt | extracted core, schematic rest | met |
-| Output common mode after a supply ramp | 580 to 620 mV | 608.3 mV | ff_hot | extracted core, schematic rest | met |
-| Supply current | at most 200 uA | 146.8 uA | tt | extracted core, schematic rest | met |
-| Offset after trim, 10 seeds at each corner | within 0.5 mV | -0.224 mV | ss_cold seed 4 | extracted core, schematic rest | met |
-| Calibration cycles to ready, 10 seeds at each corner | at most 120 | 106 | every seed | extracted core, schematic rest | met |
-| Trim step referred to the input, largest of the 63 | at most 0.4 mV | 0.356 mV | ss_cold | extracted core, schematic rest | met |
-| Model's chopped gain against the transistors' | within 0.5 % | -0.030 % | ff_hot | model; extracted core, schematic rest | met |
-| Failed checks of the logic's testbench | none | 0 | tt | RTL with the model | met |
-| Unknown logic outputs after reset, Icarus | none | 0 | tt | RTL | met |
-| Routing violations, OpenROAD on sg13g2_stdcell | none | 0 | tt | routed logic | met |
-| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 499.50 ns | slow | routed logic | met |
-| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.141 ns | fast | routed logic | met |
-| Noise at 50 kHz, .noise estimate (stretch) | at most 45 nV/rtHz | 38.0 nV/rtHz | ff_hot | extracted core, schematic rest | met |
-| Residual clocked offset, 10 seeds (stretch) | within 20 uV | -15.7 uV | tt seed 6 | extracted core, schematic rest | met |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| OTA DC open-loop gain, choppers held | at least 66 dB | 82.9 dB | ff_hot | met |
+| Loop phase margin, choppers held | at least 55 deg | 93.1 deg | ff_hot | met |
+| High-pass corner | at most 100 Hz | 67.5 Hz | ff_hot | met |
+| Common-mode overshoot, 50 mV step on vocm | at most 25 % | 16.4 % | ss_cold | met |
+| Gain at typical, choppers clocked (main function) | 15.68 to 16.32 V/V | 16.014 V/V | tt | met |
+| Gain, choppers clocked | 15.68 to 16.32 V/V | 16.051 V/V | ss_cold | met |
+| Output common mode after a supply ramp | 580 to 620 mV | 609.1 mV | ff_hot | met |
+| Supply current | at most 200 uA | 147.7 uA | tt | met |
+| Offset after trim, 10 seeds at each corner | within 0.5 mV | +0.194 mV | ss_cold seed 1 | met |
+| Calibration cycles to ready, 10 seeds at each corner | at most 120 | 106 | every seed | met |
+| Trim step referred to the input, largest of the 63 | at most 0.4 mV | 0.357 mV | ss_cold | met |
+| Model's chopped gain against the transistors', loop held | within 0.5 % | -0.012 % | ff_hot | met |
+| Failed checks of the logic's testbench | none | 0 | tt | met |
+| Unknown logic outputs after reset, Icarus | none | 0 | tt | met |
+| Routing violations, OpenROAD on sg13g2_stdcell | none | 0 | tt | met |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 499.50 ns | slow | met |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.141 ns | fast | met |
+| Noise at 50 kHz, .noise estimate (stretch) | at most 45 nV/rtHz | 42.4 nV/rtHz | ff_hot | met at ss_cold and ff_hot; the tt run lost its operating point |
+| Residual clocked offset, 10 seeds (stretch) | within 20 uV | -11.8 uV | tt seed 8 | met |
 
 The project's own rows, in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain with +12 mV and -12 mV at the input (input range) | 15.68 to 16.32 V/V | 15.921 V/V | tt | met |
+| Edge ripple at +-2 mV, loop running | at most 1 mVpp | 2.88 mVpp | ff_hot | missed (1.65 at tt, 1.61 at ss_cold), pending |
+| Loop's square wave 15 periods after release, +-0.3 mV residual | at most 0.3 mVpp | 0.403 mVpp | ff_hot | missed (0.270 at tt, 0.289 at ss_cold), pending |
+| Loop's correction range referred to the input | at least 1 mV | 1.30 mV | ss_cold | met |
+| Loop's time constant | 32 to 57 us | 33.3 us | ff_hot | met (35.6 at tt, 50.8 at ss_cold) |
+| Square wave 15 periods after the +-12 mV step, loop running | at most 0.3 mVpp | 0.330 mVpp | ff_hot | missed (0.109 at tt, 0.044 at ss_cold), pending |
+| Gain with rrl low | 15.68 to 16.32 V/V | 16.016 V/V | tt | met |
+| Square wave, loop running, 10 seeds (stretch) | at most 0.3 mVpp | 6.73 mVpp | tt seed 4 | missed, 0.04 to 6.73 mVpp |
+| Gain with +12 mV and -12 mV at the input (input range) | 15.68 to 16.32 V/V | 16.055 V/V | ss_cold | met |
 | Offset after trim with a second-stage device shifted 10 mV | within 0.5 mV | -0.240 mV | ss_cold | met |
 | Output difference at the end of a balance, same shifted device | at most 25 mV | 12.5 mV | ss_cold | met |
-| Square wave with +2 mV held through calibration, less that at zero input | within 2 mVpp | -0.011 mVpp | tt | met |
-| The model's gain, choppers clocked, chip bench stimulus | 15.68 to 16.32 V/V | 15.912 V/V | ff_hot | met, model |
+| Square wave with +2 mV held through calibration, less that at zero input | within 2 mVpp | -0.32 mVpp | tt | met |
+| The model's gain, choppers clocked, chip bench stimulus | 15.68 to 16.32 V/V | 16.052 V/V | ss_cold | met, model |
 | Servo reading of a +2 mV shift | 1.9 to 2.1 mV | 2.001 mV | ff_hot | met |
 | Servo reading of a -2 mV shift | -2.1 to -1.9 mV | -2.000 mV | ff_hot | met |
-| Gain after a supply ramp with en high and a 100 us disable | 15.68 to 16.32 V/V | 15.915 V/V | tt | met |
+| Gain after a supply ramp with en high and a 100 us disable | 15.68 to 16.32 V/V | 16.051 V/V | ss_cold | met |
 | One chopper switch passing 0.5 V | at most 300 kOhm | 19.3 kOhm | ss_cold | met, extracted |
 | Non-overlap of the chopper phases | at least 2 ns | 7.3 ns | ff_hot | met |
+| CH3 overlap through the dead time | at least 2 ns | 7.4 ns | ff_hot | met |
 | Release order when cal falls | ties, short, then Cfb | in order | every corner | met |
 | Wrong or late latch decisions at 5 mV | none | 0 | every corner | met |
 
-The drawn core, in the same CI run's `signoff run signoff/vouchop_core.toml` (verdict SIGNOFF
-PASS, with the planted layout fault `tests/faults/layout_pair_swap.patch` caught by LVS):
+Output ripple in the same run, the chip bench's last five periods at +2 mV and at -2 mV:
 
-| Cell | Area | DRC | LVS | Locked row on its extraction, every corner |
-|---|---|---|---|---|
-| vouchop_stage1 | 4654.9 um2 | clean | match | OTA gain 82.9 dB at ff_hot, met |
-| vouchop_trimdac | 12168 um2 | clean | match | trim step 0.356 mV at ss_cold, met |
-| vouchop_chopper | 52.98 um2 | clean | match | loop phase margin 94.6 deg at ff_hot, met |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Square wave, loop running (rrl high) | 0.11 mVpp | 0.26 mVpp | 0.31 mVpp |
+| Square wave, loop held (rrl low, tt only) | 3.11 mVpp | | |
+| Edge ripple, loop running | 1.65 mVpp | 1.61 mVpp | 2.88 mVpp |
+| Edge ripple, loop held (rrl low, tt only) | 3.85 mVpp | | |
+| Edge ripple at +-12 mV (chip_range), loop running | 9.6 mVpp | 7.8 mVpp | 14.7 mVpp |
 
-The offset before trim spans -3.73 to +1.92 mV over the 30 seeds (sigma 1.7 mV at each corner),
+Before the edge work the whole ripple at +-2 mV was 16.0 mVpp at tt on the same bench
+([doc/failures/edge_spikes.md](doc/failures/edge_spikes.md)). The loop takes the nominal part's
+square wave from 3.1 to 0.1 mVpp at tt, but with mismatch it settles to a square wave of its own
+(0.04 to 6.7 mVpp over the ten seeds), which stands open in `signoff/pending` with the rows
+that miss at ff_hot. The loop adds 0.9 uA of supply current (147.7 uA against 146.8 before).
+
+CORE_TABLE_PLACEHOLDER
+
+The offset before trim spans -1.23 to +1.99 mV over the 30 seeds (sigma 1.1 mV at each corner),
 and the trim range from mid-scale is 10.7 mV at every corner (ota_ac), more than 4 sigma. The
 input range is +-12 mV: chip_range holds +12 mV and then -12 mV (0.7 V on one output) and keeps
 the gain within 2 % at every corner. The crossings of process against temperature and supply
-are in [doc/crossings.md](doc/crossings.md), made by scripts/crossings_table.py from the runs of
-`make crossings` on the same sources. Fast devices at -40 C miss the high-pass corner there (180 to
-204 Hz against 100 Hz), which stands in signoff/pending with the four attempts made on it
-([doc/failures/highpass_spread.md](doc/failures/highpass_spread.md)). Every unmet row and every
-part not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+are in [doc/crossings.md](doc/crossings.md), made by scripts/crossings_table.py from a run of
+`make crossings` on commit 16ca129's circuit. Fast devices at -40 C miss the high-pass corner
+there (181 to 204 Hz against 100 Hz), ota_ac loses its operating point with fast devices at
+-40 C and 1.14 V, and the loop's time constant falls to 21.5 to 22.9 us at 1.14 V at both
+crossings. Every unmet row and every part not built yet is listed, with its reason, in
+`signoff/pending`, which CI prints.
 
 Planted faults, each a patch in tests/faults that signoff applies to a copy of the project and
 that must turn a passing row into a failing one: swap_cfb (the two Cfb uncrossed, fails
 loop_phase_margin), reverse_trim (trim bits in reverse order, trim_step), balance_gates_only (the
 balance shorts g1 to g2 alone, balance_residue), cfb_large (Cfb drawn 3 % large, which moves the
-model's gain to about 15.45 V/V and fails model_gain), early_decision (the search decides a cycle
-early, logic_bench) and, in the core's configuration, layout_pair_swap (two fingers of the input
-pair on the wrong gate, LVS). A fifth circuit fault, short_chopper (every chopper switch at
-0.13 um), is not caught and stands in signoff/pending.
+model's gain to about 15.45 V/V and fails model_gain), swap_ch4 (CH4's outputs swapped, so the
+loop is positive, rrl_ripple), early_decision (the search decides a cycle early, logic_bench) and,
+in the core's configuration, layout_pair_swap (two fingers of the input pair on the wrong gate,
+LVS). FAULTS_PLACEHOLDER
 
 The model's own records: over 200 seeds at each corner every part calibrates to within 0.5 mV
-(worst 0.259 mV at ff_hot, [doc/model_calibration.md](doc/model_calibration.md)), and the ripple
-spectra are in [doc/model_ripple.md](doc/model_ripple.md). A trimmed part keeps its 27 C code
-within -0.274 to +0.165 mV at -40 C and 85 C over 10 seeds on the transistors
-([doc/drift.md](doc/drift.md)).
+(worst 0.259 mV at ff_hot, [doc/model_calibration.md](doc/model_calibration.md)), the ripple
+spectra are in [doc/model_ripple.md](doc/model_ripple.md), and the loop's square wave after ready
+with the loop on and off over 200 seeds is in [doc/model_rrl.md](doc/model_rrl.md), with a part
+trimmed at 27 C and moved to -40 C and 85 C in [doc/model_rrl_drift.md](doc/model_rrl_drift.md).
+Those two loop records come from a draft of the loop cell, as doc/model.md says. A trimmed part
+keeps its 27 C code within -0.274 to +0.165 mV at -40 C and 85 C over 10 seeds on the
+transistors ([doc/drift.md](doc/drift.md), from before the loop).
 
 ![chip bench at tt](doc/chip_tt.png)
 

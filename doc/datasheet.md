@@ -5,11 +5,12 @@ chops at 50 kHz, and it trims its own first-stage offset once after each enable 
 current DAC and a half unit, driven by a successive-approximation search at 1 MHz.
 
 Unless a figure says otherwise, it comes from one whole CI run (`.ci/run` on a clean clone of
-commit ebd3b61, 2026-12-25): its `signoff run signoff/vouchop.toml` at the corners tt (1.2 V,
+commit 16ca129, 2026-12-25): its `signoff run signoff/vouchop.toml` at the corners tt (1.2 V,
 27 C), ss_cold (1.14 V, -40 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case
 passives), with 10 mismatch seeds at each corner for the calibration rows. In that run the
 first stage, the chopper and the trim DAC are simulated from their extracted layouts (devices
-and wire capacitance). The other blocks come from their schematics with estimated wire loads.
+and wire capacitance). The other blocks, the ripple-reduction loop among them, come from their
+schematics with estimated wire loads. The chip benches run with rrl high.
 Figures marked "model" come from rtl/vouchop_model.sv with the parameters that its model bench
 measured at the same corner.
 
@@ -46,32 +47,39 @@ pok, which run between it and the calibration logic (rtl/vouchop_cal.sv).
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Gain, choppers clocked, 2 mV input (V/V) | 15.915 | 15.921 | 15.915 | 15.68 to 16.32 | transistors |
-| Gain with +-12 mV input (V/V) | 15.921 | 15.927 | 15.922 | 15.68 to 16.32 (own row) | transistors |
-| Gain after a supply ramp and a 100 us disable (V/V) | 15.915 | 15.921 | 15.915 | 15.68 to 16.32 (own row) | transistors |
-| Gain, choppers clocked, chip bench stimulus (V/V) | 15.912 | 15.921 | 15.912 | 15.68 to 16.32 (own row) | model |
-| Model gain against the transistors' (%) | -0.020 | 0.000 | -0.030 | within 0.5 | model and transistors |
+| Gain, choppers clocked, 2 mV input (V/V) | 16.014 | 16.051 | 15.986 | 15.68 to 16.32 | transistors |
+| Gain with rrl low (V/V) | 16.016 | | | 15.68 to 16.32 at tt (own row) | transistors |
+| Gain with +-12 mV input (V/V) | 16.019 | 16.055 | 15.990 | 15.68 to 16.32 (own row) | transistors |
+| Gain after a supply ramp and a 100 us disable (V/V) | 16.014 | 16.051 | 15.986 | 15.68 to 16.32 (own row) | transistors |
+| Gain, choppers clocked, chip bench stimulus (V/V) | 16.015 | 16.052 | 15.986 | 15.68 to 16.32 (own row) | model |
+| Model gain against the transistors', loop held (%) | 0.003 | 0.006 | -0.012 | within 0.5 | model and transistors |
 | OTA DC gain, choppers held (dB) | 83.8 | 85.1 | 82.9 | at least 66 | transistors |
-| OTA unity-gain frequency from the integration slope (MHz) | 2.94 | 3.17 | 2.86 | | model bench |
-| Loop phase margin (deg) | 97.2 | 100.6 | 94.6 | at least 55 | transistors |
-| High-pass corner (Hz) | 25.0 | 9.7 | 67.2 | at most 100 | transistors |
-| Common-mode overshoot (%) | 4.3 | 14.9 | 0.6 | at most 25 | transistors |
-| Output common mode after start-up (mV) | 600.7 | 593.8 | 608.3 | 580 to 620 | transistors |
-| Trim step at the input, largest of 63 (mV) | 0.353 | 0.356 | 0.346 | at most 0.4 | transistors |
-| Trim range from mid-scale (mV) | 10.81 | 10.72 | 10.67 | at least 4 sigma of the untrimmed offset | transistors |
-| Input noise at 50 kHz, .noise estimate (nV/rtHz) | 33.6 | 28.5 | 38.0 | at most 45 (stretch) | transistors |
-| Supply current (uA) | 146.8 | | | at most 200 at tt | transistors |
+| Loop phase margin (deg) | 95.0 | 97.6 | 93.1 | at least 55 | transistors |
+| High-pass corner (Hz) | 25.1 | 9.7 | 67.5 | at most 100 | transistors |
+| Common-mode overshoot (%) | 4.3 | 16.4 | 0.0 | at most 25 | transistors |
+| Output common mode after start-up (mV) | 601.4 | 594.5 | 609.1 | 580 to 620 | transistors |
+| Trim step at the input, largest of 63 (mV) | 0.353 | 0.357 | 0.346 | at most 0.4 | transistors |
+| Input noise at 50 kHz, .noise estimate, loop running (nV/rtHz) | not measured | 32.1 | 42.4 | at most 45 (stretch) | transistors |
+| Supply current, loop running (uA) | 147.7 | | | at most 200 at tt | transistors |
 | Chopper switch at 0.5 V (kOhm) | 14.9 | 19.3 | 14.0 | at most 300 (own row) | transistors, extracted |
-| Non-overlap of the chopper phases (ns) | 8.6 | 10.2 | 7.3 | at least 2 (own row) | transistors |
+| Non-overlap of the chopper phases (ns) | 8.6 | 10.3 | 7.3 | at least 2 (own row) | transistors |
+| CH3 overlap through the dead time (ns) | 8.7 | 10.3 | 7.4 | at least 2 (own row) | transistors |
 
-The supply current row is held at tt only. The trim range is ota_ac's range_mv, printed beside
-the step. The o1 window (a run of `make headroom` on the same sources, schematic only) keeps at
-least 111 mV above V_DSAT on the fold source, the PMOS cascode, the NMOS cascode and the sink at
-ss_cold, tt and ff_hot. The crossings of process against temperature and supply are in
-[crossings.md](crossings.md). Fast devices at -40 C miss the high-pass corner there (180 to 204 Hz).
+The supply current row is held at tt only. The o1 window (a run of `make headroom` before the
+loop and the edge work, schematic only) kept at least 111 mV above V_DSAT on the fold source, the
+PMOS cascode, the NMOS cascode and the sink at ss_cold, tt and ff_hot; it was not rerun. The
+crossings of process against temperature and supply are in [crossings.md](crossings.md). Fast
+devices at -40 C miss the high-pass corner there (181 to 204 Hz), ota_ac loses its operating point
+with fast devices at -40 C and 1.14 V, and the loop's time constant falls to 21.5 to 22.9 us at
+1.14 V at both crossings.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so it comes from .noise
-with the choppers held, where the first stage's 1/f noise is still in band.
+with the choppers held, where the first stage's 1/f noise is still in band. The bench runs with
+rrl high. At tt its operating point failed in the CI run, most likely because, with the sense
+capacitors blocking DC, the loop's integrator has no DC path of its own once its hold is
+released; this was not shown by a run, and the figure stands in `signoff/pending`. Before the
+loop and the edge work the same bench gave 38.0 nV/rtHz at ff_hot; with the single CH1 quad of the
+edge work and before the loop it gave 42.3 nV/rtHz on the schematic.
 
 ## Start-up and calibration
 
@@ -92,13 +100,13 @@ outputs swing during the six trials, ready rises 106 cycles after en, and the ou
 
 | Parameter | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Offset before trim, 10 seeds (mV) | -3.70 to +1.88 | -3.73 to +1.85 | -3.66 to +1.92 | transistors |
-| Offset after trim, 10 seeds (mV) | -0.215 to +0.083 | -0.224 to +0.213 | -0.102 to +0.212 | transistors |
+| Offset before trim, 10 seeds (mV) | -1.18 to +1.94 | -1.23 to +1.89 | -1.14 to +1.99 | transistors |
+| Offset after trim, 10 seeds (mV) | -0.105 to +0.155 | -0.128 to +0.194 | -0.150 to +0.137 | transistors |
 | Offset after trim, 200 seeds, sigma (mV) | 0.107 | 0.102 | 0.101 | model |
 | Offset after trim, 200 seeds, worst (mV) | 0.230 | 0.258 | 0.259 | model |
 | Parts within 0.5 mV, 200 seeds | 200 | 200 | 200 | model |
-| Output difference at the end of a balance, 10 seeds (mV) | 1.0 to 4.7 | 6.9 to 16.8 | 0.5 to 2.9 | transistors |
-| Residual clocked offset, 10 seeds (uV) | -15.7 to +10.5 | | | transistors |
+| Output difference at the end of a balance, 10 seeds (mV) | 1.0 to 4.4 | 9.5 to 20.7 | 0.5 to 2.6 | transistors |
+| Residual clocked offset, 10 seeds, rrl high (uV) | -11.8 to +10.4 | | | transistors |
 
 The search keeps a bit while outp is still above outn. A half unit sits on one side while cal is
 high and moves to the other when cal falls, so the offset after trim is centred on zero within
@@ -108,7 +116,8 @@ every corner.
 
 The 200-seed figures come from `make calibration200` ([model_calibration.md](model_calibration.md)),
 which runs the model bench at each corner and then calibrates the model over seeds 1 to 200. Each
-seed draws the untrimmed offset with the 1.7 mV sigma that the trim bench's seeds show, and the
+seed draws the untrimmed offset with a 1.7 mV sigma, which the trim bench's seeds showed before
+the loop cell was added (1.1 mV in the run above), and the
 unit matching, unit-current scale, second-stage offset and latch offset with sigmas estimated
 from the kit's matching coefficients (not measured).
 
@@ -129,24 +138,51 @@ Because the unit current follows g_m1, the correction moves by at most 0.21 mV f
 end. The ripple row is an estimate, not a simulation: a first-stage offset reaches the outputs as a
 50 kHz square wave of about 2/beta, 34 times itself, peak to peak.
 
-## Output ripple
+## Output ripple and the rrl mode
 
-| Parameter | Value | Source |
-|---|---|---|
-| 50 kHz square wave, zero input, tt | 3.15 mVpp | transistors, chip_stored bench |
-| 50 kHz square wave, +2 mV held through calibration, tt | 3.13 mVpp | transistors, chip_stored bench |
-| Whole ripple, zero input, tt | 3.9 mVpp | transistors, chip_stored bench |
-| Whole ripple, +2 mV input, tt | 15.6 mVpp | transistors, chip_stored bench |
-| Whole ripple, +-2 mV input, tt, ss_cold, ff_hot | 15.6, 15.8, 13.8 mVpp | transistors, chip bench |
-| 50 kHz line after trimming a 1 mV offset, tt | 2.86 mV peak | model, `make ripple` |
+With rrl high (the main mode) the ripple-reduction loop runs after calibration. It senses the
+50 kHz square wave at the outputs through two 0.25 pF capacitors, demodulates it with CH4 on the
+main chopping phases, integrates it on 3 pF, samples that once per period just after each phs
+rise, and steers a correction current into the first stage's fold nodes through Gm4, whose tail
+follows g_m1 like the trim units. While cal is high or rrl is low it is held at its null, so the
+search never sees it, and it is released on a phs rise at least one chopping period after cal
+falls. A fall of rrl resets it; a rise starts it from its null. With rrl low the outputs still
+carry the two sense capacitors, tied to vss at their other plate.
 
-The ripple has two parts. The square wave comes from the residual first-stage offset and is the
-same whether or not an input was present during calibration, which shows that the input short
-holds no charge on Cin. On top of it sit spikes of about 100 ns to 1 us at each chopping edge,
-which grow with the signal (about 13 mV deep at +2 mV input) because CH2 must move the feedback
-charge at every edge. The model's spectra at zero input and at +-2 mV are in
-[model_ripple.md](model_ripple.md). The model's edge spikes are smaller than the transistors'
-(10.2 against 15.6 mVpp whole ripple at tt), so its spectrum above the third harmonic reads low.
+| Parameter | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|
+| Square wave 15 periods after release, +-0.3 mV residual (mVpp) | 0.270 | 0.289 | 0.403 | at most 0.3 (own row, missed at ff_hot) | transistors, loop bench |
+| Loop time constant (us) | 35.6 | 50.8 | 33.3 | 32 to 57 (own row) | transistors, loop bench |
+| Correction range referred to the input (mV) | 1.38 | 1.30 | 1.43 | at least 1 (own row) | transistors, loop bench |
+| Square wave 15 periods after a +-12 mV step (mVpp) | 0.109 | 0.044 | 0.330 | at most 0.3 (own row, missed at ff_hot) | transistors, chip_range |
+| Square wave at +-2 mV, rrl high (mVpp) | 0.11 | 0.26 | 0.31 | | transistors, chip bench |
+| Square wave at +-2 mV, rrl low (mVpp) | 3.11 | | | | transistors, chip bench |
+| Square wave at +-2 mV, rrl high, 10 seeds (mVpp) | 0.04 to 6.73 | | | at most 0.3 (stretch, missed) | transistors, chip bench |
+| Edge ripple at +-2 mV, rrl high (mVpp) | 1.65 | 1.61 | 2.88 | at most 1 (own row, missed) | transistors, chip bench |
+| Edge ripple at +-2 mV, rrl low (mVpp) | 3.85 | | | | transistors, chip bench |
+| Edge ripple at +-12 mV, rrl high (mVpp) | 9.6 | 7.8 | 14.7 | | transistors, chip_range |
+| Square wave, +2 mV held through calibration, less that at zero input (mVpp) | -0.32 | | | within 2 (own row) | transistors, chip_stored |
+
+The edge ripple is the deviation of outp - outn from its own chopping-period average over the
+last five periods at +2 mV and at -2 mV, which is what an ADC sampling at an arbitrary time sees
+on top of the signal. Before the edge work it was 16.0 mVpp at tt on the same bench, with spikes
+of about 12 mV at each edge; the cause and the four attempts are in
+[failures/edge_spikes.md](failures/edge_spikes.md). What is left is a bump of about 1 mV some
+50 ns after each edge and a 0.4 mV undershoot near 400 ns. At ff_hot the loop is still settling in
+the chip bench's measured periods, because its release leaves the largest transient there.
+
+With mismatch the loop settles to a square wave of its own: over the chip bench's ten seeds at tt
+it leaves 0.04 to 6.73 mVpp, above 1 mVpp on eight of them. The likely cause is the mismatch of
+the loop's PMOS loads behind CH4, a steady current into the integrator that the loop can only
+cancel with a square wave ([failures/rrl_load_mismatch.md](failures/rrl_load_mismatch.md)). This
+and the misses at ff_hot stand in `signoff/pending`. The loop costs 0.9 uA of supply current.
+
+The model carries the loop (see [model.md](model.md)); its records of the square wave after ready
+over 200 seeds with the loop on and off, and of a part trimmed at 27 C and moved to -40 C and 85 C,
+are in [model_rrl.md](model_rrl.md) and [model_rrl_drift.md](model_rrl_drift.md). They were made
+with a draft of the loop cell and the earlier chopping edges, and the model's seeds do not
+reproduce the seed floor above. The model's spectra with rrl low,
+from before the edge work, are in [model_ripple.md](model_ripple.md).
 
 ![ripple spectrum](model_ripple.png)
 
