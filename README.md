@@ -150,7 +150,9 @@ balance shorts g1 to g2 alone, balance_residue), cfb_large (Cfb drawn 3 % large,
 model's gain to about 15.45 V/V and fails model_gain), swap_ch4 (CH4's outputs swapped, so the
 loop is positive, rrl_ripple), early_decision (the search decides a cycle early, logic_bench) and,
 in the core's configuration, layout_pair_swap (two fingers of the input pair on the wrong gate,
-LVS). FAULTS_PLACEHOLDER
+LVS). In that run five of the seven circuit and logic faults were caught. short_chopper (every
+chopper switch at 0.13 um) is not caught, and swap_ch4 read 62 mVpp at tt on a patched copy but
+cannot be counted while rrl_ripple misses at ff_hot without it; both stand in signoff/pending.
 
 The model's own records: over 200 seeds at each corner every part calibrates to within 0.5 mV
 (worst 0.259 mV at ff_hot, [doc/model_calibration.md](doc/model_calibration.md)), the ripple
@@ -197,13 +199,18 @@ window on the schematic), `make crossings` (doc/crossings.md), `make drift` (doc
 `make ripple` (doc/model_ripple.md), `make calibration200` (doc/model_calibration.md), `make rrl200`
 (doc/model_rrl.md) and `make rrl_drift` (doc/model_rrl_drift.md).
 
-The whole CI run above (`.ci/run` on a clean clone of commit ebd3b61, 8 cores) took 1449 s, about
-24 minutes: the rows of signoff/vouchop.toml 933 s, its six planted faults 349 s and
-signoff/vouchop_core.toml with its rows, DRC, LVS and extraction about 145 s. Its simulations added
-up to about 137 CPU-minutes (ngspice decks 125, from the start and end times of each run's files,
-and the model, logic and flow commands about 12), so a machine with 2 cores should need a little
-over an hour. The chip and trim benches stop clk_cal once ready is high, because its edges force
-short time steps.
+The whole CI run above (`.ci/run` on a clean clone of commit 16ca129, 8 cores) took 2968 s,
+about 49 minutes, and stopped with SIGNOFF FAIL at the faults check (1950 s for the rows, 978 s
+for the seven faults), because swap_ch4 was not yet listed as pending; signoff/vouchop_core.toml
+was therefore not reached in that run. Its simulations added up to about 285 run-minutes (from the
+start and end times of each run's files, the model, logic and flow commands not counted), with
+`make crossings` at two jobs on the same machine for its first twenty minutes. The loop cell
+roughly doubles the time of every transient of the whole amplifier (a chip run at tt took 85 s on
+a quiet machine without it and about 160 s with it), so CI is now well over its 30-minute and
+150-CPU-minute budgets, and that stands in signoff/pending. After the pending line was added, the
+faults check and signoff/vouchop_core.toml were run again on a clean clone of the final commit;
+CORE_RUN_PLACEHOLDER The chip and trim benches stop clk_cal once ready is high, because its edges
+force short time steps.
 
 ## Tools
 
