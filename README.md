@@ -130,7 +130,15 @@ square wave from 3.1 to 0.1 mVpp at tt, but with mismatch it settles to a square
 (0.04 to 6.7 mVpp over the ten seeds), which stands open in `signoff/pending` with the rows
 that miss at ff_hot. The loop adds 0.9 uA of supply current (147.7 uA against 146.8 before).
 
-CORE_TABLE_PLACEHOLDER
+The drawn core, in `signoff run signoff/vouchop_core.toml` on a clean clone of commit 8117ac6
+(verdict SIGNOFF PASS, with the planted layout fault `tests/faults/layout_pair_swap.patch`
+caught by LVS; its benches and cells are those of 16ca129):
+
+| Cell | Area | DRC | LVS | Locked row on its extraction, every corner |
+|---|---|---|---|---|
+| vouchop_stage1 | 4654.9 um2 | clean | match | OTA gain 82.9 dB at ff_hot, met |
+| vouchop_trimdac | 12168 um2 | clean | match | trim step 0.357 mV at ss_cold, met |
+| vouchop_chopper | 52.98 um2 | clean | match | loop phase margin 93.1 deg at ff_hot, met |
 
 The offset before trim spans -1.23 to +1.99 mV over the 30 seeds (sigma 1.1 mV at each corner),
 and the trim range from mid-scale is 10.7 mV at every corner (ota_ac), more than 4 sigma. The
@@ -205,12 +213,12 @@ for the seven faults), because swap_ch4 was not yet listed as pending; signoff/v
 was therefore not reached in that run. Its simulations added up to about 285 run-minutes (from the
 start and end times of each run's files, the model, logic and flow commands not counted), with
 `make crossings` at two jobs on the same machine for its first twenty minutes. The loop cell
-roughly doubles the time of every transient of the whole amplifier (a chip run at tt took 85 s on
-a quiet machine without it and about 160 s with it), so CI is now well over its 30-minute and
-150-CPU-minute budgets, and that stands in signoff/pending. After the pending line was added, the
-faults check and signoff/vouchop_core.toml were run again on a clean clone of the final commit;
-CORE_RUN_PLACEHOLDER The chip and trim benches stop clk_cal once ready is high, because its edges
-force short time steps.
+roughly doubles the time of every transient of the whole amplifier (the first 200 us of the chip
+bench at tt took 38 s without it and 68 s with it, one thread on a lightly loaded machine), so CI
+is now well over its 30-minute and 150-CPU-minute budgets, and that stands in signoff/pending. After the pending line was added,
+signoff/vouchop_core.toml was run on a clean clone of commit 8117ac6 and gave SIGNOFF PASS (140 s
+of rows). The chip and trim benches stop clk_cal once ready is high, because its edges force
+short time steps.
 
 ## Tools
 
