@@ -32,8 +32,8 @@ xcm outp outn vocm vcmfb vbn vdd vss vouchop_cmfb
 xlat outp outn strobe cmp vdd vss vouchop_latch
 
 * ripple-reduction loop
-xch4 s1 s2 d1 d2 phs phs phx phx vss vouchop_chopper
-xrrl outp outn s1 s2 d1 d2 f1 f2 cal rrl phs phx vbt vbn vdd vss vouchop_rrl
+xch4 s1 s2 d1 d2 ch3s ch3s ch3x ch3x vss vouchop_chopper
+xrrl outp outn s1 s2 d1 d2 f1 f2 cal rrl clk_chop phs phx vbt vbn vdd vss vouchop_rrl
 
 * estimated wire load
 cw1 gp_ota vss 10f
