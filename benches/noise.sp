@@ -22,7 +22,8 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vth trimh 0 {vdd}
-vrrl rrl 0 {vdd}
+* loop held at its null with Gm4 biased, which gives Cint a DC path and keeps Gm4's noise
+vrrl rrl 0 0
 
 * input at 350 mV through 1 kOhm
 vip sp 0 dc 0.35 ac 1

@@ -20,18 +20,20 @@ xvtp vta vp vdd vdd sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.2
 xvtn vta vta vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xvtc vta vss cap_cmim w=10u l=10u
 
-* PMOS reference, a 1/20 copy of the 5 uA diode
-xbn vp vbn vss vss sg13_lv_nmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xbp vp vp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PMOS reference, about 0.2 uA from the 5 uA diode
+* Long rather than narrow, so that Gm3's current keeps its share of ib at every corner and Gm3
+* follows g_m1 over temperature. A 0.8 um wide copy spread 2.3 times from ss_cold to ff_hot.
+xbn vp vbn vss vss sg13_lv_nmos w=2u l=12u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbp vp vp vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sense transconductor Gm3, PMOS pair and sinks into CH4
-* 50 nA a side, half the first cell's, since the ties at both edges double what Gm3 sees
-xg3t t3 vp vdd vdd sg13_lv_pmos w=0.4u l=4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* about 25 nA a side, which with Cint sets tau; the ties at both edges double what Gm3 sees
+xg3t t3 vp vdd vdd sg13_lv_pmos w=2u l=17u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xg3a s1 a1 t3 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xg3b s2 a2 t3 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* about 100 nA, so the cascodes above CH4 carry about 50 nA
-xg3sa s1 vbn vss vss sg13_lv_nmos w=0.8u l=8u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xg3sb s2 vbn vss vss sg13_lv_nmos w=0.8u l=8u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* about 60 nA, so the cascodes above CH4 carry about 40 nA
+xg3sa s1 vbn vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg3sb s2 vbn vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * regulated cascodes from CH4 to Cint
 * A plain cascode over the sinks left 1 nS across Cint at tt and 1.7 nS at ff_hot, a loop gain
@@ -42,8 +44,8 @@ xg3ca i1 rg1 d1 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xg3cb i2 rg2 d2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xg3ra rg1 d1 vss vss sg13_lv_nmos w=0.4u l=32u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xg3rb rg2 d2 vss vss sg13_lv_nmos w=0.4u l=32u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xg3qa rg1 vp vdd vdd sg13_lv_pmos w=0.3u l=16u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xg3qb rg2 vp vdd vdd sg13_lv_pmos w=0.3u l=16u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xg3qa rg1 vp vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xg3qb rg2 vp vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * compensation, which puts the boost loop's crossing well below the pole at d1 and d2, where
 * the boost devices' gates sit; without it the loop relaxed with a period near 1 us
 xcra rg1 vss cap_cmim w=12u l=12u
@@ -106,12 +108,12 @@ xch h1 h2 cap_cmim w=10u l=10u
 
 * correction transconductor Gm4 into the fold nodes
 * Eight trim units of tail, about 0.25 uA, steer some 1.4 mV referred to the input at every
-* corner, because vbt follows g_m1. The 0.5 MOhm between the sources flattens Gm4 over
+* corner, because vbt follows g_m1. The 0.6 MOhm between the sources flattens Gm4 over
 * temperature. Gm4 stays biased while the loop is held, so the search trims its offset out with
 * the rest, and small input devices leave the hold capacitor in charge of the hold.
 xg4a f1 h1 t4a vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xg4b f2 h2 t4b vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xr4 t4a t4b vss rppd w=0.5u l=960u
+xr4 t4a t4b vss rppd w=0.5u l=1200u
 xg4ta t4a vbt vss vss sg13_lv_nmos w=4u l=20u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 xg4tb t4b vbt vss vss sg13_lv_nmos w=4u l=20u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 
