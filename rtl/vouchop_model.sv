@@ -3,48 +3,50 @@
 // and switch resistance, the feedback network sums charge at the OTA input, and the OTA is a two-pole
 // integrator behind CH3 whose output stage drives the load and the Cfb plates through CH2. The logic pins
 // set the calibration configuration, the balance and the latch as the cells do. The ripple-reduction loop
-// senses outp - outn through Cs into Gm3, demodulates in CH4 onto Cint, and feeds the held V_int through Gm4
-// into the fold nodes beside the trim. It is held at its null while cal is high or rrl is low.
+// senses the change of outp - outn since the last chopping edge through Cs into Gm3, demodulates it in CH4
+// onto Cint, samples Cint onto the hold once a period and feeds the hold through Gm4 into the fold nodes
+// beside the trim. Cint is held at its null while cal is high or rrl is low, and until the release counter
+// lets it go.
 
 `timescale 1ns / 1ps
 
 module vouchop_model #(
     // Defaults are the tt figures of the model bench (scripts/model_bench.py)
-    parameter real A0              = 15410.8,       // V/V, OTA DC gain
-    parameter real F_U             = 2.93551e+06,   // Hz, unity-gain frequency from the open-loop integration slope
-    parameter real F_P2            = 1.28371e+07,   // Hz, second pole, the output stage against C_LOAD
-    parameter real CIN_CFB         = 16.0027,       // effective Cin/Cfb
-    parameter real BETA            = 0.0586647,     // feedback factor Cfb/(Cin + Cfb + Cp)
-    parameter real C_FB            = 4.85456e-13,   // F, one feedback capacitor
-    parameter real F_HP            = 25.0447,       // Hz, high-pass corner of the pseudo-resistors
-    parameter real R_SOURCE        = 1000.0,        // Ohm, source resistance in each input
-    parameter real R_CH1           = 2567.28,       // Ohm, CH1 quads in series with each Cin
-    parameter real R_CH2           = 9955.54,       // Ohm, CH2 quads and part switch in series with each Cfb
-    parameter real T_DEAD          = 9.53831e-09,   // s, from a clk_chop edge until the next phase closes
-    parameter real C_LOAD          = 2.0e-12,       // F, load on each output
-    parameter real TRIM_STEP       = 3.47129e-4,    // V, trim step per code, referred to the input
-    parameter real TRIM_ERROR0     = -6.53226e-07,  // V, error of the weight of trim[0]
-    parameter real TRIM_ERROR1     = -1.36045e-06,  // V
-    parameter real TRIM_ERROR2     = -1.9329e-06,   // V
-    parameter real TRIM_ERROR3     = -5.49806e-07,  // V
-    parameter real TRIM_ERROR4     = 4.49639e-06,   // V
-    parameter real TRIM_ERROR5     = 2.51037e-06,   // V, the MSB step error is this less the sum of the others
-    parameter real TRIM_HALF       = 1.60119e-4,    // V, offset moved by trimh
-    parameter real VOS2            = 0.0,           // V, second-stage offset, left at the output by the balance
-    parameter real BALANCE_RESIDUE = 0.0,           // V, outp - outn left by the balance switches' release
-    parameter real LATCH_OFFSET    = 0.0,           // V, added to outp - outn at the latch
-    parameter real VOCM            = 0.6,           // V, output common mode
-    parameter real SWING           = 0.8,           // V, largest |outp - outn|
-    parameter real G_M1            = 2.5751e-4,     // A/V, fold-node current referred to the input
-    parameter real G_M3            = -6.77603e-07,  // A/V, outp - outn through Cs to the current into CH4
-    parameter real VOS3            = 0.0,           // V, Gm3's offset, referred to outp - outn
-    parameter real C_INT           = 3.77073e-12,   // F, Cint and the hold capacitor, as seen by a differential current
-    parameter real G_LEAK          = 1.10362e-09,   // S, leak across Cint
-    parameter real INT_SWING       = 0.5,           // V, largest |V_int|
-    parameter real G_M4            = -2.05828e-06,  // A/V, correction current per volt of the held V_int
-    parameter real I_FULL4         = 3.4618e-07,    // A, Gm4's full-scale differential current
-    parameter int  RELEASE_EDGES   = 2,             // phs rising edges from the end of a hold to the release
-    parameter real TIME_STEP       = 1.0            // ns, integration step
+    parameter real A0              = 15525.5,         // V/V, OTA DC gain
+    parameter real F_U             = 2.93107e+06,     // Hz, unity-gain frequency from the open-loop integration slope
+    parameter real F_P2            = 1.29565e+07,     // Hz, second pole, the output stage against C_LOAD
+    parameter real CIN_CFB         = 16.0043,         // effective Cin/Cfb
+    parameter real BETA            = 0.0586588,       // feedback factor Cfb/(Cin + Cfb + Cp)
+    parameter real C_FB            = 4.87569e-13,     // F, one feedback capacitor
+    parameter real F_HP            = 25.7914,         // Hz, high-pass corner of the pseudo-resistors
+    parameter real R_SOURCE        = 1000.0,          // Ohm, source resistance in each input
+    parameter real R_CH1           = 10198.7,         // Ohm, CH1 quads in series with each Cin
+    parameter real R_CH2           = 198195.0,        // Ohm, CH2 quads and part switch in series with each Cfb
+    parameter real T_DEAD          = 9.5488e-09,      // s, from a clk_chop edge until the next phase closes
+    parameter real C_LOAD          = 2.0e-12,         // F, load on each output
+    parameter real TRIM_STEP       = 3.47125e-04,     // V, trim step per code, referred to the input
+    parameter real TRIM_ERROR0     = -6.45161e-07,    // V, error of the weight of trim[0]
+    parameter real TRIM_ERROR1     = -1.34232e-06,    // V
+    parameter real TRIM_ERROR2     = -1.90665e-06,    // V
+    parameter real TRIM_ERROR3     = -5.6729e-07,     // V
+    parameter real TRIM_ERROR4     = 4.46142e-06,     // V
+    parameter real TRIM_ERROR5     = 2.45054e-06,     // V, the MSB step error is this less the sum of the others
+    parameter real TRIM_HALF       = 1.60124e-04,     // V, offset moved by trimh
+    parameter real VOS2            = 0.0,             // V, second-stage offset, left at the output by the balance
+    parameter real BALANCE_RESIDUE = 0.0,             // V, outp - outn left by the balance switches' release
+    parameter real LATCH_OFFSET    = 0.0,             // V, added to outp - outn at the latch
+    parameter real VOCM            = 0.6,             // V, output common mode
+    parameter real SWING           = 0.8,             // V, largest |outp - outn|
+    parameter real G_M1            = 2.5751e-4,       // A/V, fold-node current referred to the input
+    parameter real G_M3            = -3.17866e-07,    // A/V, change of outp - outn through Cs to the current into CH4
+    parameter real VOS3            = 0.0,             // V, Gm3's offset, referred to outp - outn
+    parameter real C_INT           = 3.23755e-12,     // F, Cint and the hold capacitor, as seen by a differential current
+    parameter real G_LEAK          = 3.59793e-11,     // S, net conductance across Cint, the sample switches' share included
+    parameter real INT_SWING       = 0.5,             // V, largest |V_int|
+    parameter real G_M4            = -1.66265e-06,    // A/V, correction current per volt of the hold
+    parameter real VOS4            = 0.0,             // V, Gm4's offset, referred to the hold
+    parameter real I_FULL4         = 3.82061e-07,     // A, Gm4's full-scale differential current
+    parameter real TIME_STEP       = 1.0              // ns, integration step
 )
 (
     input  real        inp,       // V, input pins (350 mV common mode)
@@ -96,11 +98,12 @@ module vouchop_model #(
 
     // ripple-reduction loop
     real    vout_last;
-    real    v_sense;    // Gm3's input, outp - outn through Cs
+    real    v_sense;    // Gm3's input, the change of outp - outn since the ties opened
     real    v_int;      // across Cint
-    real    v_hold;     // held copy of v_int that Gm4 sees
-    integer chop_last;
-    integer release_count;
+    real    v_hold;     // across the hold capacitor, which Gm4 sees
+    logic   armed;      // release counter: a strobe seen since the reset
+    logic   counted;    // that strobe has ended
+    logic   held;       // Cint at its null, the hold following it
 
     // trim, referred to the input, from mid-scale with the half unit on its calibration side
     function automatic real trim_offset(input logic [5:0] code, input logic half);
@@ -138,9 +141,10 @@ module vouchop_model #(
         v_sense = 0.0;
         v_int = 0.0;
         v_hold = 0.0;
-        chop_last = 1;
-        release_count = 0;
-        correction = 0.0;
+        armed = 1'b0;
+        counted = 1'b0;
+        held = 1'b1;
+        correction = I_FULL4 * $tanh(G_M4 * VOS4 / I_FULL4) / G_M1;
         cmp = 1'b0;
         outp = VOCM;
         outn = VOCM;
@@ -159,8 +163,7 @@ module vouchop_model #(
         real p1, q1, p2, q2;
         real i2, x, i3;
         logic calibrating;
-        logic phs_rise;
-        logic held;
+        logic strobe_window;
 
         calibrating = (cal !== 1'b0);
 
@@ -212,35 +215,36 @@ module vouchop_model #(
         outp = VOCM + vout / 2.0;
         outn = VOCM - vout / 2.0;
 
-        // loop held while cal is high or rrl is low, and released on the RELEASE_EDGES-th phs rise after both
-        // have cleared, so that the outputs settle from the last trial before the loop sees them
-        phs_rise = chop == 1 && chop_last != 1;
-        chop_last = chop;
-        if (calibrating || rrl !== 1'b1) release_count = 0;
-        else if (phs_rise && release_count < RELEASE_EDGES) release_count++;
-        held = release_count < RELEASE_EDGES;
+        // release counter, three latches that reset wins
+        // The strobe is the dead time before a phs rise. The first latch is set by a strobe, the
+        // second when it ends, and the hold is released at the next strobe, one to two periods
+        // after cal falls or rrl rises.
+        strobe_window = clk_chop === 1'b1 && chop == 0;
+        if (calibrating || rrl !== 1'b1) begin
+            armed = 1'b0;
+            counted = 1'b0;
+            held = 1'b1;
+        end else begin
+            if (strobe_window && counted) held = 1'b0;
+            if (!strobe_window && armed) counted = 1'b1;
+            if (strobe_window) armed = 1'b1;
+        end
 
-        // Cs and Gm3
-        // The sense ties hold Gm3's inputs while the loop is held and in the dead time before each phs
-        // rise, so Gm3 sees the change of outp - outn since the end of the last phx half.
-        if (held || (chop == 0 && request == 1)) v_sense = 0.0;
+        // Cs and Gm3, the ties closed in both dead times and while held
+        if (held || chop == 0) v_sense = 0.0;
         else v_sense += vout - vout_last;
         vout_last = vout;
         i3 = G_M3 * (v_sense + VOS3);
 
-        // CH4 into Cint, and the hold sampled on each phs rise
-        // The hold capacitor shares its charge with Cint at each sample, so C_INT holds both and the
-        // sampled v_int is that of the cell.
-        if (held) begin
-            v_int = 0.0;
-            v_hold = 0.0;
-        end else begin
-            if (phs_rise) v_hold = v_int;
-            v_int = clip(v_int + (chop * i3 - G_LEAK * v_int) * DT / C_INT, INT_SWING);
-        end
+        // CH4 into Cint, and the hold
+        // CH4 shorts its outputs in the dead times, so Cint stands still while the strobe samples it.
+        // C_INT holds the hold capacitor too, since the two share their charge at every sample.
+        if (held) v_int = 0.0;
+        else v_int = clip(v_int + (chop * i3 - G_LEAK * v_int) * DT / C_INT, INT_SWING);
+        if (held || strobe_window) v_hold = v_int;
 
-        // Gm4 into the fold nodes
-        correction = I_FULL4 * $tanh(G_M4 * v_hold / I_FULL4) / G_M1;
+        // Gm4 into the fold nodes, biased while held
+        correction = I_FULL4 * $tanh(G_M4 * (v_hold + VOS4) / I_FULL4) / G_M1;
     end
 
 endmodule

@@ -43,7 +43,11 @@ LOAD = 2e-12
 SENSE_SQUARE = 2e-3
 INJECTION = 8e-9
 PERIOD = 20e-6
-HOLD_READINGS = (40, 60, 80, 100, 120, 140, 160, 180, 200, 260, 340)
+HOLD_READINGS = (40, 60, 80, 100, 120, 140, 160, 180, 200, 220, 240, 260, 280, 340, 420)
+
+# The square wave steps 61 ns after each half starts, and Gm3 sees the step until the ties close
+# at the next edge, 1 ns before the half ends.
+SENSED = PERIOD - 2 * 62e-9
 
 # Slope runs: balance released at 4 and 11 us, code 32 and then code 36
 RELEASES = (4e-6, 11e-6)
@@ -245,42 +249,58 @@ def loop_values(cell, weight4, beta, printed):
         raise BenchError(f"unit.sp gives a trim unit of {cell['unit_na']:.4g} nA against a weight of "
                          f"{weight4 * 1e3:.4g} mV for trim[4]")
 
-    # leak: two periods without drive
-    if not hold(180) > 0 or not 0.5 < hold(200) / hold(180) <= 1.05:
-        raise BenchError(f"rrl.sp holds {hold(180):.4g} V and then {hold(200):.4g} V with no drive")
-    decay = hold(200) / hold(180)
+    # leak and the sample switches' charge together: three periods without drive
+    if not hold(220) > 0 or not 0.9 ** 3 < hold(280) / hold(220) < 1.01 ** 3:
+        raise BenchError(f"rrl.sp holds {hold(220):.4g} V and three periods later {hold(280):.4g} V with no drive")
+    decay = (hold(280) / hold(220)) ** (1 / 3)
 
     def charge(start, stop):
-        return hold(stop) - decay * hold(start)
+        return hold(stop) - decay ** ((stop - start) / 20) * hold(start)
 
-    # Cint: 8 nA for one period, which the samples at 160 and 180 us take between them
-    step = charge(140, 160) + charge(160, 180)
+    # Cint: 8 nA for one period, which the samples at 200 and 220 us take between them
+    step = charge(180, 200) + charge(200, 220)
     if not step > 0:
         raise BenchError(f"rrl.sp moves the hold by {step:.4g} V for a charge of {INJECTION * PERIOD:.4g} C")
     c_int = INJECTION * PERIOD / step
     leak = -math.log(decay) * c_int / PERIOD
 
-    # Gm3: a period of +2 mV and one of -2 mV, each between two samples
-    gm3 = c_int * (charge(40, 60) - charge(60, 80)) / (2 * SENSE_SQUARE * PERIOD)
+    # Gm3: a period of the +2 mV square wave and one of the -2 mV square wave, each step of 4 mV seen
+    # until the next edge. The period between them starts without a step, and with the ties closed at
+    # both edges it reads minus half of a full period's step, where ties closed once a period would
+    # read minus one.
+    plus, minus = charge(40, 60), charge(80, 100)
+    if plus == minus:
+        raise BenchError("rrl.sp leaves the hold where it was through the square waves")
+    slip = charge(60, 80) / (plus - minus) * 2
+    if not -0.65 < slip < -0.35:
+        raise BenchError(f"rrl.sp reads {slip:.3g} of a period's step over the period without a step at its start, "
+                         "where ties at both edges read -0.5")
+    gm3 = c_int * (plus - minus) / (2 * 2 * SENSE_SQUARE * SENSED)
 
-    # Gm4: the fold current against the hold over the +-2 nA periods; full scale after +-60 nA
-    moved = (hold(100) - hold(80)) - (hold(120) - hold(100))
+    # Gm4: the fold current against the hold over the +-2 nA periods, and its full scale after +-80 nA.
+    # The hold sits some 10 mV from zero there, where the tanh already bends by a few tenths of a
+    # percent, so the slope is taken through the model's own tanh, which needs the full scale first.
+    moved = (hold(140) - hold(120)) - (hold(160) - hold(140))
     if moved == 0:
         raise BenchError("rrl.sp leaves the hold where it was through the +-2 nA periods")
-    gm4 = ((fold(100) - fold(80)) - (fold(120) - fold(100))) / moved
-    full = (fold(260) - fold(340)) / 2
+    gm4 = ((fold(140) - fold(120)) - (fold(160) - fold(140))) / moved
     if gm3 == 0 or gm4 == 0:
         raise BenchError(f"rrl.sp gives Gm3 {gm3:.4g} A/V and Gm4 {gm4:.4g} A/V")
-    # Gm4 at full scale must sit on the side of its small-signal slope, and beyond it.
-    if full * gm4 <= 0 or abs(full) < abs(gm4 * moved) / 2:
-        raise BenchError(f"rrl.sp gives Gm4 {gm4:.4g} A/V and a full scale of {full:.4g} A")
-    full = abs(full)
+    for _ in range(4):
+        full = (full_scale(gm4, hold(340), fold(340)) + full_scale(gm4, hold(420), fold(420))) / 2
+        if max(abs(fold(start)) for start in (120, 140, 160)) >= full:
+            raise BenchError(f"rrl.sp gives fold currents beyond Gm4's full scale of {full:.4g} A in the +-2 nA periods")
+        linear = {start: full * math.atanh(fold(start) / full) for start in (120, 140, 160)}
+        gm4 = ((linear[140] - linear[120]) - (linear[160] - linear[140])) / moved
+    full = (full_scale(gm4, hold(340), fold(340)) + full_scale(gm4, hold(420), fold(420))) / 2
 
-    # first-order loop: the leak adds to the correction's own conductance across Cint
-    conductance = gm3 * gm4 / (beta * gm1)
+    # First-order loop. A residual r leaves a square wave of 2r/beta peak to peak, which Gm3 sees in
+    # full in both halves, and the leak adds to the correction's own conductance across Cint.
+    conductance = 2 * gm3 * gm4 / (beta * gm1)
     printed.update({
         "gm1_us": gm1 * 1e6,
         "gm3_us": gm3 * 1e6,
+        "sense_step_mv": (plus - minus) / 2 * 1e3,
         "c_int_pf": c_int * 1e12,
         "leak_ns": leak * 1e9,
         "gm4_us": gm4 * 1e6,
@@ -291,6 +311,25 @@ def loop_values(cell, weight4, beta, printed):
     if leak > 0:
         printed["loop_dc_gain"] = conductance / leak
     return {"G_M1": gm1, "G_M3": gm3, "C_INT": c_int, "G_LEAK": leak, "G_M4": gm4, "I_FULL4": full}
+
+
+def full_scale(gm4, voltage, current):
+    """Gm4's full-scale current (A) that the model's I tanh(G_M4 V / I) needs to give current at voltage.
+    Cint stops near -0.26 V on one side at tt and ss_cold, where the tanh is still a fifth short of its end."""
+    if not (voltage * gm4 * current > 0 and abs(current) < abs(gm4 * voltage)):
+        raise BenchError(f"rrl.sp gives {current:.4g} A at {voltage:.4g} V on the hold, which Gm4 of {gm4:.4g} A/V "
+                         "cannot give within its small-signal slope")
+    current, slope = abs(current), abs(gm4 * voltage)
+    low, high = current, current
+    while high * math.tanh(slope / high) < current:
+        high *= 2
+    for _ in range(100):
+        middle = (low + high) / 2
+        if middle * math.tanh(slope / middle) < current:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 # Model runs
@@ -355,7 +394,7 @@ def main():
                   "STOP": SHARED_STOP}
         record = run_model(binary, folder, "model_short", {"stimulus": "short", "stop": SHARED_STOP, "sample": 2e-9,
                                                            "release": RELEASE, "flip": FLIP, "vos": offset,
-                                                           "rrl": 0})
+                                                           "rrl": 1})
         columns = ("outp", "outn", "inp", "inn", "clk_chop")
         model_gain = model_measure.chopped_gain(measure.read_waves(record, columns), FLIP, SHARED_PERIODS,
                                                 SHARED_DISCARD, RELEASE, vdd)

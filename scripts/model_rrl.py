@@ -21,15 +21,17 @@ LIMIT = 0.3e-3
 PERIOD = 20e-6
 
 # Periods counted from the first clk_chop rise after ready. The loop is released on the next one
-# (the second phs rise after cal falls), and the budget allows 15 periods from there.
+# (the second sample strobe after cal falls), and the budget allows 15 periods from there.
 PERIODS_ON = 20
 PERIODS_OFF = 5
 SETTLED_FROM = 16
 
 # Gm3's offset, its 2/4 um PMOS pair at 2.2 mV um with a share for the 0.8/5 um NMOS sinks, referred to
-# the outputs through Cs (an estimate from the kit's A_VT, not a simulation). It is drawn from its own
-# stream, so that every other draw of a seed is that of the calibration record.
+# the outputs through Cs, and Gm4's, its 1/2 um NMOS pair at 3.9 mV um, referred to the hold (estimates
+# from the kit's A_VT, not simulations). Each is drawn from its own stream, so that every other draw of a
+# seed is that of the calibration record.
 SIGMA_VOS3 = 1.8e-3
+SIGMA_VOS4 = 2.8e-3
 
 # A 10 ns step keeps the square wave within 0.2 % of that of the 1 ns step (seed 14 with the ff_hot
 # parameters) at half the CPU of a 5 ns step.
@@ -41,6 +43,7 @@ READY_BY = 120e-6
 def draw(seed, nominal):
     parameters, vos = model_calibration.draw(seed, nominal)
     parameters["VOS3"] = SIGMA_VOS3 * np.random.default_rng([seed, 3]).standard_normal()
+    parameters["VOS4"] = SIGMA_VOS4 * np.random.default_rng([seed, 4]).standard_normal()
     parameters["TIME_STEP"] = TIME_STEP
     return parameters, vos
 
@@ -137,8 +140,9 @@ def main(argv=None):
         "",
         f"The chip model calibrated by rtl/vouchop_cal.sv at zero input over seeds 1 to {args.seeds} at each corner, "
         f"with the parameters of that corner's model bench run{' (' + args.run + ')' if args.run else ''}. Each seed "
-        "draws what the calibration record draws, and Gm3's offset as well (sigma "
-        f"{SIGMA_VOS3 * 1e3:g} mV at the outputs). The same part runs once with rrl high and once with rrl low. The "
+        "draws what the calibration record draws, and the offsets of Gm3 and Gm4 as well (sigma "
+        f"{SIGMA_VOS3 * 1e3:g} mV at the outputs and {SIGMA_VOS4 * 1e3:g} mV at the hold). The same part runs once "
+        "with rrl high and once with rrl low. The "
         "square wave is the difference of the settled halves of each chopping period, counted from the first clk_chop "
         "rise after ready. The loop is released at the next rise, and the settled value is the largest of periods "
         f"{SETTLED_FROM} to {PERIODS_ON - 1}, 15 periods after the release and later. With the loop off, the mean of the "

@@ -318,15 +318,16 @@ def test_testbench_defaults_are_the_models():
 
 # Loop values from the cell runs
 
-def loop_cell(unit_na=40.0, gm3=-0.5e-6, gm4=-4e-6, full=3e-7, capacitance=8e-12, leak=2e-9):
+def loop_cell(unit_na=40.0, gm3=-0.5e-6, gm4=-4e-6, full=3e-7, capacitance=8e-12, leak=2e-9, slip=-0.5):
     """rrl.sp's figures for a cell of known values, built with the sampled map that the bench reads."""
     decay = math.exp(-leak * 20e-6 / capacitance)
-    drive = {40: gm3 * 2e-3 * 20e-6, 60: -gm3 * 2e-3 * 20e-6, 80: 2e-9 * 19.5e-6, 100: -2e-9 * 19e-6,
-             120: -2e-9 * 0.5e-6, 140: 8e-9 * 19.5e-6, 160: 8e-9 * 0.5e-6, 180: 0.0}
+    square = gm3 * 4e-3 * model_bench.SENSED
+    drive = {40: square, 60: -slip * -square, 80: -square, 100: 0.0, 120: 2e-9 * 19.5e-6, 140: 2e-9 * 0.5e-6 - 2e-9 * 19.5e-6,
+             160: -2e-9 * 0.5e-6, 180: 8e-9 * 19.5e-6, 200: 8e-9 * 0.5e-6, 220: 0.0, 240: 0.0, 260: 0.0}
     hold = {40: 0.0}
-    for start in range(40, 200, 20):
+    for start in range(40, 280, 20):
         hold[start + 20] = decay * hold[start] + drive[start] / capacitance
-    hold[260], hold[340] = 0.9, -0.4
+    hold[340], hold[420] = 0.9, -0.4
     cell = {"unit_na": unit_na}
     for start, value in hold.items():
         cell[f"v_hold_{start}"] = value
@@ -341,44 +342,63 @@ def test_loop_values_of_a_known_cell():
     assert values["C_INT"] == pytest.approx(8e-12, rel=1e-9)
     assert values["G_LEAK"] == pytest.approx(2e-9, rel=1e-6)
     assert values["G_M3"] == pytest.approx(-0.5e-6, rel=1e-9)
-    # the small-signal slope of the tanh, read over +-10 mV
-    assert values["G_M4"] == pytest.approx(-4e-6, rel=3e-3)
-    assert values["I_FULL4"] == pytest.approx(3e-7, rel=1e-3)
-    conductance = values["G_M3"] * values["G_M4"] / (0.06 * values["G_M1"])
+    # the tanh's slope and its full scale back, though the hold sits 7 mV from zero and -0.4 V is not yet flat
+    assert values["G_M4"] == pytest.approx(-4e-6, rel=1e-6)
+    assert values["I_FULL4"] == pytest.approx(3e-7, rel=1e-6)
+    conductance = 2 * values["G_M3"] * values["G_M4"] / (0.06 * values["G_M1"])
     assert printed["loop_tau_us"] == pytest.approx(8e-12 / (conductance + 2e-9) * 1e6, rel=1e-9)
     assert printed["loop_dc_gain"] == pytest.approx(conductance / 2e-9, rel=1e-9)
     assert printed["correction_range_mv"] == pytest.approx(values["I_FULL4"] / values["G_M1"] * 1e3, rel=1e-12)
+    assert printed["sense_step_mv"] == pytest.approx(-0.5e-6 * 4e-3 * model_bench.SENSED / 8e-12 * 1e3, rel=1e-9)
 
 
-def test_loop_values_without_a_leak():
+def test_loop_values_without_a_leak_and_with_a_negative_conductance():
     printed = {}
     values = model_bench.loop_values(loop_cell(leak=0.0), 5e-3, 0.06, printed)
     assert values["G_LEAK"] == 0.0
     assert values["C_INT"] == pytest.approx(8e-12, rel=1e-9)
     assert "loop_dc_gain" not in printed
+    values = model_bench.loop_values(loop_cell(leak=-0.05e-9), 5e-3, 0.06, printed)
+    assert values["G_LEAK"] == pytest.approx(-0.05e-9, rel=1e-6)
 
 
 def test_loop_values_swapped_ch4_turns_gm3_over():
     assert model_bench.loop_values(loop_cell(gm3=0.5e-6), 5e-3, 0.06, {})["G_M3"] == pytest.approx(0.5e-6, rel=1e-9)
 
 
+def test_loop_values_refuse_ties_once_a_period():
+    with pytest.raises(model_bench.BenchError, match="ties at both edges"):
+        model_bench.loop_values(loop_cell(slip=-1.0), 5e-3, 0.06, {})
+
+
 def test_loop_values_refuse_a_broken_cell():
     growing = loop_cell()
-    growing["v_hold_200"] = 1.2 * growing["v_hold_180"]
+    growing["v_hold_280"] = 1.2 * growing["v_hold_220"]
     with pytest.raises(model_bench.BenchError, match="no drive"):
         model_bench.loop_values(growing, 5e-3, 0.06, {})
     flat = loop_cell()
-    flat["i_fold_260"], flat["i_fold_340"] = flat["i_fold_340"], flat["i_fold_260"]
-    with pytest.raises(model_bench.BenchError, match="full scale"):
+    flat["i_fold_340"], flat["i_fold_420"] = flat["i_fold_420"], flat["i_fold_340"]
+    with pytest.raises(model_bench.BenchError, match="cannot give"):
         model_bench.loop_values(flat, 5e-3, 0.06, {})
     dead = loop_cell(gm3=0.0)
-    with pytest.raises(model_bench.BenchError, match="Gm3"):
+    with pytest.raises(model_bench.BenchError, match="square waves"):
         model_bench.loop_values(dead, 5e-3, 0.06, {})
     stuck = loop_cell()
-    for start in (80, 100, 120):
+    for start in (120, 140, 160):
         stuck[f"v_hold_{start}"] = 0.0
     with pytest.raises(model_bench.BenchError, match="where it was"):
         model_bench.loop_values(stuck, 5e-3, 0.06, {})
+
+
+def test_full_scale_of_a_known_tanh():
+    for voltage in (1.0, 0.2, -0.1, -0.6):
+        current = 3e-7 * math.tanh(-4e-6 * voltage / 3e-7)
+        assert model_bench.full_scale(-4e-6, voltage, current) == pytest.approx(3e-7, rel=1e-9)
+    # beyond the small-signal slope, or of the other sign, no tanh gives it
+    with pytest.raises(model_bench.BenchError, match="cannot give"):
+        model_bench.full_scale(-4e-6, 0.1, -0.5e-6)
+    with pytest.raises(model_bench.BenchError, match="cannot give"):
+        model_bench.full_scale(-4e-6, 0.5, 2e-7)
 
 
 # The loop in the model, in Icarus
@@ -416,7 +436,8 @@ def builds(tmp_path_factory):
     if shutil.which("iverilog") is None:
         pytest.skip("needs Icarus")
     folder = tmp_path_factory.mktemp("loop")
-    variants = {"default": {}, "slow": SLOW, "other": {"G_M3": -5e-6, "VOS3": 5e-3, "C_INT": 1e-12}}
+    variants = {"default": {}, "slow": SLOW, "other": {"G_M3": -5e-6, "VOS3": 5e-3, "C_INT": 1e-12},
+                "gm4_offset": {"VOS4": 20e-3}, "no_loop": {"G_M4": 0.0}}
     return folder, {name: build(folder, name, {"TIME_STEP": 5.0, **overrides}) for name, overrides in variants.items()}
 
 
@@ -429,6 +450,21 @@ def test_rrl_low_leaves_the_outputs_as_they_were(builds):
     assert not np.any(runs[0]["correction"]) and not np.any(runs[1]["correction"])
     running = short_run(binaries["other"], folder, "high_other", 0.3e-3, 150e-6, rrl=1)
     assert not np.array_equal(running["outp"], runs[1]["outp"])
+    # without Gm4 the loop has no way into the amplifier, whatever rrl does
+    bare = short_run(binaries["no_loop"], folder, "high_no_loop", 0.3e-3, 150e-6, rrl=1)
+    assert np.array_equal(bare["outp"], runs[0]["outp"])
+    assert np.array_equal(bare["outn"], runs[0]["outn"])
+
+
+@needs_icarus
+def test_gm4_offset_stays_while_held(builds):
+    folder, binaries = builds
+    # Gm4 stays biased while the loop is held, so its offset is a steady correction, in cal as well
+    waves = short_run(binaries["gm4_offset"], folder, "gm4_offset", 0.3e-3, 100e-6, rrl=0)
+    full = DEFAULTS["I_FULL4"]
+    expected = full * math.tanh(DEFAULTS["G_M4"] * 20e-3 / full) / DEFAULTS["G_M1"]
+    assert expected < -0.1e-3
+    assert waves["correction"] == pytest.approx(np.full(waves["time"].size, expected), rel=1e-6)
 
 
 @needs_icarus
@@ -437,9 +473,35 @@ def test_loop_held_through_cal_and_one_period_after(builds):
     # Gm3's offset of 5 mV would move Cint at once if the hold leaked
     waves = short_run(binaries["other"], folder, "hold", 0.3e-3, 100e-6, rrl=1)
     t = waves["time"]
-    # cal falls at 15 us, phs rises at 20 and 40 us, and the hold takes its first sample at 60 us
+    # cal falls at 15 us, the strobe at 20 us arms the counter, the one at 40 us releases the hold, and
+    # the hold takes its first sample of a running Cint at 60 us
     assert not np.any(waves["correction"][t < 60e-6])
     assert at(waves, 61e-6) != 0.0
+
+
+@needs_icarus
+@pytest.mark.parametrize("rise, first", [(119.9e-6, 160e-6), (120.1e-6, 180e-6)])
+def test_release_one_to_two_periods_after_rrl_rises(builds, rise, first):
+    folder, binaries = builds
+    # a strobe begins at every clk_chop rise; one that has begun before rrl rises does not count
+    waves = short_run(binaries["default"], folder, f"release_{rise}", 0.3e-3, 200e-6, rrl=0, rrl_toggle=rise,
+                      sample=20e-9)
+    t = waves["time"]
+    moved = t[waves["correction"] != 0.0]
+    assert moved.size and moved[0] == pytest.approx(first, abs=40e-9)
+
+
+@needs_icarus
+def test_hold_moves_only_in_the_strobe(builds):
+    folder, binaries = builds
+    waves = short_run(binaries["default"], folder, "strobe", 0.3e-3, 130e-6, rrl=1, sample=2.5e-9)
+    t = waves["time"]
+    changes = t[1:][np.diff(waves["correction"]) != 0.0]
+    rises = measure.edges(t, waves["clk_chop"])
+    assert changes.size >= 4
+    since = changes - rises[np.searchsorted(rises, changes) - 1]
+    # T_DEAD from the clk_chop rise, and a step of the model
+    assert np.all((since > 0) & (since < DEFAULTS["T_DEAD"] + 5e-9))
 
 
 def held_voltage(correction):
@@ -449,19 +511,22 @@ def held_voltage(correction):
 
 
 def predicted_steps(waves, leak, capacitance):
-    """Steps of V_hold from one phs rise to the next, from the model's outputs and its loop equations:
-    Gm3 sees outp - outn less its level at the end of the last phx half, CH4 follows clk_chop, and Cint
-    integrates Gm3's current less its leak, from the held value at the rise."""
+    """Steps of V_hold from one sample to the next, from the model's outputs and its loop equations:
+    Gm3 sees outp - outn less its level at the end of the last dead time, CH4 follows clk_chop, and Cint
+    integrates Gm3's current less its leak, from the held value after the sample."""
     t = waves["time"]
     output = waves["outp"] - waves["outn"]
     rises = measure.edges(t, waves["clk_chop"])
+    dead = DEFAULTS["T_DEAD"]
     steps = []
     for k in range(3, 12):
         start, stop = rises[k], rises[k + 1]
-        inside = (t > start) & (t < stop)
-        reference = np.interp(start - 20e-9, t, output)
-        sign = np.where(t[inside] < start + 10e-6, 1.0, -1.0)
+        inside = (t > start + dead) & (t < stop)
+        phs = t[inside] < start + 10e-6
+        reference = np.where(phs, np.interp(start + dead, t, output), np.interp(start + 10e-6 + dead, t, output))
+        sign = np.where(phs, 1.0, -1.0)
         current = DEFAULTS["G_M3"] * sign * (output[inside] - reference)
+        current[(t[inside] > start + 10e-6) & (t[inside] < start + 10e-6 + dead)] = 0.0
         before = held_voltage(at(waves, start + 1e-6))
         voltage = before
         for step, value in zip(np.diff(t[inside]), current[:-1]):
@@ -498,8 +563,10 @@ def test_rrl_fall_resets_and_rise_starts_from_the_null(builds):
     assert not np.any(falling["correction"][t > 200.6e-6])
     rising = short_run(binaries["default"], folder, "rise", 0.3e-3, 300e-6, rrl=0, rrl_toggle=105e-6)
     t = rising["time"]
-    # phs rises at 120 us and releases the loop at 140 us; the first sample is at 160 us
+    # the strobe at 120 us arms the counter, the one at 140 us releases the loop, and the first sample is at 160 us
     assert not np.any(rising["correction"][t < 160e-6])
+    # The first sample takes some 0.4 of the final correction at the defaults, where a hold that kept
+    # its value through the low rrl would start at the end.
     first = at(rising, 161e-6)
     assert 0 < first < 0.5 * at(rising, 299e-6)
 
@@ -516,9 +583,11 @@ def test_rrl_draws_keep_the_calibration_draws():
     parameters, vos = model_rrl.draw(7, nominal)
     calibration, calibration_vos = model_calibration.draw(7, nominal)
     assert vos == calibration_vos
-    assert {name: value for name, value in parameters.items() if name not in ("VOS3", "TIME_STEP")} == \
+    assert {name: value for name, value in parameters.items() if name not in ("VOS3", "VOS4", "TIME_STEP")} == \
         {name: value for name, value in calibration.items() if name != "TIME_STEP"}
-    assert parameters["VOS3"] == model_rrl.draw(7, nominal)[0]["VOS3"] != model_rrl.draw(8, nominal)[0]["VOS3"]
+    for name in ("VOS3", "VOS4"):
+        assert parameters[name] == model_rrl.draw(7, nominal)[0][name] != model_rrl.draw(8, nominal)[0][name]
+    assert parameters["VOS3"] / model_rrl.SIGMA_VOS3 != parameters["VOS4"] / model_rrl.SIGMA_VOS4
 
 
 def test_square_after_ready_of_a_known_record():

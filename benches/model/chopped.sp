@@ -39,11 +39,9 @@ rlt1 ltrim1 trim1 100
 rlt0 ltrim0 trim0 100
 rlth ltrimh trimh 100
 
-* loop held by rrl low
-* The two short windows lie within the loop's settling after its release, and at ff_hot that
-* settling moved the transistors' gain by 0.7 %, which the model's loop does not carry. The loop's
-* effect on the settled gain is held by gain_rrl_low against closed_loop_gain on the chip bench.
-vrrl rrl 0 0
+* loop running, as on the chip, released at 40 us
+vrrl lrrl 0 {vdd}
+rlrrl lrrl rrl 100
 
 * input: +2 mV from the start, -2 mV from the flip, 350 mV common mode through 1 kOhm
 vip inp 0 pwl(0 0.351 @FLIP@ 0.351 @FLIP_END@ 0.349)

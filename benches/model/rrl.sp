@@ -10,33 +10,55 @@ vocm vocm 0 0.6
 iib ib 0 5u
 xbias ib vocm vbn vcn vcp vbt vbr pok vdd 0 vouchop_bias
 
-* Phases of a 50 kHz clock with 10 ns between them, phs rising at every multiple of 20 us. The loop is
-* held until 5 us and released on the second phs rise after that, at 40 us.
-vphs phs 0 pulse(0 {vdd} 10n 2n 2n 9.986u 20u)
-vphx phx 0 pulse(0 {vdd} 10.01u 2n 2n 9.986u 20u)
-vcal cal 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
-vrrl rrl 0 {vdd}
+* Phases of a 50 kHz clock with 10 ns between them, phs rising at every multiple of 20 us, and clk_chop
+* 8 ns ahead of each phase's fall, as the phase cell leads them. The hold samples in the dead time before
+* each phs rise. The loop is held until cal falls at 5 us and released at the second sample after that,
+* at 40 us.
+vclk clkx 0 pulse({vdd} 0 9.99u 2n 2n 9.998u 20u)
+vphs phsx 0 pulse(0 {vdd} 10n 2n 2n 9.986u 20u)
+vphx phxx 0 pulse(0 {vdd} 10.01u 2n 2n 9.986u 20u)
+vcal calx 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+vrrl rrlx 0 {vdd}
+rclk clkx clk_chop 100
+rphs phsx phs 100
+rphx phxx phx 100
+rcal calx cal 100
+rrrl rrlx rrl 100
 
-* Outputs at vocm with a square wave of sq volts peak, positive while phs is high: +2 mV to 60 us,
-* -2 mV to 80 us, none after. The sign follows phs - phx, so both outputs sit at vocm in the dead time,
-* where sq changes.
-vsq sq 0 pwl(0 2m 60.001u 2m 60.008u -2m 80.001u -2m 80.008u 0)
-bop outp 0 v=0.6 + 0.5*v(sq)*tanh(20*(v(phs) - v(phx)))
-bon outn 0 v=0.6 - 0.5*v(sq)*tanh(20*(v(phs) - v(phx)))
+* CH4's phases as vouchop_phases makes them, ch3s = NOT phx and ch3x = NOT phs
+vch3s ch3sx 0 pulse({vdd} 0 10.01u 2n 2n 9.986u 20u)
+vch3x ch3xx 0 pulse({vdd} 0 10n 2n 2n 9.986u 20u)
+rch3s ch3sx ch3s 100
+rch3x ch3xx ch3x 100
 
-* Current into d1 and out of d2, which the cascodes pass on to Cint: +2 nA for the period from 80 us,
-* -2 nA for the next, +8 nA for the period from 140 us, none for two periods, +60 nA for three periods
-* and -60 nA for four. Each step comes half a microsecond after a phs rise, clear of its sample.
-iinj d2 d1 pwl(0 0 80.5u 0 80.51u 2n 100.5u 2n 100.51u -2n 120.5u -2n 120.51u 0 140.5u 0 140.51u 8n 160.5u 8n
-+ 160.51u 0 200.5u 0 200.51u 60n 260.5u 60n 260.51u -60n 340.5u -60n 340.51u 0)
+* outputs at vocm, the difference from a source of 1 kOhm a side into the 2 pF loads
+* The difference steps 50 ns after a phase edge, once the ties have opened, since a step inside the dead
+* time would be taken up by the ties. Each step is seen by Gm3 until the next edge. +2 mV in the phs half
+* and -2 mV in the phx half for the period from 40 us, then a period that starts without a step, and the
+* opposite square wave for the period from 80 us. The difference stays at +2 mV after that.
+vsq sq 0 pwl(0 -2m 40.06u -2m 40.062u 2m 50.06u 2m 50.062u -2m 70.06u -2m 70.062u 2m 80.06u 2m 80.062u -2m
++ 90.06u -2m 90.062u 2m)
+bop opx 0 v=0.6 + 0.5*v(sq)
+bon onx 0 v=0.6 - 0.5*v(sq)
+rop opx outp 1k
+ron onx outn 1k
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* Current into d1 and out of d2, which the cascodes pass on to Cint: +2 nA for the period from 120 us,
+* -2 nA for the next, +8 nA for the period from 180 us, none for three periods, +80 nA for three periods
+* and -80 nA for four, which take Cint to either end of its swing. Each step comes half a microsecond after
+* a phs rise, clear of its sample.
+iinj d2 d1 pwl(0 0 120.5u 0 120.51u 2n 140.5u 2n 140.51u -2n 160.5u -2n 160.51u 0 180.5u 0 180.51u 8n 200.5u 8n
++ 200.51u 0 280.5u 0 280.51u 80n 340.5u 80n 340.51u -80n 420.5u -80n 420.51u 0)
 
 * fold nodes at their working level, ammeters
 vf1 f1 0 0.84
 vf2 f2 0 0.84
 
 * DUT, CH4 as wired in vouchop_amp
-xch4 s1 s2 d1 d2 phs phs phx phx 0 vouchop_chopper
-xrrl outp outn s1 s2 d1 d2 f1 f2 cal rrl phs phx vbt vbn vdd 0 vouchop_rrl
+xch4 s1 s2 d1 d2 ch3s ch3s ch3x ch3x 0 vouchop_chopper
+xrrl outp outn s1 s2 d1 d2 f1 f2 cal rrl clk_chop phs phx vbt vbn vdd 0 vouchop_rrl
 cw15 s1 0 5f
 cw16 s2 0 5f
 cw17 d1 0 10f
@@ -49,7 +71,7 @@ set num_threads=1
 * the sample at its start took. The hold's plates are the cell's own nodes, the only ones that the
 * bench reads inside it.
 save v(xrrl.h1) v(xrrl.h2) i(vf1) i(vf2)
-tran 10n 360u 0 200n
+tran 10n 440u 0 200n
 let v_hold = v(xrrl.h1) - v(xrrl.h2)
 let i_fold = i(vf1) - i(vf2)
 meas tran v_hold_40 avg v_hold from=45u to=59u
@@ -70,10 +92,18 @@ meas tran v_hold_180 avg v_hold from=185u to=199u
 meas tran i_fold_180 avg i_fold from=185u to=199u
 meas tran v_hold_200 avg v_hold from=205u to=219u
 meas tran i_fold_200 avg i_fold from=205u to=219u
+meas tran v_hold_220 avg v_hold from=225u to=239u
+meas tran i_fold_220 avg i_fold from=225u to=239u
+meas tran v_hold_240 avg v_hold from=245u to=259u
+meas tran i_fold_240 avg i_fold from=245u to=259u
 meas tran v_hold_260 avg v_hold from=265u to=279u
 meas tran i_fold_260 avg i_fold from=265u to=279u
+meas tran v_hold_280 avg v_hold from=285u to=299u
+meas tran i_fold_280 avg i_fold from=285u to=299u
 meas tran v_hold_340 avg v_hold from=345u to=359u
 meas tran i_fold_340 avg i_fold from=345u to=359u
+meas tran v_hold_420 avg v_hold from=425u to=439u
+meas tran i_fold_420 avg i_fold from=425u to=439u
 echo "v_hold_40 = $&v_hold_40"
 echo "i_fold_40 = $&i_fold_40"
 echo "v_hold_60 = $&v_hold_60"
@@ -92,9 +122,17 @@ echo "v_hold_180 = $&v_hold_180"
 echo "i_fold_180 = $&i_fold_180"
 echo "v_hold_200 = $&v_hold_200"
 echo "i_fold_200 = $&i_fold_200"
+echo "v_hold_220 = $&v_hold_220"
+echo "i_fold_220 = $&i_fold_220"
+echo "v_hold_240 = $&v_hold_240"
+echo "i_fold_240 = $&i_fold_240"
 echo "v_hold_260 = $&v_hold_260"
 echo "i_fold_260 = $&i_fold_260"
+echo "v_hold_280 = $&v_hold_280"
+echo "i_fold_280 = $&i_fold_280"
 echo "v_hold_340 = $&v_hold_340"
 echo "i_fold_340 = $&i_fold_340"
+echo "v_hold_420 = $&v_hold_420"
+echo "i_fold_420 = $&i_fold_420"
 .endc
 .end

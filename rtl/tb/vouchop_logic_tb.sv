@@ -98,20 +98,22 @@ module vouchop_logic_tb;
     endtask
 
     // Loop held in calibration
-    // Whatever rrl does, the trim search must never see a correction, and the hold stays for a
-    // chopping period after cal falls. One failure is counted for each stretch of cal high, with the
-    // period after it, in which the correction is not exactly zero.
+    // Whatever rrl does, the trim search must never see a correction. The release counter lets the
+    // hold go at the second strobe after cal falls, and the hold first takes a running Cint one period
+    // later, so the correction stays for two chopping periods after cal falls. One failure is counted
+    // for each stretch of cal high, with the two periods after it, in which the correction is not
+    // exactly zero.
     bit loop_seen_in_cal = 0;
     int since_cal        = 0;
 
     always @(negedge clk_ref) begin
         since_cal = chip_cal !== 1'b0 ? 0 : since_cal + 1;
-        if (since_cal < CHOP_PERIOD && correction != 0.0) begin
+        if (since_cal < 2 * CHOP_PERIOD && correction != 0.0) begin
             if (!loop_seen_in_cal)
                 fail($sformatf("correction %s with cal high or %0d cycles after its fall, rrl %b",
                                millivolts(correction), since_cal, rrl));
             loop_seen_in_cal = 1;
-        end else if (since_cal >= CHOP_PERIOD)
+        end else if (since_cal >= 2 * CHOP_PERIOD)
             loop_seen_in_cal = 0;
     end
 
@@ -383,33 +385,41 @@ module vouchop_logic_tb;
         if (size < 0.0) size = -size;
     endtask
 
-    // The loop must move the correction off zero and shrink the square wave, and it must not jump:
-    // a correction that starts from its null moves by a small part of the residual in each period.
+    // Largest move of the correction from one cycle to the next while tracking is set
+    bit  tracking     = 0;
+    real tracked      = 0.0;
+    real largest_move = 0.0;
+
+    always @(posedge clk_ref)
+        if (tracking) begin
+            if ((correction - tracked) > largest_move) largest_move = correction - tracked;
+            if ((tracked - correction) > largest_move) largest_move = tracked - correction;
+            tracked = correction;
+        end
+
+    // The loop must move the correction off its null and shrink the square wave, and it must not jump.
+    // The hold moves once a period, and at the model's defaults the first sample takes some 0.4 of the
+    // final correction. A hold that took the whole correction at once jumps.
     task automatic check_loop_runs(input string label, input int count);
-        real first;
+        real start;
         real last;
-        real largest_move;
-        real previous;
         real size_before;
         real size_after;
-        square_wave(size_before);
-        first        = correction;
-        previous     = correction;
+        start        = correction;
+        tracked      = correction;
         largest_move = 0.0;
-        for (int n = 0; n < count; n++) begin
-            @(negedge clk_ref);
-            if ((correction - previous) > largest_move) largest_move = correction - previous;
-            if ((previous - correction) > largest_move) largest_move = previous - correction;
-            previous = correction;
-        end
+        tracking     = 1;
+        square_wave(size_before);
+        wait_cycles(count);
         last = correction;
         square_wave(size_after);
+        tracking = 0;
         if (size_after > 0.5 * size_before)
             fail($sformatf("%s: square wave %s before and %s after %0d cycles", label,
                            millivolts(size_before), millivolts(size_after), count));
-        if (last == first)
+        if (last == start)
             fail($sformatf("%s: correction still %s after %0d cycles", label, millivolts(last), count));
-        if (largest_move > 0.7 * (last > first ? last - first : first - last))
+        if (largest_move > 0.7 * (last > start ? last - start : start - last))
             fail($sformatf("%s: correction jumped by %s in one cycle", label, millivolts(largest_move)));
     endtask
 
@@ -595,7 +605,7 @@ module vouchop_logic_tb;
         check_loop_held("rrl low after ready", 4 * CHOP_PERIOD);
         @(negedge clk_ref);
         rrl = 1'b1;
-        check_loop_held("rrl risen, first chopping period", CHOP_PERIOD);
+        check_loop_held("rrl risen, first two chopping periods", 2 * CHOP_PERIOD);
         check_loop_runs("rrl risen, loop from its null", 15 * CHOP_PERIOD);
 
         // en dropped with the loop running: the new search must start with the loop held

@@ -25,3 +25,9 @@ compares the amplifier's chopped gain as before (-0.012 % at ff_hot and 0.003 % 
 `signoff sim` runs of the model bench), and the loop's effect on the settled gain is held by the
 row gain_rrl_low against closed_loop_gain. The release transient at ff_hot stays open in
 `signoff/pending`.
+
+With the model's loop rebuilt on the final cell (ties at both edges, the hold sampled in the dead
+time before each phs rise, the three-latch release), chopped.sp and the model's short run have rrl
+high again. gain_error_pct is -0.076 % at tt, -0.100 % at ss_cold and 0.274 % at ff_hot in
+`signoff sim` runs of the model bench (core extracted), so model_agreement holds with the loop
+running and the open item on it is closed.
