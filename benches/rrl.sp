@@ -1,4 +1,4 @@
-vouchop rrl: ripple-reduction loop from a placed first-stage residual of +0.3 mV and -0.3 mV
+vouchop rrl: ripple-reduction loop from a placed first-stage residual of +0.3 mV, then -0.3 mV
 
 * include
 .include $ROOT/cells/vouchop_amp.spice
@@ -6,11 +6,14 @@ vouchop rrl: ripple-reduction loop from a placed first-stage residual of +0.3 mV
 * options
 * More Newton iterations per time point, and a 10 ns print step below: with the defaults and
 * 20 ns ngspice stopped with a time step too small on a chopping edge at ff_hot.
+* The settled square wave is a few uVpp. At tt, a rerun with reltol 1e-5, and another with a
+* 50 ns largest step, moved it by at most 1.9 uV in any period from the tenth after the release
+* and after the change, so the configuration's reltol 1e-4 and 100 ns are kept.
 .option itl4=100
 
 * supplies and references
 vdd vdd 0 {vdd}
-* vocm straight from its source, as on the loop bench
+* vocm straight from its source
 * Through 100 Ohm, ngspice stopped with a time step too small at node vocm on chopping edges at
 * tt and ss_cold, with 2 pF on the pin as well.
 vocm vocm 0 0.6
@@ -35,7 +38,11 @@ rt1 trim1 0 100
 rt0 trim0 0 100
 vth thx 0 pwl(0 0 10u 0 10.005u {vdd})
 rth thx trimh 100
-vrrl rrlx 0 {vdd}
+
+* mode pin
+* rrl rises at 30 us, so the hold lasts until the clk_chop rise at 60 us and the open loop is
+* seen over two whole periods, one with each sign of the placed residual.
+vrrl rrlx 0 pwl(0 0 30u 0 30.005u {vdd})
 rrrl rrlx rrl 100
 
 * input at 350 mV through 1 kOhm
@@ -45,11 +52,12 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * placed residual in the OTA input joints, half on each side
-* 0.3 mV until 362 us, then 3 mV, beyond the loop's range, so the last periods show its full
-* correction. vjn points from gn_ota to gn_net, so the same values lower gn_ota. The second run
-* gives both sources the negative values through alter.
-vjp gp_ota gp_net pwl(0 0.15m 362u 0.15m 362.1u 1.5m)
-vjn gn_net gn_ota pwl(0 0.15m 362u 0.15m 362.1u 1.5m)
+* -0.3 mV over the first held period, +0.3 mV from 40 us through the release and 15 periods of
+* settling, then -0.3 mV from 360 us for another 15. Each change starts 10 ns after a clk_chop
+* rise, so it never falls inside the period before. vjn points from gn_ota to gn_net, so the
+* same values lower gn_ota.
+vjp gp_ota gp_net pwl(0 -0.15m 40.01u -0.15m 40.11u 0.15m 360.01u 0.15m 360.11u -0.15m)
+vjn gn_net gn_ota pwl(0 -0.15m 40.01u -0.15m 40.11u 0.15m 360.01u 0.15m 360.11u -0.15m)
 
 * DUT
 xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 trim1 trim0 trimh rrl cmp pok
@@ -61,12 +69,9 @@ cloadn outn 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn clk_chop cal xdut.xrrl.run
-tran 10n 500u 0 100n
-wrdata rrl_plus.txt v(outp) v(outn) v(clk_chop) v(cal) v(xdut.xrrl.run)
-alter @vjp[pwl] = [ 0 -0.15m 362u -0.15m 362.1u -1.5m ]
-alter @vjn[pwl] = [ 0 -0.15m 362u -0.15m 362.1u -1.5m ]
-tran 10n 500u 0 100n
-wrdata rrl_minus.txt v(outp) v(outn) v(clk_chop) v(cal) v(xdut.xrrl.run)
+save outp outn clk_chop cal xdut.xrrl.run gp_ota gp_net gn_ota gn_net
+tran 10n 661u 0 100n
+let placed = v(gp_ota) - v(gp_net) + v(gn_net) - v(gn_ota)
+wrdata rrl.txt v(outp) v(outn) v(clk_chop) v(cal) v(xdut.xrrl.run) placed
 .endc
 .end

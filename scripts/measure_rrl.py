@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Figures of the vouchop ripple-reduction loop bench from its two ngspice wrdata files
+# Figures of the vouchop ripple-reduction loop benches from their ngspice wrdata files
 
 import argparse
 import math
@@ -7,10 +7,12 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, edges, mean, read_waves, square_wave
+from measure import MeasureError, edges, mean, read_waves, window
 
-COLUMNS = ("outp", "outn", "clk_chop", "cal", "xdut.xrrl.run")
 RUN = "xdut.xrrl.run"
+TOP_RUN = "xdut.xamp.xrrl.run"
+LOOP_COLUMNS = ("outp", "outn", "clk_chop", "cal", RUN, "placed")
+RAMP_COLUMNS = ("outp", "outn", "inp", "inn", "clk_chop", "cal", TOP_RUN)
 
 # Each half period is read after its first quarter, as in measure.square_wave
 SETTLE_FRACTION = 0.25
@@ -18,149 +20,310 @@ SETTLE_FRACTION = 0.25
 # The decay is fitted while its change per period stays above this share of the first change
 FIT_FLOOR = 0.05
 
-
-def release_index(t, cal, run, chop, vdd=None):
-    """The clk_chop edge on which the loop's hold released, at least one period after cal fell."""
-    falls = edges(t, cal, vdd, rising=False)
-    if falls.size == 0:
-        raise MeasureError("cal never falls")
-    rises = edges(t, run, vdd)
-    rises = rises[rises > falls[0]]
-    if rises.size == 0:
-        raise MeasureError("the loop's hold never released after cal fell")
-    period = float(np.median(np.diff(chop)))
-    k = int(np.argmin(np.abs(chop - rises[0])))
-    if abs(chop[k] - rises[0]) > period / 4:
-        raise MeasureError(f"the hold released at {rises[0]:.9g} s, away from every clk_chop rise")
-    if chop[k] - falls[0] < 0.95 * period:
-        raise MeasureError(f"the hold released {(chop[k] - falls[0]) * 1e6:.3g} us after cal fell, "
-                           f"less than one chopping period")
-    return k
+# A placed residual counts as steady over a period while it moves by less than this share of itself
+STEADY = 0.01
 
 
-def step(t, output, chop, k):
-    """Signed square wave of period k: the settled phs half less the settled phx half."""
-    half = (chop[k + 1] - chop[k]) / 2
-    skip = SETTLE_FRACTION * half
-    return mean(t, output, chop[k] + skip, chop[k] + half) - mean(t, output, chop[k] + half + skip, chop[k + 1])
+# Periods
 
-
-class Run:
-    def __init__(self, waves, vdd=None):
+class Record:
+    def __init__(self, waves, vdd=None, run=RUN):
+        self.waves = waves
         self.t = waves["time"]
         self.output = waves["outp"] - waves["outn"]
         self.chop = edges(self.t, waves["clk_chop"], vdd)
-        if self.chop.size < 2:
-            raise MeasureError("clk_chop has fewer than two rising edges")
-        self.release = release_index(self.t, waves["cal"], waves[RUN], self.chop, vdd)
+        if self.chop.size < 3:
+            raise MeasureError("clk_chop has fewer than three rising edges")
+        self.period = float(np.median(np.diff(self.chop)))
+
+        falls = edges(self.t, waves["cal"], vdd, rising=False)
+        if falls.size == 0:
+            raise MeasureError("cal never falls")
+        self.cal_fall = float(falls[0])
+
+        # The hold releases on a clk_chop rise, at least one period after cal falls
+        rises = edges(self.t, waves[run], vdd)
+        rises = rises[rises > self.cal_fall]
+        if rises.size == 0:
+            raise MeasureError("the loop's hold never released after cal fell")
+        k = int(np.argmin(np.abs(self.chop - rises[0])))
+        if abs(self.chop[k] - rises[0]) > self.period / 4:
+            raise MeasureError(f"the hold released at {rises[0]:.9g} s, away from every clk_chop rise")
+        if self.chop[k] - self.cal_fall < 0.95 * self.period:
+            raise MeasureError(f"the hold released {(self.chop[k] - self.cal_fall) * 1e6:.3g} us after cal fell, "
+                               f"less than one chopping period")
+        self.release = k
 
     def need(self, k, what):
         if not 0 <= k < self.chop.size - 1:
             raise MeasureError(f"the record ends before {what}")
 
+    def halves(self, k):
+        start, stop = self.chop[k], self.chop[k + 1]
+        half = (stop - start) / 2
+        skip = SETTLE_FRACTION * half
+        return (start + skip, start + half), (start + half + skip, stop)
+
     def step(self, k):
+        """Signed square wave of period k: the settled phs half less the settled phx half."""
         self.need(k, f"chopping period {k}")
-        return step(self.t, self.output, self.chop, k)
+        high, low = self.halves(k)
+        return mean(self.t, self.output, *high) - mean(self.t, self.output, *low)
 
-    def square(self, k):
+    def steps(self, first, count):
+        return np.array([self.step(k) for k in range(first, first + count)])
+
+    def placed(self, k):
+        """Residual placed over period k, which must not move inside the period."""
         self.need(k, f"chopping period {k}")
-        return square_wave(self.t, self.output, self.chop, k, k + 1)
+        high, low = self.halves(k)
+        level = (mean(self.t, self.waves["placed"], *high) + mean(self.t, self.waves["placed"], *low)) / 2
+        _, values = window(self.t, self.waves["placed"], high[0], low[1])
+        if np.ptp(values) > STEADY * abs(level):
+            raise MeasureError(f"the placed residual moves by {np.ptp(values) * 1e3:.4g} mV inside "
+                               f"chopping period {k} (from {self.chop[k]:.9g} s)")
+        return level
 
 
-def decay_tau(plus, minus, first, count):
-    """Time constant of the difference of the two runs, which falls to a floor as the loop settles.
+# Placed residuals
 
-    The fit takes the change of that difference from one period to the next, in which the floor
-    cancels, so a loop that settles to unequal square waves on the two sides still fits its decay.
+def held_pair(record):
+    """The period before the release and the last held period before it with another placed residual."""
+    before = record.release - 1
+    first = before
+    while first > 0 and record.chop[first - 1] >= record.cal_fall:
+        first -= 1
+    if record.chop[first] < record.cal_fall:
+        raise MeasureError("no whole chopping period between cal's fall and the release")
+    level = record.placed(before)
+    for k in range(before - 1, first - 1, -1):
+        other = record.placed(k)
+        if abs(other - level) > 0.5 * max(abs(other), abs(level)):
+            return before, k
+    raise MeasureError("no held period before the release has another placed residual")
+
+
+def open_loop(record):
+    """Square wave per volt of placed residual with the loop held, and the part's own residual."""
+    before, other = held_pair(record)
+    gain = (record.step(before) - record.step(other)) / (record.placed(before) - record.placed(other))
+    if gain == 0 or not math.isfinite(gain):
+        raise MeasureError("the square wave does not follow the placed residual")
+    own = record.step(before) / gain - record.placed(before)
+    return gain, own
+
+
+def sign_change(record, periods):
+    """First period after the release whose placed residual has the other sign.
+
+    Both residuals must hold from the release to the end of the periods read after the change.
     """
-    for run in (plus, minus):
-        run.need(first + count, f"period {count} after the release")
-    difference = [plus.step(n) - minus.step(n) for n in range(first, first + count + 1)]
-    change = np.diff(difference)
+    first = record.placed(record.release)
+    if first == 0:
+        raise MeasureError("no residual is placed at the release")
+    k = record.release + 1
+    while True:
+        record.need(k, "the placed residual changes sign")
+        if record.placed(k) * first < 0:
+            break
+        k += 1
+    second = record.placed(k)
+    for n in range(record.release, k):
+        if abs(record.placed(n) - first) > STEADY * abs(first):
+            raise MeasureError(f"the placed residual moves between the release and period {k}")
+    # The change lands on the clk_chop rise that starts period k, so period k - 1 is whole
+    _, values = window(record.t, record.waves["placed"], record.chop[k - 1], record.chop[k])
+    if np.ptp(values) > STEADY * abs(first):
+        raise MeasureError(f"the placed residual changes inside period {k - 1}, not on a clk_chop rise")
+    record.need(k + periods - 1, f"period {periods} after the sign change")
+    for n in range(k, k + periods):
+        if abs(record.placed(n) - second) > STEADY * abs(second):
+            raise MeasureError(f"the placed residual moves in the {periods} periods after its change")
+    return k
+
+
+# Loop bench
+
+def decay_tau(steps, times):
+    """Time constant of the square wave's decay, from its change from one period to the next.
+
+    The floor cancels in the change, so a loop that settles to a square wave of its own still
+    fits its decay.
+    """
+    change = np.diff(steps)
     if change[0] == 0:
-        raise MeasureError("the two runs do not differ at the release")
-    times, values = [], []
+        raise MeasureError(f"the square wave does not move in the period from {times[0]:.9g} s")
+    fit_times, values = [], []
     for n, value in enumerate(change):
         share = value / change[0]
         if share < FIT_FLOOR:
             break
-        times.append(plus.chop[first + n])
+        fit_times.append(times[n])
         values.append(math.log(share))
-    if len(times) < 3:
-        raise MeasureError(f"only {len(times)} periods above {FIT_FLOOR:g} of the first change to fit")
-    slope = np.polyfit(times, values, 1)[0]
+    if len(fit_times) < 3:
+        raise MeasureError(f"only {len(fit_times)} periods above {FIT_FLOOR:g} of the first change to fit")
+    slope = np.polyfit(fit_times, values, 1)[0]
     if not slope < 0:
-        raise MeasureError("the difference of the two runs does not decay")
+        raise MeasureError(f"the square wave from {times[0]:.9g} s does not decay")
     return -1 / slope
 
 
-def measure(plus_waves, minus_waves, residual, beyond, periods, fit_periods, tail, vdd=None):
-    if not residual > 0 or not beyond > residual:
-        raise MeasureError(f"residual {residual:g} V and beyond {beyond:g} V must satisfy 0 < residual < beyond")
-    plus = Run(plus_waves, vdd)
-    minus = Run(minus_waves, vdd)
+def measure_loop(waves, periods, vdd=None):
+    record = Record(waves, vdd)
+    gain, own = open_loop(record)
+    change = sign_change(record, periods)
+    if change - record.release < periods:
+        raise MeasureError(f"the placed residual changes sign {change - record.release} periods after the "
+                           f"release, before the {periods} periods that the square wave needs")
 
-    # Square wave per volt of residual, and the part's own residual, from the period before the release
-    before_plus, before_minus = plus.step(plus.release - 1), minus.step(minus.release - 1)
-    gain = (before_plus - before_minus) / (2 * residual)
-    if gain == 0:
-        raise MeasureError("the square wave does not follow the placed residual")
-    own = (before_plus + before_minus) / (2 * gain)
+    # The loop gain is the first period's square wave over the one it leaves after the given
+    # periods. The decay still left there counts against the loop, so a slow loop reads low.
+    squares, taus, gains = [], [], {}
+    for start in (record.release, change):
+        steps = record.steps(start, periods)
+        taus.append(decay_tau(steps, record.chop[start:start + periods]))
+        last = abs(steps[-1])
+        if last == 0:
+            raise MeasureError(f"the square wave over period {periods} from {record.chop[start]:.9g} s is exactly zero")
+        squares.append(last)
+        sign = "plus" if record.placed(start) > 0 else "minus"
+        gains["loop_gain_" + sign] = abs(steps[0]) / last
 
-    square = max(plus.square(plus.release + periods), minus.square(minus.release + periods))
-    tau = decay_tau(plus, minus, plus.release, fit_periods)
+    # tau_us is printed for the release and again for the change, and signoff judges both
+    return [
+        ("square_mvpp", max(squares) * 1e3),
+        *(("tau_us", tau * 1e6) for tau in taus),
+        ("loop_gain", min(gains.values())),
+        *gains.items(),
+        ("own_residual_mv", own * 1e3),
+        ("gain_vv", gain),
+    ]
 
-    # Correction at the end, where the residual lies beyond the loop's reach. It counts as
-    # positive when it takes the residual towards zero, so a loop that pushes the wrong way
-    # reads a negative range.
-    reach = []
-    for run, sign in ((plus, 1), (minus, -1)):
-        last = run.chop.size - 2
-        if last - tail + 1 <= run.release + periods:
-            raise MeasureError("the record ends before the periods beyond the range")
-        left = np.mean([run.step(k) for k in range(last - tail + 1, last + 1)])
-        reach.append(sign * (sign * beyond + own - left / gain))
 
-    return {
-        "square_mvpp": square * 1e3,
-        "tau_us": tau * 1e6,
-        "range_mv": min(reach) * 1e3,
-        "own_residual_mv": own * 1e3,
-        "gain_vv": gain,
-    }
+# Range bench
 
+def measure_range(waves, read, vdd=None):
+    """Correction referred to the input, with a residual beyond the loop's reach on each side.
+
+    It counts as positive when it takes the residual towards zero, so a loop that pushes the
+    wrong way reads a negative range. A loop that has not yet slewed to its limit reads less
+    than its range, never more.
+    """
+    record = Record(waves, vdd)
+    gain, own = open_loop(record)
+    change = sign_change(record, read)
+
+    # The last periods before the change, and the last of the record
+    last = record.chop.size - 2
+    reach = {}
+    for first in (change - read, last - read + 1):
+        if first <= record.release:
+            raise MeasureError(f"fewer than {read} periods between the release and the sign change")
+        residual = record.placed(first)
+        corrections = [record.placed(k) + own - record.step(k) / gain for k in range(first, first + read)]
+        reach["range_" + ("plus" if residual > 0 else "minus") + "_mv"] = np.sign(residual) * np.mean(corrections)
+    if len(reach) != 2:
+        raise MeasureError("the placed residual does not have both signs after the release")
+    figures = {name: value * 1e3 for name, value in reach.items()}
+    return {"range_mv": min(figures.values()), **figures, "own_residual_mv": own * 1e3, "gain_vv": gain}
+
+
+# Ramp bench
+
+def line_and_square(t, output, high, low):
+    """Least-squares fit of a line plus a square wave to the two settled halves of one period.
+
+    Samples are weighted by the time that each stands for, so that the simulator's short steps
+    near the edges do not count twice.
+    """
+    times, values, signs, weights = [], [], [], []
+    for span, sign in ((high, 0.5), (low, -0.5)):
+        inside, data = window(t, output, *span)
+        weight = np.zeros(inside.size)
+        weight[:-1] += np.diff(inside) / 2
+        weight[1:] += np.diff(inside) / 2
+        times.append(inside)
+        values.append(data)
+        signs.append(np.full(inside.size, sign))
+        weights.append(weight)
+    times, values, signs, weights = map(np.concatenate, (times, values, signs, weights))
+    middle = (high[0] + low[1]) / 2
+    basis = np.column_stack([np.ones(times.size), times - middle, signs])
+    root = np.sqrt(weights)
+    solution = np.linalg.lstsq(basis * root[:, None], values * root, rcond=None)[0]
+    return float(solution[1]), float(solution[2])
+
+
+def measure_ramp(waves, start, stop, periods, vdd=None):
+    record = Record(waves, vdd, TOP_RUN)
+    if record.t[-1] < stop:
+        raise MeasureError(f"the record ends at {record.t[-1]:.9g} s, before the ramp does")
+    if start < record.chop[record.release]:
+        raise MeasureError(f"the ramp starts at {start:.9g} s, before the loop's release")
+    last = int(np.searchsorted(record.chop, stop + record.period / 4)) - 1
+    first = last - periods
+    if first < 0 or record.chop[first] < start - record.period / 4:
+        raise MeasureError(f"fewer than {periods} whole chopping periods inside the ramp")
+
+    source = waves["inp"] - waves["inn"]
+    squares, slopes = [], []
+    for k in range(first, last):
+        high, low = record.halves(k)
+        _, square = line_and_square(record.t, record.output, high, low)
+        slope, _ = line_and_square(record.t, source, high, low)
+        squares.append(square)
+        slopes.append(slope)
+    slope = float(np.mean(slopes))
+    if not slope != 0 or np.ptp(slopes) > 0.1 * abs(slope):
+        raise MeasureError(f"the input does not ramp steadily over the last {periods} periods "
+                           f"({min(slopes) * 1e3:.4g} to {max(slopes) * 1e3:.4g} mV/ms)")
+    return {"square_mvpp": abs(float(np.mean(squares))) * 1e3, "ramp_mv_per_ms": slope}
+
+
+# Main
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the vouchop ripple-reduction loop benches.")
+    parser.add_argument("--vdd", type=float, help="supply (V): logic threshold vdd/2")
     modes = parser.add_subparsers(dest="mode", required=True)
 
-    loop = modes.add_parser("loop", help="square wave, time constant and range from the two residual runs")
-    loop.add_argument("plus", help="wrdata file of the run with the positive residual")
-    loop.add_argument("minus", help="wrdata file of the run with the negative residual")
-    loop.add_argument("--residual", type=float, required=True, help="placed residual (V)")
-    loop.add_argument("--beyond", type=float, required=True, help="residual beyond the range at the end (V)")
-    loop.add_argument("--fit", type=int, default=15, help="periods from the release open to the fit")
-    loop.add_argument("--tail", type=int, default=2, help="last periods read for the range")
+    loop = modes.add_parser("loop", help="square wave, time constant and loop gain from one placed residual of each sign")
+    loop.add_argument("record", help="wrdata file of the loop bench")
+    loop.add_argument("--periods", type=int, default=15, help="periods from the release, and from the sign change, to the square wave")
 
-    loop.add_argument("--periods", type=int, default=15, help="periods from the release to the square wave")
-    loop.add_argument("--vdd", type=float, help="supply (V): logic threshold vdd/2")
+    reach = modes.add_parser("range", help="correction range from a residual beyond the loop's reach on each side")
+    reach.add_argument("record", help="wrdata file of the range bench")
+    reach.add_argument("--read", type=int, default=2, help="last periods of each sign read")
+
+    ramp = modes.add_parser("ramp", help="square wave while the input ramps, the ramp removed")
+    ramp.add_argument("record", help="wrdata file of the ramp bench")
+    ramp.add_argument("--ramp", type=float, nargs=2, required=True, metavar=("START", "STOP"), help="the ramp (s)")
+    ramp.add_argument("--periods", type=int, default=5, help="last periods of the ramp read")
     args = parser.parse_args(argv)
 
     try:
-        if min(args.periods, args.fit, args.tail) < 1:
-            raise MeasureError("--periods, --fit and --tail must be at least 1")
-        plus = read_waves(args.plus, COLUMNS)
-        minus = read_waves(args.minus, COLUMNS)
-        figures = measure(plus, minus, args.residual, args.beyond, args.periods, args.fit, args.tail,
-                          args.vdd)
-        for name, value in figures.items():
+        if args.mode == "loop":
+            if args.periods < 2:
+                raise MeasureError("--periods must be at least 2")
+            figures = measure_loop(read_waves(args.record, LOOP_COLUMNS), args.periods, args.vdd)
+        elif args.mode == "range":
+            if args.read < 1:
+                raise MeasureError("--read must be at least 1")
+            figures = measure_range(read_waves(args.record, LOOP_COLUMNS), args.read, args.vdd)
+        else:
+            if args.periods < 1:
+                raise MeasureError("--periods must be at least 1")
+            figures = measure_ramp(read_waves(args.record, RAMP_COLUMNS), *args.ramp, args.periods, args.vdd)
+        if isinstance(figures, dict):
+            figures = list(figures.items())
+        for name, value in figures:
             if not math.isfinite(value):
                 raise MeasureError(f"{name} came out as {value}")
     except MeasureError as error:
         print(f"measure_rrl.py: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
+    for name, value in figures:
         print(f"{name} = {value:.7g}")
     return 0
 
