@@ -13,7 +13,8 @@ vocm vocm 0 0.6
 iib ib 0 5u
 
 * clocks and enable
-* clk_chop rises every 20 us from t = 0, so the input flip at 340 us lands on a rising edge.
+* clk_chop rises every 20 us from t = 0, so the input flip at 340 us lands on a rising edge and
+* the flip back at 670 us on a falling one.
 vclk clkx 0 pulse(0 {vdd} 0 5n 5n 9.995u 20u)
 rclk clkx clk_chop 100
 * clk_cal stops after 130 cycles, 20 cycles after ready, as a microcontroller may stop it once ready is high.
@@ -21,9 +22,10 @@ rclk clkx clk_chop 100
 vcal clk_cal 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u 130)
 ven en 0 pwl(0 0 5u 0 5.005u {vdd})
 
-* input: +12 mV from before enable, -12 mV from 340 us, 350 mV common mode through 1 kOhm
-vip inp 0 pwl(0 0.356 340u 0.356 340.1u 0.344)
-vin inn 0 pwl(0 0.344 340u 0.344 340.1u 0.356)
+* input: +12 mV from before enable, -12 mV from 340 us, +12 mV again from 670 us, 350 mV common
+* mode through 1 kOhm
+vip inp 0 pwl(0 0.356 340u 0.356 340.1u 0.344 670u 0.344 670.1u 0.356)
+vin inn 0 pwl(0 0.344 340u 0.344 340.1u 0.356 670u 0.356 670.1u 0.344)
 rsp inp pinp 1k
 rsn inn pinn 1k
 
@@ -75,7 +77,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn inp inn clk_chop clk_cal en ready trim5 trim4 trim3 trim2 trim1 trim0
-tran 20n 662u 0 100n
+tran 20n 992u 0 100n
 wrdata chip.txt v(outp) v(outn) v(inp) v(inn) v(clk_chop) v(clk_cal) v(en) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

@@ -173,7 +173,7 @@ def edge_ripple(t, output, chop):
 
 # Chip mode
 
-def measure_chip(waves, flip, periods, discard, vdd=None, edge_periods=5, step_period=None):
+def measure_chip(waves, flip, periods, discard, vdd=None, edge_periods=5, step_period=None, flip_back=None):
     if not 0 <= discard < periods:
         raise MeasureError(f"--discard {discard} must be at least 0 and below --periods {periods}")
     if not 0 < edge_periods <= periods - discard:
@@ -214,6 +214,21 @@ def measure_chip(waves, flip, periods, discard, vdd=None, edge_periods=5, step_p
         if k_flip + step_period + 1 >= chop.size:
             raise MeasureError(f"the record ends before period {step_period} after the flip")
         step_square = square_wave(t, output, chop, k_flip + step_period, k_flip + step_period + 1)
+
+        # The step back lands on a falling edge, so its periods run from fall to fall
+        if flip_back is not None:
+            falls = edges(t, waves["clk_chop"], vdd, rising=False)
+            period = float(np.median(np.diff(chop)))
+            k_back = int(np.searchsorted(falls, flip_back - period / 4))
+            if k_back >= falls.size or abs(falls[k_back] - flip_back) > period / 4:
+                raise MeasureError(f"no falling clk_chop edge at the step back at {flip_back:.9g} s")
+            if falls[k_back] < chop[k_flip + step_period + 1]:
+                raise MeasureError(f"the step back at {flip_back:.9g} s comes before period {step_period} "
+                                   f"after the flip has ended")
+            if k_back + step_period + 1 >= falls.size:
+                raise MeasureError(f"the record ends before period {step_period} after the step back")
+            step_square = max(step_square, square_wave(t, output, falls, k_back + step_period,
+                                                       k_back + step_period + 1))
     out_cm = ((integral(t, common, *plus) + integral(t, common, *minus))
               / (plus[1] - plus[0] + minus[1] - minus[0]))
 
@@ -327,6 +342,9 @@ def main(argv=None):
                       help="periods at the end of each window that the edge ripple reads (default 5)")
     chip.add_argument("--step-period", type=int, metavar="K",
                       help="also print the square wave over the K-th period after the flip")
+    chip.add_argument("--flip-back", type=float, metavar="T",
+                      help="time of the step back, on a falling clk_chop edge; the step square wave is "
+                           "then the larger of the two K-th periods (s)")
 
     trim = modes.add_parser("trim", help="offset before and after calibration, ready time, balance")
     trim.add_argument("file", help="wrdata file of the trim bench")
@@ -357,9 +375,11 @@ def main(argv=None):
         if args.mode == "chip":
             if not math.isfinite(args.flip):
                 raise MeasureError(f"--flip {args.flip} is not a time")
+            if args.flip_back is not None and args.step_period is None:
+                raise MeasureError("--flip-back needs --step-period")
             waves = read_waves(args.file, CHIP_COLUMNS)
             figures = measure_chip(waves, args.flip, args.periods, args.discard, args.vdd,
-                                   args.edge_periods, args.step_period)
+                                   args.edge_periods, args.step_period, args.flip_back)
         elif args.mode == "ripple":
             waves = read_waves(args.file, RIPPLE_COLUMNS)
             figures = measure_ripple(waves, args.zero, args.held, args.periods, args.discard, args.vdd)

@@ -20,6 +20,9 @@ SETTLE_FRACTION = 0.25
 # The decay is fitted while its change per period stays above this share of the first change
 FIT_FLOOR = 0.05
 
+# Smallest square wave that the loop bench resolves (Vpp)
+RESOLUTION = 10e-6
+
 # A placed residual counts as steady over a period while it moves by less than this share of itself
 STEADY = 0.01
 
@@ -168,6 +171,22 @@ def decay_tau(steps, times):
     return -1 / slope
 
 
+def settled_floor(steps):
+    """Square wave that the loop settles to, extrapolated from its last three periods.
+
+    Aitken's extrapolation takes the decay ratio of the last periods themselves, because the
+    ratio drifts a little over the settling (the square wave at the start is beyond Gm3's linear
+    range), which a single exponential fitted to every period would read as a floor. A square
+    wave that moves by less than the resolution from one period to the next has settled.
+    """
+    first, second = steps[-2] - steps[-3], steps[-1] - steps[-2]
+    if max(abs(first), abs(second)) < RESOLUTION or second == first:
+        return float(steps[-1])
+    if not 0 < second / first < 1:
+        raise MeasureError("the square wave over the last three periods does not decay steadily")
+    return float(steps[-1] - second ** 2 / (second - first))
+
+
 def measure_loop(waves, periods, vdd=None):
     record = Record(waves, vdd)
     gain, own = open_loop(record)
@@ -176,25 +195,30 @@ def measure_loop(waves, periods, vdd=None):
         raise MeasureError(f"the placed residual changes sign {change - record.release} periods after the "
                            f"release, before the {periods} periods that the square wave needs")
 
-    # The loop gain is the first period's square wave over the one it leaves after the given
-    # periods. The decay still left there counts against the loop, so a slow loop reads low.
-    squares, taus, gains = [], [], {}
+    squares, taus, floors, opens = [], [], {}, {}
     for start in (record.release, change):
         steps = record.steps(start, periods)
-        taus.append(decay_tau(steps, record.chop[start:start + periods]))
-        last = abs(steps[-1])
-        if last == 0:
-            raise MeasureError(f"the square wave over period {periods} from {record.chop[start]:.9g} s is exactly zero")
-        squares.append(last)
+        times = record.chop[start:start + periods]
+        tau = decay_tau(steps, times)
+        taus.append(tau)
+        squares.append(abs(steps[-1]))
         sign = "plus" if record.placed(start) > 0 else "minus"
-        gains["loop_gain_" + sign] = abs(steps[0]) / last
+        floors[sign] = settled_floor(steps)
+        opens[sign] = gain * (record.placed(start) + own)
+
+    # The loop gain is the open-loop change of the square wave over the change of the settled one
+    # between the two residuals. The part's own residual and any floor of the loop's own cancel in
+    # both, and a settled change below the bench's resolution counts as that resolution.
+    settled_change = abs(floors["plus"] - floors["minus"])
+    loop_gain = abs(opens["plus"] - opens["minus"]) / max(settled_change, RESOLUTION)
 
     # tau_us is printed for the release and again for the change, and signoff judges both
     return [
         ("square_mvpp", max(squares) * 1e3),
         *(("tau_us", tau * 1e6) for tau in taus),
-        ("loop_gain", min(gains.values())),
-        *gains.items(),
+        ("loop_gain", loop_gain),
+        *((f"settled_{sign}_mvpp", floor * 1e3) for sign, floor in floors.items()),
+        *((f"open_{sign}_mvpp", value * 1e3) for sign, value in opens.items()),
         ("own_residual_mv", own * 1e3),
         ("gain_vv", gain),
     ]

@@ -106,7 +106,7 @@ def chop_edge(k):
 
 def chip_record(path, gain=15.9, offset=37e-6, plus=2e-3, minus=-2e-3, ripple=(0.75e-3, 0.9e-3),
                 common=0.6012, drift=50.0, flip_edge=13, chop_edges=27, code=41, tau=None,
-                en_at=5.3 * US, ready_at=40 * US + 5e-9, bit_levels=None, spike_at=None):
+                en_at=5.3 * US, ready_at=40 * US + 5e-9, bit_levels=None, spike_at=None, back=None):
     """Chip bench: clk_chop rises at 50 us + k * 20 us and the input steps at edge `flip_edge`."""
     stop = chop_edge(chop_edges) - CHOP / 4
     flip = chop_edge(flip_edge)
@@ -115,7 +115,12 @@ def chip_record(path, gain=15.9, offset=37e-6, plus=2e-3, minus=-2e-3, ripple=(0
 
     add_startup(record, en_at, ready_at, stop)
     record.pwl("clk_chop", *clock_knots(chop_edge(np.arange(chop_edges)), CHOP, stop))
-    record.pwl("ripple", [0.0, flip, flip + RAMP], [ripple[0], ripple[0], ripple[1]])
+    if back is None:
+        record.pwl("ripple", [0.0, flip, flip + RAMP], [ripple[0], ripple[0], ripple[1]])
+    else:
+        # back = (time, ripple from then on)
+        record.pwl("ripple", [0.0, flip, flip + RAMP, back[0], back[0] + RAMP],
+                   [ripple[0], ripple[0], ripple[1], ripple[1], back[1]])
     record.pwl("input", [0.0, start, start + RAMP, flip, flip + RAMP], [0.0, 0.0, plus, plus, minus])
     record.pwl("inp", [0.0, start, start + RAMP, flip, flip + RAMP],
                [0.5, 0.5, 0.5 + plus / 2, 0.5 + plus / 2, 0.5 + minus / 2])
@@ -328,6 +333,32 @@ def test_chip_step_square_wave(tmp_path):
     assert got["step_square_mvpp"] == pytest.approx(2.6, rel=1e-4)
     assert "step_square_mvpp" not in figures("chip", tmp_path / "chip.txt", "--flip", flip)
     assert "period 16" in fails("chip", tmp_path / "chip.txt", "--flip", flip, "--step-period", 16)
+
+
+def test_chip_step_back_on_a_falling_edge(tmp_path):
+    # Step back half a period after edge 33, 20 periods after the flip at edge 13. The square wave
+    # after it is 2 mV a side, so its fifteenth period, fall to fall, reads 4 mVpp and wins.
+    back = chop_edge(33) + CHOP / 2
+    flip = chip_record(tmp_path / "chip.txt", ripple=(0.4e-3, 1.3e-3), chop_edges=52, back=(back, 2e-3))
+    got = figures("chip", tmp_path / "chip.txt", "--flip", flip, "--step-period", 15, "--flip-back", back)
+    assert got["step_square_mvpp"] == pytest.approx(4.0, rel=1e-4)
+
+    # With the same square wave after the step back, the flip's own period is the larger
+    flip = chip_record(tmp_path / "same.txt", ripple=(0.4e-3, 1.3e-3), chop_edges=52, back=(back, 0.5e-3))
+    got = figures("chip", tmp_path / "same.txt", "--flip", flip, "--step-period", 15, "--flip-back", back)
+    assert got["step_square_mvpp"] == pytest.approx(2.6, rel=1e-4)
+
+
+def test_chip_step_back_misplaced_fails(tmp_path):
+    back = chop_edge(33) + CHOP / 2
+    flip = chip_record(tmp_path / "chip.txt", ripple=(0.4e-3, 1.3e-3), chop_edges=52, back=(back, 2e-3))
+    path = tmp_path / "chip.txt"
+    assert "falling" in fails("chip", path, "--flip", flip, "--step-period", 15, "--flip-back", chop_edge(33))
+    early = chop_edge(20) + CHOP / 2
+    assert "before period" in fails("chip", path, "--flip", flip, "--step-period", 15, "--flip-back", early)
+    late = chop_edge(40) + CHOP / 2
+    assert "ends before" in fails("chip", path, "--flip", flip, "--step-period", 15, "--flip-back", late)
+    assert "--step-period" in fails("chip", path, "--flip", flip, "--flip-back", back)
 
 
 def test_chip_bit_between_levels_fails(tmp_path):

@@ -116,10 +116,10 @@ def ramp_record(path, square=0.1e-3, slope=7.5, ramp=(100e-6, 400e-6), stop=401e
                         "v(xdut.xamp.xrrl.run)": run})
 
 
-def expected_gains(first, second, gains, tau, period=15):
-    """The first period's square wave over that of the given period, after the release and after the change."""
-    starts = (abs(OPEN * (first + OWN)), abs(OPEN * (second - first)))
-    return [start / square for start, square in zip(starts, expected_square(first, second, gains, tau, period))]
+def expected_settled(first, second, gains):
+    """The square wave that each sign settles to, and the loop gain that their change gives."""
+    floors = [OPEN * (residual + OWN) / gain for residual, gain in zip((first, second), gains)]
+    return floors, OPEN * abs(first - second) / abs(floors[0] - floors[1])
 
 
 def printed(capsys, *argv):
@@ -152,15 +152,18 @@ def failure(capsys, *argv):
 # Loop bench
 
 def test_known_loop(tmp_path, capsys):
-    values = figures(capsys, "loop", loop_record(tmp_path / "rrl.txt"))
-    plus, minus = expected_gains(0.3e-3, -0.3e-3, (500, 800), 25e-6)
+    values = figures(capsys, "loop", loop_record(tmp_path / "rrl.txt", gains=(500.0, 500.0)))
+    (plus, minus), gain = expected_settled(0.3e-3, -0.3e-3, (500, 500))
+    assert gain == pytest.approx(500)
     assert values["tau_us"] == pytest.approx(25, rel=0.01)
     assert values["gain_vv"] == pytest.approx(OPEN, rel=1e-3)
     assert values["own_residual_mv"] == pytest.approx(OWN * 1e3, abs=1e-4)
-    assert values["loop_gain_plus"] == pytest.approx(plus, rel=0.01)
-    assert values["loop_gain_minus"] == pytest.approx(minus, rel=0.01)
-    assert values["loop_gain"] == pytest.approx(min(plus, minus), rel=0.01)
-    assert values["square_mvpp"] == pytest.approx(max(expected_square(0.3e-3, -0.3e-3, (500, 800), 25e-6)) * 1e3,
+    assert values["open_plus_mvpp"] == pytest.approx(OPEN * (0.3e-3 + OWN) * 1e3, rel=1e-3)
+    assert values["open_minus_mvpp"] == pytest.approx(OPEN * (-0.3e-3 + OWN) * 1e3, rel=1e-3)
+    assert values["settled_plus_mvpp"] == pytest.approx(plus * 1e3, abs=1e-3)
+    assert values["settled_minus_mvpp"] == pytest.approx(minus * 1e3, abs=1e-3)
+    assert values["loop_gain"] == pytest.approx(500, rel=0.01)
+    assert values["square_mvpp"] == pytest.approx(max(expected_square(0.3e-3, -0.3e-3, (500, 500), 25e-6)) * 1e3,
                                                   rel=0.01)
 
 
@@ -181,24 +184,29 @@ def test_square_is_the_fifteenth_period(tmp_path, capsys):
             max(expected_square(0.3e-3, -0.3e-3, (500, 800), 60e-6, period)) * 1e3, rel=0.1)
 
 
-def test_slow_decay_reads_a_low_gain(tmp_path, capsys):
-    # At 60 us the decay left over the fifteenth period outweighs the floor, and counts against the loop
-    values = figures(capsys, "loop", loop_record(tmp_path / "rrl.txt", tau=60e-6, gains=(2000.0, 2000.0)))
-    plus, minus = expected_gains(0.3e-3, -0.3e-3, (2000, 2000), 60e-6)
-    assert values["loop_gain_plus"] == pytest.approx(plus, rel=0.01)
-    assert values["loop_gain_minus"] == pytest.approx(minus, rel=0.01)
-    assert values["loop_gain"] < 300
+def test_slow_decay_still_reads_its_gain(tmp_path, capsys):
+    # At 60 us the decay left over the fifteenth period outweighs the floor, and the extrapolation
+    # from the last three periods still finds the floor
+    values = figures(capsys, "loop", loop_record(tmp_path / "rrl.txt", tau=60e-6, gains=(400.0, 400.0)))
+    assert values["loop_gain"] == pytest.approx(400, rel=0.02)
 
 
-def test_smaller_gain_in_both_orders(tmp_path, capsys):
+def test_low_gain_reads_low(tmp_path, capsys):
+    values = figures(capsys, "loop", loop_record(tmp_path / "rrl.txt", gains=(200.0, 200.0)))
+    assert values["loop_gain"] == pytest.approx(200, rel=0.01)
+
+
+def test_gains_that_differ_by_sign(tmp_path, capsys):
     one = figures(capsys, "loop", loop_record(tmp_path / "one.txt", gains=(200.0, 900.0)))
     two = figures(capsys, "loop", loop_record(tmp_path / "two.txt", gains=(900.0, 200.0)))
-    low_one = expected_gains(0.3e-3, -0.3e-3, (200, 900), 25e-6)[0]
-    low_two = expected_gains(0.3e-3, -0.3e-3, (900, 200), 25e-6)[1]
-    assert one["loop_gain"] == pytest.approx(low_one, rel=0.01)
-    assert two["loop_gain"] == pytest.approx(low_two, rel=0.01)
-    assert one["loop_gain_plus"] == pytest.approx(low_one, rel=0.01)
-    assert two["loop_gain_minus"] == pytest.approx(low_two, rel=0.01)
+    assert one["loop_gain"] == pytest.approx(expected_settled(0.3e-3, -0.3e-3, (200, 900))[1], rel=0.01)
+    assert two["loop_gain"] == pytest.approx(expected_settled(0.3e-3, -0.3e-3, (900, 200))[1], rel=0.01)
+
+
+def test_settled_change_below_the_resolution(tmp_path, capsys):
+    # The settled square waves differ by 0.02 uV, so the change counts as the 10 uVpp resolution
+    values = figures(capsys, "loop", loop_record(tmp_path / "rrl.txt", gains=(1e6, 1e6)))
+    assert values["loop_gain"] == pytest.approx(OPEN * 0.6e-3 / measure_rrl.RESOLUTION, rel=0.01)
 
 
 def test_worse_square_in_both_orders(tmp_path, capsys):
@@ -212,9 +220,10 @@ def test_worse_square_in_both_orders(tmp_path, capsys):
 def test_minus_first(tmp_path, capsys):
     values = figures(capsys, "loop", loop_record(tmp_path / "rrl.txt", first=-0.3e-3, second=0.3e-3,
                                                  gains=(700.0, 350.0)))
-    minus, plus = expected_gains(-0.3e-3, 0.3e-3, (700, 350), 25e-6)
-    assert values["loop_gain_minus"] == pytest.approx(minus, rel=0.01)
-    assert values["loop_gain_plus"] == pytest.approx(plus, rel=0.01)
+    (minus, plus), gain = expected_settled(-0.3e-3, 0.3e-3, (700, 350))
+    assert values["settled_minus_mvpp"] == pytest.approx(minus * 1e3, abs=1e-3)
+    assert values["settled_plus_mvpp"] == pytest.approx(plus * 1e3, abs=1e-3)
+    assert values["loop_gain"] == pytest.approx(gain, rel=0.02)
 
 
 def test_growing_loop_fails(tmp_path, capsys):
@@ -224,8 +233,8 @@ def test_growing_loop_fails(tmp_path, capsys):
 
 def test_loop_that_leaves_more_than_it_found(tmp_path, capsys):
     values = figures(capsys, "loop", loop_record(tmp_path / "rrl.txt", gains=(0.5, 800.0)))
-    assert values["loop_gain_plus"] == pytest.approx(expected_gains(0.3e-3, -0.3e-3, (0.5, 800), 25e-6)[0], rel=0.01)
-    assert values["loop_gain"] < 1
+    assert values["loop_gain"] == pytest.approx(expected_settled(0.3e-3, -0.3e-3, (0.5, 800))[1], rel=0.01)
+    assert values["loop_gain"] < 2
 
 
 def test_same_residual_in_both_held_periods_fails(tmp_path, capsys):
