@@ -171,6 +171,65 @@ def edge_ripple(t, output, chop):
     return high - low
 
 
+# Settling after each edge
+
+SETTLE_BAND = 0.3e-3
+SETTLED_TAIL = 1e-6
+EDGE_GUARD = 5e-9
+SAMPLE_DELAYS_NS = (0, 100, 200, 500, 1000, 2000, 3000, 4000, 5000, 6000, 7000, 8000, 9000)
+
+
+def half_periods(rising, falling, start, stop):
+    """(edge, next edge) pairs of every clk_chop edge from start up to stop, rising and falling."""
+    every = np.sort(np.concatenate((rising, falling)))
+    inside = np.flatnonzero((every >= start) & (every <= stop))
+    if inside.size < 2:
+        raise MeasureError(f"no whole half period of clk_chop between {start:.9g} s and {stop:.9g} s")
+    return list(zip(every[inside[:-1]], every[inside[1:]]))
+
+
+def settle_time(t, output, edge, after, settled):
+    """Time from edge after which the output stays within SETTLE_BAND of settled up to the next edge.
+
+    after is where the half period ends, EDGE_GUARD before the next edge.
+    """
+    times, values = window(t, output, edge, after)
+    deviation = values - settled
+    outside = np.flatnonzero(np.abs(deviation) > SETTLE_BAND)
+    if outside.size == 0:
+        return 0.0
+    i = outside[-1]
+    if i == times.size - 1:
+        return after - edge
+
+    # Interpolate to the band crossing between the last sample outside and the next
+    sign = math.copysign(1.0, deviation[i])
+    fraction = (sign * deviation[i] - SETTLE_BAND) / (sign * deviation[i] - sign * deviation[i + 1])
+    return float(times[i] + fraction * (times[i + 1] - times[i]) - edge)
+
+
+def edge_settling(t, output, spans):
+    """Worst settle time over the half periods in spans, and the worst error at each sampling delay.
+
+    The settled value of a half period is the output's mean over its last SETTLED_TAIL. Both leave
+    out the last EDGE_GUARD before the next edge, because the output can already follow that
+    edge's clock ramp there.
+    """
+    worst = 0.0
+    errors = dict.fromkeys(SAMPLE_DELAYS_NS, 0.0)
+    for edge, after in spans:
+        if after - edge <= max(max(SAMPLE_DELAYS_NS) * 1e-9, SETTLED_TAIL):
+            raise MeasureError(f"the half period from {edge:.9g} s lasts {after - edge:.3g} s, too short "
+                               f"for the sampling delays and the settled tail")
+        end = after - EDGE_GUARD
+        settled = mean(t, output, end - SETTLED_TAIL, end)
+        worst = max(worst, settle_time(t, output, edge, end, settled))
+        for delay in SAMPLE_DELAYS_NS:
+            error = abs(float(np.interp(edge + delay * 1e-9, t, output)) - settled)
+            errors[delay] = max(errors[delay], error)
+    return worst, errors
+
+
 # Chip mode
 
 def measure_chip(waves, flip, periods, discard, vdd=None, edge_periods=5, step_period=None):
@@ -207,6 +266,13 @@ def measure_chip(waves, flip, periods, discard, vdd=None, edge_periods=5, step_p
     edge = max(edge_ripple(t, output, chop[k - edge_periods:k + 1]) for k in (k_plus, k_minus))
     square = max(square_wave(t, output, chop, k - edge_periods, k) for k in (k_plus, k_minus))
 
+    # Settling after every edge of the same periods, rising and falling
+    falling = edges(t, waves["clk_chop"], vdd, rising=False)
+    spans = []
+    for k in (k_plus, k_minus):
+        spans += half_periods(chop, falling, chop[k - edge_periods], chop[k])
+    settle, delay_errors = edge_settling(t, output, spans)
+
     # Square wave one period long, step_period periods after the flip
     step_square = None
     if step_period is not None:
@@ -232,6 +298,8 @@ def measure_chip(waves, flip, periods, discard, vdd=None, edge_periods=5, step_p
         "ripple_mvpp": ripple * 1e3,
         "edge_mvpp": edge * 1e3,
         "square_mvpp": square * 1e3,
+        "edge_settle_us": settle * 1e6,
+        **{f"edge_error_{delay}ns_mv": error * 1e3 for delay, error in delay_errors.items()},
         "out_cm_mv": out_cm * 1e3,
         "ready_cycles": cycles,
         "code": code,

@@ -106,15 +106,27 @@ def chop_edge(k):
 
 def chip_record(path, gain=15.9, offset=37e-6, plus=2e-3, minus=-2e-3, ripple=(0.75e-3, 0.9e-3),
                 common=0.6012, drift=50.0, flip_edge=13, chop_edges=27, code=41, tau=None,
-                en_at=5.3 * US, ready_at=40 * US + 5e-9, bit_levels=None, spike_at=None):
-    """Chip bench: clk_chop rises at 50 us + k * 20 us and the input steps at edge `flip_edge`."""
+                en_at=5.3 * US, ready_at=40 * US + 5e-9, bit_levels=None, spike_at=None, tails=(),
+                glitch_at=None):
+    """Chip bench: clk_chop rises at 50 us + k * 20 us and the input steps at edge `flip_edge`.
+
+    tails holds (edge, amplitude, tau): an exponential added to the output from that edge to the next.
+    """
     stop = chop_edge(chop_edges) - CHOP / 4
     flip = chop_edge(flip_edge)
     start = 45 * US
     record = Record(stop)
 
     add_startup(record, en_at, ready_at, stop)
-    record.pwl("clk_chop", *clock_knots(chop_edge(np.arange(chop_edges)), CHOP, stop))
+    clock_times, clock_values = clock_knots(chop_edge(np.arange(chop_edges)), CHOP, stop)
+    if glitch_at is not None:
+        # A 1 us pulse in a low half, inserted between two knots of the clock
+        at = np.searchsorted(clock_times, glitch_at)
+        up_times, up_values = rise(glitch_at)
+        down_times, down_values = rise(glitch_at + 1 * US, VDD, 0.0)
+        clock_times = clock_times[:at] + up_times + down_times + clock_times[at:]
+        clock_values = clock_values[:at] + up_values + down_values + clock_values[at:]
+    record.pwl("clk_chop", clock_times, clock_values)
     record.pwl("ripple", [0.0, flip, flip + RAMP], [ripple[0], ripple[0], ripple[1]])
     record.pwl("input", [0.0, start, start + RAMP, flip, flip + RAMP], [0.0, 0.0, plus, plus, minus])
     record.pwl("inp", [0.0, start, start + RAMP, flip, flip + RAMP],
@@ -135,6 +147,9 @@ def chip_record(path, gain=15.9, offset=37e-6, plus=2e-3, minus=-2e-3, ripple=(0
         spike = np.zeros_like(t)
         if spike_at is not None:
             spike[np.abs(t - spike_at) < 0.3 * US] = 5e-3
+        for edge, amplitude, decay in tails:
+            after = (t > edge) & (t < edge + CHOP / 2)
+            spike[after] += amplitude * np.exp(-(t[after] - edge) / decay)
         return gain * (settled + offset) + square + spike
 
     record.curve("diff", differential)
@@ -145,6 +160,8 @@ def chip_record(path, gain=15.9, offset=37e-6, plus=2e-3, minus=-2e-3, ripple=(0
         record.dense(flip, flip + 20 * tau, tau / 50)
     if spike_at is not None:
         record.dense(spike_at - 0.5 * US, spike_at + 0.5 * US, 0.05 * US)
+    for edge, _, decay in tails:
+        record.dense(edge, edge + 12 * decay, decay / 200)
 
     # Trim bits walk through a search before ready and hold the code after it
     for i, bit in enumerate(TRIM_BITS):
@@ -328,6 +345,83 @@ def test_chip_step_square_wave(tmp_path):
     assert got["step_square_mvpp"] == pytest.approx(2.6, rel=1e-4)
     assert "step_square_mvpp" not in figures("chip", tmp_path / "chip.txt", "--flip", flip)
     assert "period 16" in fails("chip", tmp_path / "chip.txt", "--flip", flip, "--step-period", 16)
+
+
+# Settling after the edges
+
+def falling_edge(k):
+    return chop_edge(k) + CHOP / 2
+
+
+def tail_settle_us(amplitude, tau):
+    """Settle time of an exponential tail against its own mean over the last microsecond."""
+    end = CHOP / 2 - 5e-9
+    settled = amplitude * tau * (np.exp(-(end - 1 * US) / tau) - np.exp(-end / tau)) / (1 * US)
+    return tau * np.log(amplitude / (0.3e-3 + settled)) / US
+
+
+@pytest.mark.parametrize("worse_first", [True, False])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_chip_edge_settle_known_answer(tmp_path, worse_first, sign):
+    # A rising edge of the plus window and a falling edge of the minus window, the worse one
+    # 6 mV decaying with 0.8 us, which leaves the 0.3 mV band at 0.8 us * ln(20)
+    worse, milder = (6e-3, 0.8 * US), (3e-3, 0.5 * US)
+    first, second = (worse, milder) if worse_first else (milder, worse)
+    tails = [(chop_edge(13 - 3), sign * first[0], first[1]),
+             (falling_edge(13 + 8), -sign * second[0], second[1])]
+    flip = chip_record(tmp_path / "chip.txt", tails=tails)
+    got = figures("chip", tmp_path / "chip.txt", "--flip", flip)
+
+    assert got["edge_settle_us"] == pytest.approx(tail_settle_us(6e-3, 0.8 * US), abs=1e-4)
+    assert got["edge_settle_us"] == pytest.approx(0.8 * np.log(20), abs=2e-3)
+    assert got["edge_error_1000ns_mv"] == pytest.approx(6 * np.exp(-1.25), rel=1e-3)
+    assert got["edge_error_2000ns_mv"] == pytest.approx(6 * np.exp(-2.5), rel=1e-3)
+    assert got["edge_error_5000ns_mv"] == pytest.approx(6 * np.exp(-6.25), abs=1e-4)
+
+
+def test_chip_edge_settle_of_the_square_wave_alone(tmp_path):
+    # Each half period is flat, so only the 1 ns clock ramp leaves the band
+    flip = chip_record(tmp_path / "chip.txt", ripple=(0.75e-3, 0.9e-3))
+    got = figures("chip", tmp_path / "chip.txt", "--flip", flip)
+    assert 0 < got["edge_settle_us"] < 1e-3
+    assert got["edge_error_9000ns_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_chip_edge_settle_reads_the_last_periods(tmp_path):
+    tails = [(falling_edge(13 + 2), 9e-3, 1 * US), (chop_edge(13 + 7), 3e-3, 0.5 * US)]
+    flip = chip_record(tmp_path / "chip.txt", tails=tails)
+    kept = figures("chip", tmp_path / "chip.txt", "--flip", flip)
+    assert kept["edge_settle_us"] == pytest.approx(tail_settle_us(3e-3, 0.5 * US), abs=1e-4)
+    counted = figures("chip", tmp_path / "chip.txt", "--flip", flip, "--edge-periods", 10)
+    assert counted["edge_settle_us"] == pytest.approx(tail_settle_us(9e-3, 1 * US), abs=1e-4)
+
+
+def test_edge_settling_of_a_droop():
+    # A droop through each half period, as the pseudo-resistors give at +-12 mV: the error at a
+    # delay is the slope times the distance to the middle of the last microsecond
+    slope = 162.0
+    edges_at = np.arange(5) * CHOP / 2
+    t = np.linspace(0, 2 * CHOP, 40001)
+    since = t - edges_at[np.clip(np.searchsorted(edges_at, t, side="right") - 1, 0, None)]
+    output = 0.192 - slope * since
+    spans = list(zip(edges_at[:-1], edges_at[1:]))
+    settle, errors = measure.edge_settling(t, output, spans)
+
+    middle = CHOP / 2 - 5e-9 - 0.5 * US
+    assert settle == pytest.approx(middle - 0.3e-3 / slope, abs=1e-9)
+    assert errors[4000] == pytest.approx(slope * (middle - 4 * US), rel=1e-4)
+    assert errors[0] == pytest.approx(slope * middle, rel=1e-4)
+
+
+def test_settle_time_never_inside_the_band():
+    t = np.linspace(0, 10 * US, 1001)
+    output = np.where(t < 9 * US, 1e-3, 0.0)
+    assert measure.settle_time(t, output, 0.0, 9.5 * US, -1e-3) == pytest.approx(9.5 * US)
+
+
+def test_chip_edge_settle_clock_glitch_fails(tmp_path):
+    flip = chip_record(tmp_path / "chip.txt", glitch_at=falling_edge(13 + 8) + 3 * US)
+    assert "too short" in fails("chip", tmp_path / "chip.txt", "--flip", flip)
 
 
 def test_chip_bit_between_levels_fails(tmp_path):
