@@ -46,6 +46,35 @@ with two CH2 quads instead of four 1.83 mVpp. The bump (feedback charge early) a
 undershoot (input charge early) trade against each other, because the two paths do not settle
 with the same shape, so no single resistor removes both.
 
+## CH2's own charge
+
+With the loop cell in, the chip bench at tt read 2.17 mVpp of edge ripple and 1.96 us of edge
+settling. The design review (DR32) traced the bump that grows with the signal to CH2's own
+channel charge, about 0.9 fC at +-2 mV, half of it into Cfb through the 80 kOhm on its side. We
+tried both of its cures, each as one chip bench run at tt with the core extracted and the other
+blocks from their schematics:
+
+    signoff sim signoff/vouchop.toml chip --corner tt --samples 0 -j 1 --out /tmp/runs/edges_chip_tt_<run>
+
+| Run | Change | Edge ripple | Edge settle | Error at 0.5 us | Error at 1 us | Gain |
+|---|---|---|---|---|---|---|
+| base | 80 kOhm on each side of CH2 | 2.17 mVpp | 1.96 us | 1.16 mV | 0.73 mV | 16.013 V/V |
+| a | CH2 at the outputs, the whole 160 kOhm between CH2 and the part switch | 2.74 mVpp | 1.86 us | 1.04 mV | 0.66 mV | 16.004 V/V |
+| b | as base, with half-size dummies on ch2p and ch2n gated by inverted phs and phx | 2.22 mVpp | 1.98 us | 1.17 mV | 0.74 mV | 16.014 V/V |
+
+The errors are the worst over the last five periods at +2 mV and at -2 mV, against the mean of
+each half period's last microsecond. Run a brings back the step that attempt 3 showed: the
+node that CH2 swaps shares its charge with the 2 pF loads, and the dip at 20 ns grows from
+0.5 to 1.4 mV while the overshoot near 0.4 us shrinks by about a quarter. Run b changes
+nothing beyond 0.05 mV, so the dummies, which take back the switches' charge on the Cfb side, do
+not touch what sets the bump. The overshoot that sets the settling time is about 0.55 mV at
+0.4 us per 2 mV of input and decays with the main loop's crossing (about 1 us), so it is the
+feedback charge arriving in a different shape from the input charge, as in attempts 3 and 4,
+rather than CH2's own charge. Neither change helped at tt, so neither was run at the other
+corners and the design keeps the split resistors without dummies. With rrl low the same bench
+reads 2.65 us, since the offset's square wave then steps by about 3 mV at each edge and settles
+with the same 1 us.
+
 ## What is left
 
 A slower feedback path, which would lower the bump, needs a slower input path, and the
