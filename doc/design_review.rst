@@ -71,8 +71,7 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - A
      - The model is to take A0, f_u, beta and the effective Cin/Cfb from block benches at the
        same corner.
-     - Not built yet (model_agreement is pending). The loop bench already prints beta and
-       gain_held_vv for it.
+     - Row model_agreement at every corner (see DR17), with the loop running.
    * - DR8
      - A wiring slip in the top passed a hand-wired trim bench.
      - A
@@ -226,20 +225,20 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
        Copied by Gm4 into the fold nodes, it would leave a sawtooth of about V_os3 T/(2 tau) at
        the outputs, 0.6 mVpp for 3 mV, against the 0.3 mVpp budget.
      - B
-     - Gm4 reads Cint through a hold capacitor that is sampled about 40 ns after each phs rise,
-       where the triangle is the same every period.
-     - Row rrl_ripple on the loop bench at every corner. The stretch row rrl_square_seeds reads
-       the square wave of the chip bench's ten seeds, whose mismatch reaches Gm3 and Gm4.
+     - Gm4 reads Cint through a hold capacitor that is sampled in the dead time before each phs
+       rise, where CH4 is open and the triangle is the same every period.
+     - Row rrl_ripple on the loop bench at every corner. Row rrl_square_seeds reads the square
+       wave of the chip bench's ten seeds, whose mismatch reaches Gm3 and Gm4.
    * - DR22
      - A step at the outputs kicks the correction by beta dV T/(4 tau). When cal falls the last
        trial leaves up to 80 mV at the outputs, a kick of 0.45 mV if the loop were running, and
        a +-12 mV input step kicks it by about 1.1 mV. The tau window between the settling and
        unity-gain budgets is narrow.
      - B
-     - The hold releases on a phs rise at least one chopping period after cal falls, from a
-       chain of four set-reset latches whose first stage waits until phs has been low for about
-       40 ns (``doc/failures/rrl_release_race.md``). Settling is judged 15 periods after the
-       release.
+     - The hold releases in the dead time before a phs rise, one to two chopping periods after
+       cal falls, from three set-reset latches strobed in that dead time
+       (``doc/failures/rrl_release_race.md`` has the race that the first chain met). Settling is
+       judged 15 periods after the release.
      - The loop bench prints tau_us (row rrl_tau, 32 to 57 us) and refuses its figures unless the
        hold released on a clk_chop rise at least one period after cal fell. Row rrl_step on
        chip_range: the square wave 15 periods after the +12 mV to -12 mV step.
@@ -249,8 +248,9 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - B
      - Gm4's tail is eight trim units on vbt, the g_m-following trim reference, so its full
        scale follows g_m1 and covers about 1.3 to 1.4 mV at every corner.
-     - Row rrl_range on the loop bench (at least 1 mV, the smaller of the two sides) at every
-       corner.
+     - Row rrl_range on the short rrl_range bench (at least 1 mV, the smaller of the two sides)
+       at every corner. The planted fault ``tests/faults/swap_ch4.patch`` (CH4's outputs swapped,
+       a positive loop) fails it.
    * - DR24
      - Two other cures of the edge spike break this design. CH3 at the folded cascode's sources
        would sit near 0.8 V at ss_cold, where an NMOS switch with 1.14 V on its gate does not
@@ -260,3 +260,113 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - Both struck. CH3 stays at o1 and o2 with its own overlapping phases, and the loop crossing
        stays near 190 kHz; CH1 and CH2 are matched in time constant instead.
      - Rows edge_ripple, ready_time and loop_phase_margin.
+   * - DR25
+     - After ready, a supply dip with clk_cal stopped left the part in calibration, since pok low
+       resets the logic.
+     - B
+     - Not built yet. The supply check's cell and its short bench are in; its wiring into pok
+       and the logic's handling of pok after ready are not, because a flag that keeps pok out of
+       the reset after ready powers up at random (``doc/failures/supply_dr25_power_up.md``).
+     - Listed in ``signoff/pending`` (supply_logic).
+   * - DR26
+     - Gm3's PMOS loads and their cascodes fed Cint without passing through CH4, so their
+       mismatch was a steady current that the loop could only cancel with a square wave at the
+       outputs. With 3 mV in series with one load's gate the loop bench left 5.49 mVpp at tt
+       (0.267 without it), and the chip bench's ten seeds left 0.04 to 6.7 mVpp.
+     - A
+     - The loads are chopped by PMOS switches on phx and phs in step with CH4, and the sinks sit
+       ahead of CH4. On the loop bench at tt (cell of 5c8e14a) the square wave 15 periods after
+       the change to -0.3 mV read 0.0238 mVpp, 0.0249 with 3 mV in series with the gate of load
+       xg3la and 0.0239 with 3 mV in series with the gate of input xg3a. On the chip bench's ten
+       seeds the loop still settles to a square wave of its own, up to 0.45 mVpp on seed 4, whose
+       cause is not yet found.
+     - Row rrl_square_seeds on the chip bench's ten seeds at tt, listed in ``signoff/pending``
+       with rrl_seed_floor.
+   * - DR27
+     - The integrator leaked about 1.1 nS, so the loop's DC gain was near 70 at tt and 45 at
+       ff_hot, and rrl_ripple and rrl_step missed there.
+     - B
+     - Block runs found the leak in the plain cascodes over the sinks (1.03, 1.67 and 0.69 nS at
+       tt, ff_hot and ss_cold). Regulated cascodes, each with a long boost device and a MIM on
+       its gate, brought it to 0.018, 0.051 and 0.012 nS (``doc/failures/rrl_integrator_leak.md``).
+       The model bench's fit reads 0.036 to 0.074 nS.
+     - Row rrl_loop_gain on the loop bench (at least 300): the open-loop change of the square
+       wave between the two residuals over the change of the settled square waves. Rows
+       rrl_ripple and rrl_step at every corner.
+   * - DR28
+     - The noise bench lost its operating point at tt with rrl high.
+     - B
+     - The noise bench holds the loop at its null with rrl low, which keeps Gm4 biased and gives
+       Cint its DC path, so Gm4's noise stays in the estimate.
+     - Row noise_density at tt, ss_cold and ff_hot.
+   * - DR29
+     - An ADC that samples at an arbitrary time still reads the edges.
+     - C
+     - The datasheet gives the error against the sampling delay after each edge
+       (``doc/sampling_window.md``) and tells the integrator to sample both halves at the same
+       delay.
+     - Row edge_settle on the chip bench, listed in ``signoff/pending``, and the stretch row
+       edge_settle_range on chip_range.
+   * - DR30
+     - The first loop cell had 158 devices, about 100 of them in its release chain, delay line
+       and refresh logic, and doubled the time of every whole-amplifier transient.
+     - B
+     - The release counter is three ratioed latches, strobed in the dead time before each phs
+       rise from clk_chop and the two phases, and the loop bench runs one transient for both
+       signs. The swapped-CH4 fault moved to the short rrl_range bench.
+     - The README's budget table, with the time of the last whole run.
+   * - DR31
+     - The loop's time constant left its window at the low supply on the crossings.
+     - C
+     - Gm3's current comes from a long PMOS reference on ib and Gm4's tail from vbt. The
+       crossings are rerun with the present cell (``doc/crossings.md``).
+     - ``make crossings``, listed in ``signoff/pending`` (crossing_rrl) while it misses.
+   * - DR32
+     - The review traced the bump left at each edge to CH2's own channel charge.
+     - A
+     - Both proposed cures were run at tt and neither helped: the whole 160 kOhm between CH2
+       and the part switch raised the edge ripple from 2.17 to 2.74 mVpp, and half-size dummies
+       on CH2's Cfb side changed nothing beyond 0.05 mV (``doc/failures/edge_spikes.md``). What
+       sets the settling is an overshoot of about 0.55 mV per 2 mV of input near 0.4 us.
+     - Rows edge_ripple and edge_settle, listed in ``signoff/pending``.
+   * - DR33
+     - The benches stepped the input only on a clk_chop rise, and a step kicks the loop.
+     - B
+     - chip_range steps back on a clk_chop fall, and rrl_step reads the worse of the two steps.
+       A step beyond about 15 mV at the Gm3 gates sets a latch that holds the sense ties closed
+       for the rest of its half period (``doc/failures/rrl_step_guard.md``).
+     - Row rrl_step on chip_range at every corner.
+   * - DR34
+     - Holding the loop to 30 % of a transient does not bring CI to 150 CPU-minutes.
+     - B
+     - The README keeps a budget per bench, in simulated microseconds times runs and
+       CPU-minutes, with the time of the last whole run.
+     - Listed in ``signoff/pending`` (ci_time) while the run is over its budget.
+   * - DR35
+     - A bandgap that has not reached its value reads as a good supply.
+     - A
+     - The supply check compares its reference's own current with a share of the bias current
+       before it lets its output rise (``cells/vouchop_supply.spice``). Its bench stops at
+       ss_cold during the start-up ramp.
+     - The supply rows on the short bench of the cell, listed in ``signoff/pending``.
+   * - DR36
+     - Only the rising threshold of the supply check was bounded.
+     - B
+     - Rows for the rising and the falling threshold. The falling one is held against 1.0 V
+       until the supply sweep gives the lowest working supply.
+     - Rows supply_rise and supply_fall, listed in ``signoff/pending``.
+   * - DR37
+     - After each edge the outputs settle with a tail that grows faster than the signal.
+     - B
+     - Runs of chip_range traced it to the pseudo-resistors, which run from the chopped Cfb
+       plate about 100 mV above gp and gn at +-12 mV and conduct exponentially there (76 pA at
+       +101 mV against 1.6 pA at -91 mV), a droop of 0.16 mV/us at tt. Longer pseudo-resistors
+       settled chip_range in 3.85 instead of 7.62 us at tt but lost the chip bench's operating
+       point, so they are not in (``doc/failures/edge_tail.md``).
+     - The stretch row edge_settle_range on chip_range.
+   * - DR38
+     - With the loop running, the two half periods differed for a moving input.
+     - B
+     - The sense ties close at both edges, so a ramp reads the same in both halves and cancels
+       in CH4, and the loop no longer follows the signal's movement.
+     - Row rrl_ramp, a 300 us input ramp at 7.5 mV/ms on the whole amplifier.

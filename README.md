@@ -40,13 +40,19 @@ parted from CH2, CH1 holds both input plates at inp, and the latch reads the sig
 full open-loop gain.
 
 The ripple-reduction loop (cells/vouchop_rrl.spice) senses the outputs through two 0.25 pF
-capacitors into a small PMOS transconductor Gm3. CH4, a fifth instance of the chopper cell on the
-main phases, demodulates its current into a 3 pF integrating capacitor behind cascodes, a hold
-capacitor samples that once per period just after each phs rise, and Gm4, whose tail is eight
-trim units on the g_m-following trim reference, steers the correction into the fold nodes beside
-the trim DAC. While cal is high or rrl is low the integrator is held at its null, and after cal
-falls a chain of four latches releases it on a phs rise at least one chopping period later, so
-the search never sees the loop and the transient of the last trial is over before it starts.
+capacitors into a small PMOS transconductor Gm3, whose inputs are tied to a level of their own in
+both dead times, so that in each half period Gm3 sees only how far the outputs have moved since
+the last edge. A square wave then reads in full in both halves, while a ramp reads the same in
+both and cancels. CH4, a fifth instance of the chopper cell on the overlapping CH3 phases,
+demodulates Gm3's current into a 3 pF integrating capacitor behind regulated cascodes, and Gm3's
+PMOS loads are chopped in step with it, so that no current of Gm3 reaches Cint unchopped. A hold
+capacitor samples Cint in the dead time before each phs rise, and Gm4, whose tail is eight trim
+units on the g_m-following trim reference, steers the correction into the fold nodes beside the
+trim DAC. A step of the input, which the loop cannot tell from one period of square wave, trips
+one of two window detectors on Gm3's inputs, and a latch then holds the ties closed for the rest
+of that half period. While cal is high or rrl is low the integrator is held at its null, and
+after cal falls three latches release it in the dead time before a phs rise one to two periods
+later, so the search never sees the loop.
 
 The trim DAC steers 63 unit currents and a half unit between the two fold nodes of stage 1. Its
 unit current comes from the bias block, as the difference of the drain currents of a quarter-size
