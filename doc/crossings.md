@@ -7,20 +7,20 @@ temperature range, at 1.14 V and 1.26 V. Passives stay at the process corner's o
 
 | Bench | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| ota_ac | slow devices at 85 C | OTA DC open-loop gain, chopper held | at least 66 | 73.527 | dB | ss_cold temp=85.0 vdd=1.14 | 73.527 | 80.816 | met on the schematic |
-| ota_ac | slow devices at 85 C | trim DAC step referred to the input | at most 0.4 | 0.39554 | mV | ss_cold temp=85.0 vdd=1.26 | 0.38677 | 0.39554 | met on the schematic |
-| ota_ac | fast devices at -40 C | OTA DC open-loop gain, chopper held | at least 66 |  | dB |  |  |  | not measured |
-| ota_ac | fast devices at -40 C | trim DAC step referred to the input | at most 0.4 |  | mV |  |  |  | not measured |
-| loop | slow devices at 85 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 95.043 | deg | ss_cold temp=85.0 vdd=1.26 | 95.043 | 95.916 | met on the schematic |
-| loop | slow devices at 85 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 9.1081 | Hz | ss_cold temp=85.0 vdd=1.26 | 8.3399 | 9.1081 | met on the schematic |
-| loop | fast devices at -40 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 94.557 | deg | ff_hot temp=-40.0 vdd=1.26 | 94.557 | 95.141 | met on the schematic |
-| loop | fast devices at -40 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 204.41 | Hz | ff_hot temp=-40.0 vdd=1.26 | 180.65 | 204.41 | missed on the schematic |
-| cm_step | slow devices at 85 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 0 | % | ss_cold temp=85.0 vdd=1.14 | 0 | 0 | met on the schematic |
-| cm_step | fast devices at -40 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 14.965 | % | ff_hot temp=-40.0 vdd=1.26 | 13.615 | 14.965 | met on the schematic |
-| op | slow devices at 85 C | output common mode after a supply ramp from zero: bias and common-mode loop start up | at least 580, at most 620 | 601.71 | mV | ss_cold temp=85.0 vdd=1.26 | 601.06 | 601.71 | met on the schematic |
-| op | slow devices at 85 C | supply current, choppers clocked | at most 200 | 147.1 | uA | ss_cold temp=85.0 vdd=1.26 | 146.22 | 147.1 | met on the schematic |
-| op | fast devices at -40 C | output common mode after a supply ramp from zero: bias and common-mode loop start up | at least 580, at most 620 | 601.66 | mV | ff_hot temp=-40.0 vdd=1.26 | 601.12 | 601.66 | met on the schematic |
-| op | fast devices at -40 C | supply current, choppers clocked | at most 200 | 150.44 | uA | ff_hot temp=-40.0 vdd=1.14 | 149.93 | 150.44 | met on the schematic |
+| ota_ac | slow devices at 85 C | OTA DC open-loop gain, chopper held | at least 66 | 73.495 | dB | ss_cold temp=85.0 vdd=1.14 | 73.495 | 80.865 | met on the schematic |
+| ota_ac | slow devices at 85 C | trim DAC step referred to the input | at most 0.4 | 0.39547 | mV | ss_cold temp=85.0 vdd=1.26 | 0.38668 | 0.39547 | met on the schematic |
+| ota_ac | fast devices at -40 C | OTA DC open-loop gain, chopper held | at least 66 | 86.914 | dB | ff_hot temp=-40.0 vdd=1.14 | 86.914 | 88.817 | met on the schematic |
+| ota_ac | fast devices at -40 C | trim DAC step referred to the input | at most 0.4 | 0.32009 | mV | ff_hot temp=-40.0 vdd=1.26 | 0.31066 | 0.32009 | met on the schematic |
+| loop | slow devices at 85 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 | 95.035 | deg | ss_cold temp=85.0 vdd=1.26 | 95.035 | 95.906 | met on the schematic |
+| loop | slow devices at 85 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 | 9.3573 | Hz | ss_cold temp=85.0 vdd=1.26 | 8.5561 | 9.3573 | met on the schematic |
+| loop | fast devices at -40 C | loop phase margin with the capacitive feedback network, choppers held | at least 55 |  | deg |  |  |  | not measured |
+| loop | fast devices at -40 C | closed-loop high-pass corner set by the pseudo-resistors, a decade below 1 kHz | at most 100 |  | Hz |  |  |  | not measured |
+| cm_step | slow devices at 85 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 0.00019669 | % | ss_cold temp=85.0 vdd=1.26 | 0.00019664 | 0.00019669 | met on the schematic |
+| cm_step | fast devices at -40 C | output common-mode overshoot after a 50 mV step on the common-mode reference | at most 25 | 14.979 | % | ff_hot temp=-40.0 vdd=1.26 | 13.634 | 14.979 | met on the schematic |
+| op | slow devices at 85 C | output common mode after a supply ramp from zero: bias and common-mode loop start up | at least 580, at most 620 | 601.7 | mV | ss_cold temp=85.0 vdd=1.26 | 601.05 | 601.7 | met on the schematic |
+| op | slow devices at 85 C | supply current, choppers clocked | at most 200 | 147.03 | uA | ss_cold temp=85.0 vdd=1.26 | 146.17 | 147.03 | met on the schematic |
+| op | fast devices at -40 C | output common mode after a supply ramp from zero: bias and common-mode loop start up | at least 580, at most 620 | 601.65 | mV | ff_hot temp=-40.0 vdd=1.26 | 601.11 | 601.65 | met on the schematic |
+| op | fast devices at -40 C | supply current, choppers clocked | at most 200 | 150.31 | uA | ff_hot temp=-40.0 vdd=1.14 | 149.78 | 150.31 | met on the schematic |
 | chopper | slow devices at 85 C | one chopper switch passing 0.5 V, the CH3 level, under 300 kOhm | at most 300 | 26.836 | kOhm | ss_cold temp=85.0 vdd=1.14 | 18.779 | 26.836 | met |
 | chopper | fast devices at -40 C | one chopper switch passing 0.5 V, the CH3 level, under 300 kOhm | at most 300 | 11.431 | kOhm | ff_hot temp=-40.0 vdd=1.14 | 8.2968 | 11.431 | met |
 | phases | slow devices at 85 C | non-overlap between the chopper phases after every clock edge | at least 2 | 10.91 | ns | ss_cold temp=85.0 vdd=1.26 | 10.91 | 13.14 | met on the schematic |
@@ -31,9 +31,9 @@ temperature range, at 1.14 V and 1.26 V. Passives stay at the process corner's o
 | phases | fast devices at -40 C | CH3 closes its next pair before it opens the last one at every clock edge, so o1 and o2 never float | at least 2 | 5.58 | ns | ff_hot temp=-40.0 vdd=1.26 | 5.58 | 6.45 | met on the schematic |
 | latch | slow devices at 85 C | wrong or late latch decisions at 5 mV over 0.3 to 0.9 V common mode | at most 0 | 0 |  | ss_cold temp=85.0 vdd=1.14 | 0 | 0 | met on the schematic |
 | latch | fast devices at -40 C | wrong or late latch decisions at 5 mV over 0.3 to 0.9 V common mode | at most 0 | 0 |  | ff_hot temp=-40.0 vdd=1.14 | 0 | 0 | met on the schematic |
-| rrl | slow devices at 85 C | 50 kHz square wave at the outputs 15 chopping periods after the loop's release, from a placed residual of +0.3 mV and of -0.3 mV, the worse of the two | at most 0.3 | 0.43042 | mVpp | ss_cold temp=85.0 vdd=1.26 | 0.23389 | 0.43042 | missed on the schematic |
-| rrl | slow devices at 85 C | largest correction of the loop referred to the input, read with a 3 mV residual on each side, the smaller side | at least 1 | 1.5067 | mV | ss_cold temp=85.0 vdd=1.14 | 1.5067 | 1.5116 | met on the schematic |
-| rrl | slow devices at 85 C | time constant of the loop, fitted to the decay of the difference between the +0.3 mV and -0.3 mV runs | at least 32, at most 57 | 22.911 | us | ss_cold temp=85.0 vdd=1.14 | 22.911 | 50.962 | missed on the schematic |
-| rrl | fast devices at -40 C | 50 kHz square wave at the outputs 15 chopping periods after the loop's release, from a placed residual of +0.3 mV and of -0.3 mV, the worse of the two | at most 0.3 |  | mVpp |  |  |  | not measured |
-| rrl | fast devices at -40 C | largest correction of the loop referred to the input, read with a 3 mV residual on each side, the smaller side | at least 1 |  | mV |  |  |  | not measured |
-| rrl | fast devices at -40 C | time constant of the loop, fitted to the decay of the difference between the +0.3 mV and -0.3 mV runs | at least 32, at most 57 |  | us |  |  |  | not measured |
+| rrl | slow devices at 85 C | 50 kHz square wave at the outputs over the fifteenth chopping period after the loop's release with a placed residual of +0.3 mV, and over the fifteenth after the residual changes to -0.3 mV, the worse of the two | at most 0.3 | 0.183 | mVpp | ss_cold temp=85.0 vdd=1.14 | 0.15019 | 0.183 | met on the schematic |
+| rrl | slow devices at 85 C | time constant of the loop, fitted to the change of the square wave from one period to the next (in which the settled square wave cancels), after the release and again after the change to -0.3 mV, both judged | at least 32, at most 57 | 59.463 | us | ss_cold temp=85.0 vdd=1.14 | 52.953 | 59.463 | missed on the schematic |
+| rrl | slow devices at 85 C | DC gain of the loop: the open-loop change of the square wave between the +0.3 mV and -0.3 mV residuals (read with the loop held) over the change of the square waves that the loop settles to, each extrapolated from its last three periods; a settled change below the bench's 10 uVpp resolution counts as 10 uVpp | at least 300 | 536.46 |  | ss_cold temp=85.0 vdd=1.26 | 536.46 | 1263.7 | met on the schematic |
+| rrl | fast devices at -40 C | 50 kHz square wave at the outputs over the fifteenth chopping period after the loop's release with a placed residual of +0.3 mV, and over the fifteenth after the residual changes to -0.3 mV, the worse of the two | at most 0.3 | 0.0069154 | mVpp | ff_hot temp=-40.0 vdd=1.26 | 0.0032433 | 0.0069154 | met on the schematic |
+| rrl | fast devices at -40 C | time constant of the loop, fitted to the change of the square wave from one period to the next (in which the settled square wave cancels), after the release and again after the change to -0.3 mV, both judged | at least 32, at most 57 | 23.772 | us | ff_hot temp=-40.0 vdd=1.26 | 23.772 | 29.34 | missed on the schematic |
+| rrl | fast devices at -40 C | DC gain of the loop: the open-loop change of the square wave between the +0.3 mV and -0.3 mV residuals (read with the loop held) over the change of the square waves that the loop settles to, each extrapolated from its last three periods; a settled change below the bench's 10 uVpp resolution counts as 10 uVpp | at least 300 | 2049.8 |  | ff_hot temp=-40.0 vdd=1.14 | 2049.8 | 2053.7 | met on the schematic |
