@@ -28,7 +28,7 @@ xbp vp vp vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sense transconductor Gm3, PMOS pair and sinks into CH4
 * about 25 nA a side, which with Cint sets tau; the ties at both edges double what Gm3 sees
-xg3t t3 vp vdd vdd sg13_lv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xg3t t3 vp vdd vdd sg13_lv_pmos w=2u l=17u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xg3a s1 a1 t3 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xg3b s2 a2 t3 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * about 60 nA, so the cascodes above CH4 carry about 40 nA
@@ -38,14 +38,13 @@ xg3sb s2 vbn vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * regulated cascodes from CH4 to Cint
 * A plain cascode over the sinks left 1 nS across Cint at tt and 1.7 nS at ff_hot, a loop gain
 * near 70. Each boost amplifier holds its cascode's source still, so Cint sees the sinks through
-* two gains and the leak falls below 0.1 nS. d1 and d2 sit at the boost devices' V_GS, and their
-* mismatch is a steady current through the sinks' g_ds, so they are large.
+* two gains and the leak falls below 0.1 nS. The boost amplifiers are chopped (below).
 xg3ca i1 rg1 d1 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xg3cb i2 rg2 d2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xg3ra rg1 d1 vss vss sg13_lv_nmos w=0.4u l=32u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xg3rb rg2 d2 vss vss sg13_lv_nmos w=0.4u l=32u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xg3qa rg1 vp vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xg3qb rg2 vp vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xg3ra ba ga vss vss sg13_lv_nmos w=0.4u l=32u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xg3rb bb gb vss vss sg13_lv_nmos w=0.4u l=32u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xg3qa ba vp vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xg3qb bb vp vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * compensation, which puts the boost loop's crossing well below the pole at d1 and d2, where
 * the boost devices' gates sit; without it the loop relaxed with a period near 1 us
 xcra rg1 vss cap_cmim w=12u l=12u
@@ -174,52 +173,27 @@ xsgpb samp run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 xsin sampn samp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsip sampn samp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* step blanking, two window detectors on the sensed difference
-* Each pair is 3:2, so its narrow side takes the larger current once its gate is about 15 mV
-* below the other, three times what the settled loop or an edge spike gives there. A step of the
-* input, which the loop cannot tell from one period of square wave, then sets the blank latch
-* within a few hundred ns and the ties stay closed for the rest of that half period. The mirror
-* loads compare the two currents, so the threshold does not depend on the tail current. Small,
-* because their gates load the sense capacitors beside Gm3's and lengthen tau.
-xw1t w1t vp vdd vdd sg13_lv_pmos w=1u l=17u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw1a w1m a1 w1t vdd sg13_lv_pmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xw1b w1 a2 w1t vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw1d w1m w1m vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw1o w1 w1m vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw2t w2t vp vdd vdd sg13_lv_pmos w=1u l=17u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw2a w2m a2 w2t vdd sg13_lv_pmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xw2b w2 a1 w2t vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw2d w2m w2m vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw2o w2 w2m vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* dead-time detect, high while both phases are low
-xdna dtn phs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdnb dtn phx vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdpa dtm phs vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xdpb dtn phx dtm vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-
-* blank latch, set by either detector and cleared in every dead time
-* A tripped detector rises only to its tail, some 0.6 V, so the set devices are wide against
-* weak long pull-ups. The latch holds the ties closed rather than letting the detectors release
-* them, because a detector that opened the ties again as soon as the gates met chattered while
-* the outputs were still moving.
-xbkn blank blankn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbkp blank blankn vdd vdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbjn blankn blank vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbjp blankn blank vdd vdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbs1 blankn w1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbs2 blankn w2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbr blank dtn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* tie gate, either dead time, the hold or a blanked half period
-xtgna tieg run tgk vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xtgnk tgk blankn tgm vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* tie gate, either dead time or the hold
+xtgna tieg run tgm vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xtgnb tgm phs vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xtgnc tgm phx vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xtgpa tieg run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xtgpk tieg blankn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xtgpb tieg phs tgp vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xtgpc tgp phx vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* boost chopper, in step with CH4
+* d1 and d2 sit after CH4 at the boost devices' V_GS, so a mismatch between the two boost
+* amplifiers drove a steady current through the sinks' g_ds into Cint (0.45 mVpp on seed 4).
+* Swapped each half period, each side takes both set points in turn and the current cancels.
+* Listed last, so that the cell's other devices keep their mismatch draws.
+xbsa ga phs d1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbsb gb phs d2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbxa ga phx d2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbxb gb phx d1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbsc ba phs rg1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbsd bb phs rg2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbxc ba phx rg2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbxd bb phx rg1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * estimated wire load
 cw1 a1 vss 5f
@@ -269,15 +243,8 @@ cw44 sgm vss 1f
 cw45 tgm vss 1f
 cw46 tgp vss 1f
 cw47 vta vss 2f
-cw48 w1 vss 1f
-cw49 w2 vss 1f
-cw50 w1m vss 1f
-cw51 w2m vss 1f
-cw52 w1t vss 1f
-cw53 w2t vss 1f
-cw54 dtn vss 1f
-cw55 dtm vss 1f
-cw56 blank vss 1f
-cw57 blankn vss 1f
-cw58 tgk vss 1f
+cw48 ga vss 2f
+cw49 gb vss 2f
+cw50 ba vss 2f
+cw51 bb vss 2f
 .ends vouchop_rrl

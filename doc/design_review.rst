@@ -277,9 +277,12 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - The loads are chopped by PMOS switches on phx and phs in step with CH4, and the sinks sit
        ahead of CH4. On the loop bench at tt (cell of 5c8e14a) the square wave 15 periods after
        the change to -0.3 mV read 0.0238 mVpp, 0.0249 with 3 mV in series with the gate of load
-       xg3la and 0.0239 with 3 mV in series with the gate of input xg3a. On the chip bench's ten
-       seeds the loop still settles to a square wave of its own, up to 0.45 mVpp on seed 4, whose
-       cause is not yet found.
+       xg3la and 0.0239 with 3 mV in series with the gate of input xg3a. The chip bench's ten
+       seeds still settled to square waves of up to 0.45 mVpp (seed 4). Runs with the mismatch
+       of one group of the cell's devices at a time traced that to the boost amplifiers of the
+       regulated cascodes, which sit after CH4 and whose V_GS mismatch drove a steady current
+       through the sinks' g_ds. They are now chopped in step with CH4, and seed 4 decays towards
+       zero (``doc/failures/rrl_seed_floor.md``).
      - Row rrl_square_seeds on the chip bench's ten seeds at tt, listed in ``signoff/pending``
        with rrl_seed_floor.
    * - DR27
@@ -333,8 +336,10 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - The benches stepped the input only on a clk_chop rise, and a step kicks the loop.
      - B
      - chip_range steps back on a clk_chop fall, and rrl_step reads the worse of the two steps.
-       A step beyond about 15 mV at the Gm3 gates sets a latch that holds the sense ties closed
-       for the rest of its half period (``doc/failures/rrl_step_guard.md``).
+       With the ties at both edges a step on either edge is seen for one half period, and Gm3's
+       saturation bounds its kick to about a third of the loop's range, so the correction never
+       rails. Three guards that closed the ties on a large step either chattered or cut the
+       loop's range (``doc/failures/rrl_step_guard.md``), and none is in the cell.
      - Row rrl_step on chip_range at every corner.
    * - DR34
      - Holding the loop to 30 % of a transient does not bring CI to 150 CPU-minutes.

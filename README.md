@@ -48,9 +48,8 @@ demodulates Gm3's current into a 3 pF integrating capacitor behind regulated cas
 PMOS loads are chopped in step with it, so that no current of Gm3 reaches Cint unchopped. A hold
 capacitor samples Cint in the dead time before each phs rise, and Gm4, whose tail is eight trim
 units on the g_m-following trim reference, steers the correction into the fold nodes beside the
-trim DAC. A step of the input, which the loop cannot tell from one period of square wave, trips
-one of two window detectors on Gm3's inputs, and a latch then holds the ties closed for the rest
-of that half period. While cal is high or rrl is low the integrator is held at its null, and
+trim DAC. The boost amplifiers of the cascodes are chopped with CH4 as well, since their
+mismatch also reached Cint as a steady current. While cal is high or rrl is low the integrator is held at its null, and
 after cal falls three latches release it in the dead time before a phs rise one to two periods
 later, so the search never sees the loop.
 

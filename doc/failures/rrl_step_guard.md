@@ -1,30 +1,36 @@
-# A step guard on the sense inputs chattered and stopped the run
+# A step guard on the sense inputs either chattered or cut the loop's range
 
 A step of the input kicks the loop, because the sense ties take their level only in the dead
 times and the output moves for a microsecond or two after they open. On chip_range at tt (signoff
 sim, schematic) the +12 mV to -12 mV flip on a clk_chop rise left a square wave of 13.7 mVpp one
 period later, which then fell by about 0.55 a period to 0.0135 mVpp in the fifteenth (0.026 mVpp
-at ff_hot). The flip back on a clk_chop fall left 19.7 mVpp. Saved nodes of the rise run show
-why the kick stays bounded. The 384 mV step reaches the Gm3 gates as about 0.21 V, well beyond
-Gm3's linear range, so Gm3 delivers its full current for the rest of the half period and Cint
-moves by about 66 mV. That is a correction of about 0.4 mV referred to the input, a third of the
-loop's 1.37 mV range, so the correction never rails and the recovery stays linear. The chip
-bench's own ±2 mV flip left 9.9 mVpp, which was still 0.8 to 0.1 mVpp over the last five periods
-of the minus window.
+at ff_hot). The flip back on a clk_chop fall left 19.7 mVpp and was back under 0.014 mVpp in its
+fifteenth period. Saved nodes of the rise run show why the kick stays bounded. The 384 mV step
+reaches the Gm3 gates as about 0.21 V, well beyond Gm3's linear range, so Gm3 delivers its full
+current for the rest of the half period and Cint moves by about 66 mV. That is a correction of
+about 0.4 mV referred to the input, a third of the loop's 1.37 mV range, so the correction never
+rails and the recovery stays linear. The chip bench's own ±2 mV flip left 9.9 mVpp at tt.
 
-The first guard was two 4:1 PMOS pairs on a1 and a2 with mirror loads, which trip when the sensed
-difference passes about 50 mV, and a NOR that closed the ties again while either one tripped. With
-ordinary NOR sizes the ties never closed. A tripped detector's output rises only to its tail,
-about 0.55 V, because the gate on the far side of the step sits near 40 mV, and the NOR settled
-between its levels. The kick grew to 15.4 mVpp with the guard's extra gate load. With strong
-pull-downs and weak long pull-ups the guard did trip, but the ties then opened and closed in a
-loop through the detectors' delay while the outputs were still moving, and ngspice stopped with a
-time step too small at node ib 0.8 us after the flip.
+Three guards were tried, each a pair of window detectors on a1 and a2 (ratioed PMOS pairs with
+mirror loads, so that the threshold is n U_T ln of the ratio and does not depend on the tail).
 
-Fix: the detectors set a latch that holds the ties closed for the rest of the half period, and
-every dead time clears it, so nothing can chatter. The pairs are 3:2, which trips near 15 mV at
-the Gm3 gates, above what the settled loop and the edge spikes give there. The short chip_range
-run at tt then moved Cint by 2.2 mV across the flip instead of 66 mV. The detectors' gates load
-the sense capacitors, and with 3 x 2 um and 2 x 2 um pairs tau rose to 56.3 and 60.3 us at
-ff_hot. Pairs of 1.5 x 1 um and 1 x 1 um and a Gm3 tail of 2/16 um instead of 2/17 um brought it
-back to 48.8 and 52.6 us (loop bench, signoff sim, tt 38.3 and 44.5 us, ss_cold 36.3 and 44.5 us).
+1. A 4:1 pair (about 50 mV) and a NOR that closed the ties while either detector tripped. A
+   tripped detector's output rises only to its tail, about 0.55 V, so with ordinary sizes the NOR
+   settled between its levels and the ties never closed (15.4 mVpp kick). With strong pull-downs
+   and weak pull-ups the guard tripped, but the ties then opened and closed through the
+   detectors' delay while the outputs were still moving, and ngspice stopped with a time step too
+   small at node ib 0.8 us after the flip.
+2. A 3:2 pair (about 15 mV) setting a latch that held the ties closed for the rest of the half
+   period, cleared in every dead time. Nothing chattered, the ±12 mV flip moved Cint by 2.2 mV
+   instead of 66 mV, and the chip bench's ±2 mV flip left 3.6 instead of 9.9 mVpp. But the latch
+   also blanked every large square wave that the loop must slew through, so rrl_range read 0.21,
+   0.07 and 0.91 mV at tt, ss_cold and ff_hot against at least 1 mV. The detectors' gates also
+   lengthened tau by about 15 % until they were made smaller.
+3. The same latch with a 12:1 pair (about 90 mV at 27 C and 70 mV at -40 C). rrl_range read 1.12
+   and 1.27 mV at tt and ff_hot but 0.52 mV at ss_cold, where the 3 mV residual of the range bench
+   gives about 60 mV at the Gm3 gates. The threshold is proportional to absolute temperature, so
+   no ratio separates that square wave at -40 C from a ±12 mV step at 85 C with margin.
+
+The guard is not in the cell. The kick of a step on either edge is bounded by Gm3's saturation
+current to about a third of the loop's range, and rrl_step reads it after a flip on a rise and
+after a flip back on a fall.
