@@ -38,14 +38,13 @@ xg3sb s2 vbn vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * regulated cascodes from CH4 to Cint
 * A plain cascode over the sinks left 1 nS across Cint at tt and 1.7 nS at ff_hot, a loop gain
 * near 70. Each boost amplifier holds its cascode's source still, so Cint sees the sinks through
-* two gains and the leak falls below 0.1 nS. d1 and d2 sit at the boost devices' V_GS, and their
-* mismatch is a steady current through the sinks' g_ds, so they are large.
+* two gains and the leak falls below 0.1 nS. The boost amplifiers are chopped (below).
 xg3ca i1 rg1 d1 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xg3cb i2 rg2 d2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xg3ra rg1 d1 vss vss sg13_lv_nmos w=0.4u l=32u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xg3rb rg2 d2 vss vss sg13_lv_nmos w=0.4u l=32u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xg3qa rg1 vp vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xg3qb rg2 vp vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xg3ra ba ga vss vss sg13_lv_nmos w=0.4u l=32u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xg3rb bb gb vss vss sg13_lv_nmos w=0.4u l=32u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xg3qa ba vp vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xg3qb bb vp vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * compensation, which puts the boost loop's crossing well below the pole at d1 and d2, where
 * the boost devices' gates sit; without it the loop relaxed with a period near 1 us
 xcra rg1 vss cap_cmim w=12u l=12u
@@ -182,6 +181,20 @@ xtgpa tieg run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 xtgpb tieg phs tgp vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xtgpc tgp phx vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
+* boost chopper, in step with CH4
+* d1 and d2 sit after CH4 at the boost devices' V_GS, so a mismatch between the two boost
+* amplifiers drove a steady current through the sinks' g_ds into Cint (0.45 mVpp on seed 4).
+* Swapped each half period, each side takes both set points in turn and the current cancels.
+* Listed last, so that the cell's other devices keep their mismatch draws.
+xbsa ga phs d1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbsb gb phs d2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbxa ga phx d2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbxb gb phx d1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbsc ba phs rg1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbsd bb phs rg2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbxc ba phx rg2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbxd bb phx rg1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * estimated wire load
 cw1 a1 vss 5f
 cw2 a2 vss 5f
@@ -230,4 +243,8 @@ cw44 sgm vss 1f
 cw45 tgm vss 1f
 cw46 tgp vss 1f
 cw47 vta vss 2f
+cw48 ga vss 2f
+cw49 gb vss 2f
+cw50 ba vss 2f
+cw51 bb vss 2f
 .ends vouchop_rrl
