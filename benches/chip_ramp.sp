@@ -11,7 +11,7 @@ rocm vocmx vocm 100
 iib ib 0 pwl(0 0 20u 5u)
 
 * clocks and enable
-* clk_chop rises every 20 us from t = 0, so the input flip at 600 us lands on a rising edge.
+* clk_chop rises every 20 us from t = 0, so the input flip at 500 us lands on a rising edge.
 vclk clkx 0 pulse(0 {vdd} 0 5n 5n 9.995u 20u)
 rclk clkx clk_chop 100
 * clk_cal stops after 380 cycles, 24 cycles after the second ready, as a microcontroller may stop it once ready is high.
@@ -20,9 +20,9 @@ vcal clk_cal 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u 380)
 * en high during the ramp, low from 150 us to 250 us
 ven en 0 pwl(0 0 1u 0 1.005u {vdd} 150u {vdd} 150.005u 0 250u 0 250.005u {vdd})
 
-* input: +2 mV from before enable, -2 mV from 600 us, 350 mV common mode through 1 kOhm
-vip inp 0 pwl(0 0.351 600u 0.351 600.1u 0.349)
-vin inn 0 pwl(0 0.349 600u 0.349 600.1u 0.351)
+* input: +2 mV from before enable, -2 mV from 500 us, 350 mV common mode through 1 kOhm
+vip inp 0 pwl(0 0.351 500u 0.351 500.1u 0.349)
+vin inn 0 pwl(0 0.349 500u 0.349 500.1u 0.351)
 rsp inp pinp 1k
 rsn inn pinn 1k
 
@@ -60,7 +60,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn inp inn clk_chop clk_cal en ready trim5 trim4 trim3 trim2 trim1 trim0
-tran 20n 822u 0 100n
+tran 20n 622u 0 100n
 wrdata chip.txt v(outp) v(outn) v(inp) v(inn) v(clk_chop) v(clk_cal) v(en) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

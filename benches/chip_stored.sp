@@ -16,13 +16,13 @@ rclk clkx clk_chop 100
 * clk_cal runs for each calibration and stops 20 cycles after its ready, as a microcontroller may
 * stop it once ready is high. Two pulse trains in series give the two bursts.
 vcal clk_cal calb pulse(0 {vdd} 0.5u 5n 5n 495n 1u 130)
-vcalb calb 0 pulse(0 {vdd} 360.5u 5n 5n 495n 1u 130)
-* en high from 5 us, low from 340 us to 360 us
-ven en 0 pwl(0 0 5u 0 5.005u {vdd} 340u {vdd} 340.005u 0 360u 0 360.005u {vdd})
+vcalb calb 0 pulse(0 {vdd} 260.5u 5n 5n 495n 1u 130)
+* en high from 5 us, low from 240 us to 260 us
+ven en 0 pwl(0 0 5u 0 5.005u {vdd} 240u {vdd} 240.005u 0 260u 0 260.005u {vdd})
 
-* input: zero through the first calibration, +2 mV from 340 us and through the second
-vip inp 0 pwl(0 0.35 340u 0.35 340.1u 0.351)
-vin inn 0 pwl(0 0.35 340u 0.35 340.1u 0.349)
+* input: zero through the first calibration, +2 mV from 240 us and through the second
+vip inp 0 pwl(0 0.35 240u 0.35 240.1u 0.351)
+vin inn 0 pwl(0 0.35 240u 0.35 240.1u 0.349)
 rsp inp pinp 1k
 rsn inn pinn 1k
 
@@ -67,7 +67,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn clk_chop
-tran 20n 702u 0 100n
+tran 20n 522u 0 100n
 wrdata ripple.txt v(outp) v(outn) v(clk_chop)
 .endc
 .end
