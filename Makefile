@@ -51,12 +51,12 @@ check:
 chip: check cosim layout
 	@status=0; signoff sim $(CONFIG) chip --corner $(CORNER) --samples 0 || status=$$?; \
 	test -f $(CHIP_RUN)/chip.txt || exit 1; \
-	$(PYTHON) scripts/plot_chip.py $(CHIP_RUN)/chip.txt -o doc/chip_$(CORNER).png \
+	$(PYTHON) scripts/tables/plot_chip.py $(CHIP_RUN)/chip.txt -o doc/chip_$(CORNER).png \
 	    --title "chip bench, $(CORNER), rrl high, core extracted, other blocks schematic" || exit 1; \
 	exit $$status
 
 logic:
-	sh scripts/logic_bench.sh
+	sh scripts/flow/logic_bench.sh
 
 headroom: check
 	signoff sim $(CONFIG) headroom --schematic --corner ss_cold,tt,ff_hot --samples 0 --out $(BUILD_DIR)/headroom
@@ -70,12 +70,12 @@ crossings: check cosim layout
 	    signoff sim $(CONFIG) $$bench --corner ff_hot --at temp=-40 --at vdd=1.14,1.26 --samples 0 -j 2 \
 	        --out $(BUILD_DIR)/crossings/ff_cold/$$bench || status=1; \
 	done; \
-	$(PYTHON) scripts/crossings_table.py $(BUILD_DIR)/crossings $(CROSSING_BENCHES) -o $(DOC_DIR)/crossings.md || status=1; \
+	$(PYTHON) scripts/tables/crossings_table.py $(BUILD_DIR)/crossings $(CROSSING_BENCHES) -o $(DOC_DIR)/crossings.md || status=1; \
 	exit $$status
 
 drift: check cosim layout
 	signoff sim $(CONFIG) trim_drift --corner tt --samples 10 -j 2 --out $(BUILD_DIR)/drift
-	$(PYTHON) scripts/drift_table.py $(BUILD_DIR)/drift/spec/trim_drift -o $(DOC_DIR)/drift.md \
+	$(PYTHON) scripts/tables/drift_table.py $(BUILD_DIR)/drift/spec/trim_drift -o $(DOC_DIR)/drift.md \
 	    --run "make drift (signoff sim of benches/trim_drift.sp, tt, 10 seeds, core extracted)"
 
 .PHONY: model
@@ -84,7 +84,7 @@ model: check layout
 
 .PHONY: ripple calibration200 rrl200 rrl_drift
 ripple:
-	$(PYTHON) scripts/model_ripple.py --out $(BUILD_DIR)/model/ripple \
+	$(PYTHON) scripts/model/model_ripple.py --out $(BUILD_DIR)/model/ripple \
 	    --png $(DOC_DIR)/model_ripple.png --table $(DOC_DIR)/model_ripple.md
 
 MODEL_CORNERS := tt ss_cold ff_hot
@@ -93,7 +93,7 @@ calibration200: check layout
 	@status=0; for corner in $(MODEL_CORNERS); do \
 	    signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out $(BUILD_DIR)/model/run_$$corner || status=1; \
 	done; \
-	$(PYTHON) scripts/model_calibration.py --seeds 200 --out $(BUILD_DIR)/model/calibration \
+	$(PYTHON) scripts/model/model_calibration.py --seeds 200 --out $(BUILD_DIR)/model/calibration \
 	    $(foreach corner,$(MODEL_CORNERS),--corner $(corner)=$(BUILD_DIR)/model/run_$(corner)/spec/model/$(corner)/model_parameters.txt) \
 	    --table $(DOC_DIR)/model_calibration.md --png $(DOC_DIR)/model_calibration.png || status=1; \
 	exit $$status
@@ -104,7 +104,7 @@ rrl200: check layout
 	@status=0; for corner in $(MODEL_CORNERS); do \
 	    signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out $(BUILD_DIR)/model/run_$$corner || status=1; \
 	done; \
-	$(PYTHON) scripts/model_rrl.py --seeds 200 --jobs 2 --out $(BUILD_DIR)/model/rrl \
+	$(PYTHON) scripts/model/model_rrl.py --seeds 200 --jobs 2 --out $(BUILD_DIR)/model/rrl \
 	    $(foreach corner,$(MODEL_CORNERS),--corner $(corner)=$(call MODEL_PARAMETERS,$(corner),$(corner))) \
 	    --table $(DOC_DIR)/model_rrl.md --png $(DOC_DIR)/model_rrl.png \
 	    --run "make rrl200, signoff sim of the model bench at each corner, core extracted" || status=1; \
@@ -116,7 +116,7 @@ rrl_drift: check layout
 	        --out $(BUILD_DIR)/model/run_tt_$$temperature || status=1; \
 	done; \
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(BUILD_DIR)/model/run_tt || status=1; \
-	$(PYTHON) scripts/model_rrl_drift.py --drift $(DOC_DIR)/drift.md --out $(BUILD_DIR)/model/rrl_drift \
+	$(PYTHON) scripts/model/model_rrl_drift.py --drift $(DOC_DIR)/drift.md --out $(BUILD_DIR)/model/rrl_drift \
 	    --parameters=-40=$(call MODEL_PARAMETERS,tt_-40,tt_temp_-40.0) \
 	    --parameters 27=$(call MODEL_PARAMETERS,tt,tt) \
 	    --parameters 85=$(call MODEL_PARAMETERS,tt_85,tt_temp_85.0) \
@@ -133,7 +133,7 @@ layout-png: layout
 
 .PHONY: flow
 flow:
-	scripts/flow.sh
+	scripts/flow/flow.sh
 
 unit: check cosim
 	$(PYTHON) -m pytest -q tests

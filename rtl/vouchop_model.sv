@@ -11,7 +11,7 @@
 `timescale 1ns / 1ps
 
 module vouchop_model #(
-    // Defaults are the tt figures of the model bench (scripts/model_bench.py)
+    // Defaults are the tt figures of the model bench (scripts/model/model_bench.py)
     parameter real A0              = 15525.5,         // V/V, OTA DC gain
     parameter real F_U             = 2.93107e+06,     // Hz, unity-gain frequency from the open-loop integration slope
     parameter real F_P2            = 1.29565e+07,     // Hz, second pole, the output stage against C_LOAD

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "measure.py"
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "measure" / "measure.py"
 sys.path.insert(0, str(SCRIPT.parent))
 
 import measure  # noqa: E402

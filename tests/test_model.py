@@ -11,7 +11,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "scripts" / "measure"))
+sys.path.insert(0, str(ROOT / "scripts" / "model"))
 
 import measure  # noqa: E402
 import model_bench  # noqa: E402

@@ -1,4 +1,4 @@
-// Stimulus around vouchop_model for scripts/model_bench.py, written to a wrdata-style record
+// Stimulus around vouchop_model for scripts/model/model_bench.py, written to a wrdata-style record
 
 `timescale 1ns / 1ps
 

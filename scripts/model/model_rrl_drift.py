@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -124,7 +125,7 @@ def main(argv=None):
         parts = []
 
     lines = [
-        "<!-- made by scripts/model_rrl_drift.py (make rrl_drift) -->",
+        "<!-- made by scripts/model/model_rrl_drift.py (make rrl_drift) -->",
         "",
         "Each part of the drift record (trimmed at 27 C by the transistors, its code held) is given the offset "
         "that the servo read there at -40 C, 27 C and 85 C, and the chip model runs it at that temperature with "

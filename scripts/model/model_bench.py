@@ -10,12 +10,13 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 import model_measure  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches" / "model"
 MODEL_SOURCES = (DECKS / "model_tb.sv", ROOT / "rtl" / "vouchop_model.sv", ROOT / "rtl" / "vouchop_cal.sv")
 

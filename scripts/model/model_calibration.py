@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -106,7 +107,7 @@ def main(argv=None):
             failures.append((corner, str(error)))
 
     lines = [
-        "<!-- made by scripts/model_calibration.py (make calibration200) -->",
+        "<!-- made by scripts/model/model_calibration.py (make calibration200) -->",
         "",
         f"Calibration of the chip model by rtl/vouchop_cal.sv over seeds 1 to {args.seeds} at each corner, with the "
         "parameters of that corner's model bench run. Each seed draws the untrimmed offset (sigma "

@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -136,7 +137,7 @@ def main(argv=None):
                 results.setdefault(job[0], []).append(outcome)
 
     lines = [
-        "<!-- made by scripts/model_rrl.py (make rrl200) -->",
+        "<!-- made by scripts/model/model_rrl.py (make rrl200) -->",
         "",
         f"The chip model calibrated by rtl/vouchop_cal.sv at zero input over seeds 1 to {args.seeds} at each corner, "
         f"with the parameters of that corner's model bench run{' (' + args.run + ')' if args.run else ''}. Each seed "

@@ -7,7 +7,7 @@ fail() {
     exit 1
 }
 
-root=$(cd "$(dirname "$0")/.." && pwd)
+root=$(cd "$(dirname "$0")/../.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/flow}
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 cores=${NUM_CORES:-2}

@@ -1,7 +1,7 @@
 #!/bin/sh
 # Logic bench and reset test of vouchop_cal in Icarus, figures on stdout
 
-root=$(cd "$(dirname "$0")/.." && pwd)
+root=$(cd "$(dirname "$0")/../.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/logic}
 model=${LOGIC_MODEL:-$root/rtl/vouchop_model.sv}
 status=0

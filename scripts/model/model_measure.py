@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -99,7 +100,7 @@ def main(argv=None):
 
     source = f"--parameters {args.parameters}" if args.parameters else "the model's tt defaults"
     lines = [
-        "<!-- made by scripts/model_ripple.py (make ripple) -->",
+        "<!-- made by scripts/model/model_ripple.py (make ripple) -->",
         "",
         f"Model runs with {source}, an untrimmed offset of {args.vos * 1e3:g} mV, the chip bench's clocks and "
         f"calibration, rrl low, and the input held from before enable. Each spectrum is the FFT of outp - outn over "

@@ -150,7 +150,7 @@ The offset before trim spans -1.23 to +1.99 mV over the 30 seeds (sigma 1.1 mV a
 and the trim range from mid-scale is 10.7 mV at every corner (ota_ac), more than 4 sigma. The
 input range is +-12 mV: chip_range holds +12 mV and then -12 mV (0.7 V on one output) and keeps
 the gain within 2 % at every corner. The crossings of process against temperature and supply
-are in [doc/crossings.md](doc/crossings.md), made by scripts/crossings_table.py from a run of
+are in [doc/crossings.md](doc/crossings.md), made by scripts/tables/crossings_table.py from a run of
 `make crossings` on commit 16ca129's circuit. Fast devices at -40 C miss the high-pass corner
 there (181 to 204 Hz against 100 Hz), ota_ac loses its operating point with fast devices at
 -40 C and 1.14 V, and the loop's time constant falls to 21.5 to 22.9 us at 1.14 V at both
@@ -197,7 +197,7 @@ The calibration logic as routed by `make flow` on sg13g2_stdcell, 98 cells in a 
 ## Commands
 
 The main job, the chip bench at typical with its plot (doc/chip_tt.png, made by
-`scripts/plot_chip.py`):
+`scripts/tables/plot_chip.py`):
 
     make chip
 
@@ -235,7 +235,7 @@ short time steps.
 | Verilator | the d_cosim library of the calibration logic (`ngspice vlnggen`) |
 | KLayout (Python module, through $PYTHON_EXE) | layout/vouchop_core.py draws the core from the kit's PCells; layout/plot_layout.py makes the PNGs |
 | Icarus Verilog 13 | the chip model, the logic's testbench and its reset test |
-| OpenROAD-flow-scripts, Yosys, OpenROAD | the flow of the calibration logic (scripts/flow.sh), from `$FLOW_HOME` or /opt/orfs/flow |
+| OpenROAD-flow-scripts, Yosys, OpenROAD | the flow of the calibration logic (scripts/flow/flow.sh), from `$FLOW_HOME` or /opt/orfs/flow |
 | IHP SG13G2 | the kit, found at `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 with numpy, pytest and matplotlib | measurement, tests and plots |
 
@@ -268,7 +268,10 @@ starts low because the bias current has not yet flowed, so the logic always star
 | rtl/ | calibration logic, its d_cosim wrapper and build fragment, the chip model, and the logic's testbench and reset test in rtl/tb |
 | flow/ | the OpenROAD configuration, constraints and timing script of the calibration logic |
 | layout/ | the KLayout script that draws the core cells, and the one that plots them |
-| scripts/ | measurement of the chip and trim records, the model bench, the logic bench, the flow, the long records, plots and tables |
+| scripts/measure/ | measurement of the bench records (chip, trim, loop and supply benches) |
+| scripts/model/ | the model bench, which takes the model's parameters from block runs, and the model's long records |
+| scripts/tables/ | tables and plots made from runs (crossings, drift, area, the chip plot) |
+| scripts/flow/ | the logic's testbench and the OpenROAD flow of the calibration logic |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review, the model's description and records, crossings and drift tables, layout plots, notes on design failures (doc/failures) |

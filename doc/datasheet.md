@@ -206,7 +206,7 @@ from before the edge work, are in [model_ripple.md](model_ripple.md).
 The drawn areas are the CELL.area_um2 figures of `signoff run signoff/vouchop_core.toml` in the
 same CI run. The seven choppers (CH1 as one quad, CH2 as four, CH3 and the loop's CH4) use the
 one drawn cell.
-The other blocks are not drawn yet, and their areas are estimates from scripts/area_estimate.py:
+The other blocks are not drawn yet, and their areas are estimates from scripts/tables/area_estimate.py:
 each transistor and resistor footprint, times the ratio of drawn area to device footprint of the
 three drawn cells (4.0), plus the MIM plates as they are.
 

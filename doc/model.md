@@ -142,11 +142,11 @@ but the loop uses a few tens of millivolts in normal operation. VOCM is 0.6 V.
 
 ## Model bench
 
-scripts/model_bench.py is a command bench that signoff runs once per corner. It fills in the decks
+scripts/model/model_bench.py is a command bench that signoff runs once per corner. It fills in the decks
 of benches/model/ with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the project root, runs them in
 $SIGNOFF_DIR, takes the parameters above from them, and runs the model twice in Icarus:
 
-- on the chip bench's stimulus with rtl/vouchop_cal.sv in the loop, measured by scripts/measure.py
+- on the chip bench's stimulus with rtl/vouchop_cal.sv in the loop, measured by scripts/measure/measure.py
   chip, which gives the model's own gain_vv, offset_uv, ripple_mvpp, ready_cycles and code;
 - on a short stimulus that chopped.sp gives the transistors as well: cal high until 15 us at code
   100000 with trimh following cal, +2 mV until the flip at 60 us and -2 mV after it, one chopping
@@ -212,7 +212,7 @@ into doc/model_rrl.md and doc/model_rrl.png. The yield is counted against 0.3 mV
 after the loop's release. `make rrl_drift` gives each part of doc/drift.md its offset at -40 C,
 27 C and 85 C with the loop running, into doc/model_rrl_drift.md.
 
-The committed records were made by scripts/model_rrl.py and scripts/model_rrl_drift.py, with the
+The committed records were made by scripts/model/model_rrl.py and scripts/model/model_rrl_drift.py, with the
 arguments of the two make targets, from the model bench runs of the results table and from two more
 at tt with temp=-40 and temp=85. They took 10.9 and 0.4 minutes of CPU. With the loop on, every one
 of the 200 seeds settles within 0.3 mVpp at every corner (worst 0.005, 0.005 and 0.030 mVpp at tt,

@@ -1,4 +1,4 @@
-<!-- made by scripts/model_ripple.py (make ripple) -->
+<!-- made by scripts/model/model_ripple.py (make ripple) -->
 
 Model runs with the model's tt defaults, an untrimmed offset of 1 mV, the chip bench's clocks and calibration, rrl low, and the input held from before enable. Each spectrum is the FFT of outp - outn over 50 whole chopping periods from the first rising clk_chop edge after 140 us.
 

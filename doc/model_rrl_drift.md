@@ -1,4 +1,4 @@
-<!-- made by scripts/model_rrl_drift.py (make rrl_drift) -->
+<!-- made by scripts/model/model_rrl_drift.py (make rrl_drift) -->
 
 Each part of the drift record (trimmed at 27 C by the transistors, its code held) is given the offset that the servo read there at -40 C, 27 C and 85 C, and the chip model runs it at that temperature with the parameters of the model bench at tt and the same temperature (make rrl_drift's script on signoff sim of the model bench at tt and at tt with temp=-40 and temp=85, core extracted). Each run starts at the release of cal, at code 100000 and with the model's offset set so that the part's offset remains, and the loop starts from its null one to two periods later. The square wave is taken as in the 200-seed record: settled is the largest of periods 16 to 19 after the first clk_chop rise after the release, and loop off is the mean of the first 3. The correction is Gm4's current at the end of the run, referred to the input.
 

@@ -11,7 +11,7 @@ given delay, over every edge of the last five chopping periods at a positive and
 input (ten half periods each). The settled value of a half period is the mean of outp - outn
 over its last microsecond, ending 5 ns before the next edge. The settling time is the delay
 from which the output stays within 0.3 mV of that value until the next edge, for the worst
-edge. Both come from `scripts/measure.py` (chip mode), which prints them as edge_settle_us and
+edge. Both come from `scripts/measure/measure.py` (chip mode), which prints them as edge_settle_us and
 edge_error_<delay>ns_mv.
 
 ## Error against the sampling delay

@@ -19,7 +19,7 @@ of Cin and Cfb saved showed three things.
 ## Attempts
 
 Each attempt is one chip bench run at tt on the schematic. The ripple figure is the edge ripple
-of `scripts/measure.py` (deviation of outp - outn from its own period average over the last five
+of `scripts/measure/measure.py` (deviation of outp - outn from its own period average over the last five
 periods of each window), which still holds the 3.1 mVpp square wave of the residual offset
 because the ripple-reduction loop was not yet in the circuit.
 

@@ -3,7 +3,7 @@
 For DR25 the logic was given a flag, set with ready, that kept pok out of the reset, with ready
 read as the flag and pok. The reset test then failed at once: with en high and pok low at power-up
 the flag is unknown, so the reset is unknown too, and trim, cal and ready stayed unknown (Icarus,
-sh scripts/logic_bench.sh). In silicon the flag powers up at random, and a part that wakes with
+sh scripts/flow/logic_bench.sh). In silicon the flag powers up at random, and a part that wakes with
 it set would skip its search and raise ready on a mid-scale or random code once pok rises.
 
 A dip after ready and a power-up both show as pok low, and only the state of the flops tells
