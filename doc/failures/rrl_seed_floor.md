@@ -80,7 +80,7 @@ from 33.6 mVpp untrimmed and is still settling there (its settled values are bel
 Seed 2 is still beyond the loop's range on this bench.
 
 The chip bench's deck for seed 4 at tt, written as signoff writes it (seed-4 header, the fixed
-cell, ngspice run directly and read by `python3 scripts/measure.py chip chip.txt --flip 340e-6`),
+cell, ngspice run directly and read by `python3 scripts/measure/measure.py chip chip.txt --flip 340e-6`),
 read a signed square wave of -0.141, -0.079, -0.044, -0.026 and -0.016 mVpp over the five
 periods before the flip, against 0.446 mVpp before the fix, so the loop now settles toward zero.
 square_mvpp was 0.283 mVpp, set by the window after the flip, where the square wave was still
