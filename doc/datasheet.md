@@ -68,18 +68,18 @@ pok, which run between it and the calibration logic (rtl/vouchop_cal.sv).
 The supply current row is held at tt only. The o1 window (a run of `make headroom` before the
 loop and the edge work, schematic only) kept at least 111 mV above V_DSAT on the fold source, the
 PMOS cascode, the NMOS cascode and the sink at ss_cold, tt and ff_hot; it was not rerun. The
-crossings of process against temperature and supply are in [crossings.md](crossings.md). Fast
-devices at -40 C miss the high-pass corner there (181 to 204 Hz), ota_ac loses its operating point
-with fast devices at -40 C and 1.14 V, and the loop's time constant falls to 21.5 to 22.9 us at
-1.14 V at both crossings.
+crossings of process against temperature and supply are in [crossings.md](crossings.md), made
+before the boost chopper and the last edge changes. Fast devices at -40 C miss the high-pass
+corner there (210.9 Hz at 1.26 V), the loop bench found no operating point with fast devices at
+-40 C and 1.14 V, and the loop's time constant spreads from 23.8 us (fast, -40 C) to 59.5 us
+(slow, 85 C) against 32 to 57 us, because Gm4's own g_m falls with temperature on top of its
+tail ([failures/rrl_tau_spread.md](failures/rrl_tau_spread.md)).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so it comes from .noise
-with the choppers held, where the first stage's 1/f noise is still in band. The bench runs with
-rrl high. At tt its operating point failed in the CI run, most likely because, with the sense
-capacitors blocking DC, the loop's integrator has no DC path of its own once its hold is
-released; this was not shown by a run, and the figure stands in `signoff/pending`. Before the
-loop and the edge work the same bench gave 38.0 nV/rtHz at ff_hot; with the single CH1 quad of the
-edge work and before the loop it gave 42.3 nV/rtHz on the schematic.
+with the choppers held, where the first stage's 1/f noise is still in band. The noise bench holds
+the ripple-reduction loop at its null with rrl low. Gm4 then stays biased, so its noise, the
+loop's only contribution near 50 kHz at the input, is in the estimate, and the integrator has the
+DC path that .noise needs.
 
 ## Start-up and calibration
 
@@ -141,13 +141,16 @@ end. The ripple row is an estimate, not a simulation: a first-stage offset reach
 ## Output ripple and the rrl mode
 
 With rrl high (the main mode) the ripple-reduction loop runs after calibration. It senses the
-50 kHz square wave at the outputs through two 0.25 pF capacitors, demodulates it with CH4 on the
-main chopping phases, integrates it on 3 pF, samples that once per period just after each phs
-rise, and steers a correction current into the first stage's fold nodes through Gm4, whose tail
-follows g_m1 like the trim units. While cal is high or rrl is low it is held at its null, so the
-search never sees it, and it is released on a phs rise at least one chopping period after cal
-falls. A fall of rrl resets it; a rise starts it from its null. With rrl low the outputs still
-carry the two sense capacitors, tied to vss at their other plate.
+outputs through two 0.25 pF capacitors whose Gm3 plates are tied to a level of their own in both
+dead times, so in each half period it sees how far the outputs have moved since the last edge.
+CH4 demodulates Gm3's current on the CH3 phases into 3 pF behind regulated cascodes, with Gm3's
+loads and the cascodes' boost amplifiers chopped in step, a hold capacitor samples the
+integrator in the dead time before each phs rise, and Gm4, whose tail follows g_m1 like the trim
+units, steers the correction into the first stage's fold nodes. While cal is high or rrl is low
+the loop is held at its null with Gm4 biased, so the search trims Gm4's offset with the rest, and
+three latches release it in the dead time before a phs rise one to two periods after cal falls.
+A fall of rrl resets it and a rise starts it from its null. With rrl low the outputs still carry
+the two sense capacitors.
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
@@ -165,23 +168,35 @@ carry the two sense capacitors, tied to vss at their other plate.
 
 The edge ripple is the deviation of outp - outn from its own chopping-period average over the
 last five periods at +2 mV and at -2 mV, which is what an ADC sampling at an arbitrary time sees
-on top of the signal. Before the edge work it was 16.0 mVpp at tt on the same bench, with spikes
-of about 12 mV at each edge; the cause and the four attempts are in
-[failures/edge_spikes.md](failures/edge_spikes.md). What is left is a bump of about 1 mV some
-50 ns after each edge and a 0.4 mV undershoot near 400 ns. At ff_hot the loop is still settling in
-the chip bench's measured periods, because its release leaves the largest transient there.
+on top of the signal. Before the edge work it was 16.0 mVpp at tt on the same bench; the cause
+and the attempts are in [failures/edge_spikes.md](failures/edge_spikes.md). What is left is an
+overshoot of about 0.55 mV per 2 mV of input near 0.4 us after each edge, which decays with the
+main loop's 1 us crossing, and at +-12 mV a droop of the pseudo-resistors from the chopped Cfb
+plates ([failures/edge_tail.md](failures/edge_tail.md)).
 
-With mismatch the loop settles to a square wave of its own: over the chip bench's ten seeds at tt
-it leaves 0.04 to 6.73 mVpp, above 1 mVpp on eight of them. The likely cause is the mismatch of
-the loop's PMOS loads behind CH4, a steady current into the integrator that the loop can only
-cancel with a square wave ([failures/rrl_load_mismatch.md](failures/rrl_load_mismatch.md)). This
-and the misses at ff_hot stand in `signoff/pending`. The loop costs 0.9 uA of supply current.
+A step of the input kicks the loop, because the loop cannot tell one period of square wave from
+a step. The chip bench's +-2 mV flip at 340 us kicks its square wave to about 10 mVpp, and the
+minus window's last five periods still hold 0.1 to 0.8 mVpp of that settling, which is why the
+square wave and the edge ripple read higher there than in the plus window. The +-12 mV flips of
+chip_range, on a clk_chop rise and back on a fall, saturate Gm3 for one half period, which bounds
+the kick to a third of the loop's range, and fifteen periods later the square wave is back under
+0.03 mVpp. Three guards that would have kept a step out of the integrator are recorded in
+[failures/rrl_step_guard.md](failures/rrl_step_guard.md).
+
+## Sampling the outputs
+
+The microcontroller makes clk_chop, so its ADC can sample at a fixed delay after each edge. The
+error against that delay at each corner, at +-2 mV and at +-12 mV, is in
+[sampling_window.md](sampling_window.md). At +-2 mV the outputs are within 0.3 mV of their settled
+half-period value from about 2 us after each edge, and at +-12 mV from about 8 us. We suggest one
+sample in each half period at the same delay, 8 us or later, averaged in pairs, which also
+cancels what the two halves do not share.
 
 The model carries the loop (see [model.md](model.md)); its records of the square wave after ready
 over 200 seeds with the loop on and off, and of a part trimmed at 27 C and moved to -40 C and 85 C,
 are in [model_rrl.md](model_rrl.md) and [model_rrl_drift.md](model_rrl_drift.md). They were made
-with a draft of the loop cell and the earlier chopping edges, and the model's seeds do not
-reproduce the seed floor above. The model's spectra with rrl low,
+with the model's values from block runs of the loop cell before its boost amplifiers were
+chopped, and the model carries no mismatch of the loop's own devices. The model's spectra with rrl low,
 from before the edge work, are in [model_ripple.md](model_ripple.md).
 
 ![ripple spectrum](model_ripple.png)
