@@ -61,6 +61,9 @@ cloadn outn 0 2p
 .nodeset v(xdut.xamp.f1)=0.84 v(xdut.xamp.f2)=0.84 v(xdut.xamp.vcmfb)=0.23 v(xdut.xamp.vbn)=0.26
 .nodeset v(xdut.xamp.vcn)=0.51 v(xdut.xamp.vcp)=0.3 v(xdut.xamp.vbt)=0.23 v(ib)=0.71
 .nodeset v(xdut.xamp.ch2p)=0.6 v(xdut.xamp.ch2n)=0.6 v(xdut.xamp.xs1.t)=0.3
+.nodeset v(xdut.xamp.xrrl.rg1)=0.65 v(xdut.xamp.xrrl.rg2)=0.65 v(xdut.xamp.xrrl.ba)=0.65 v(xdut.xamp.xrrl.bb)=0.65
+.nodeset v(xdut.xamp.xrrl.ga)=0.34 v(xdut.xamp.xrrl.gb)=0.34 v(xdut.xamp.xrrl.i1)=0.48 v(xdut.xamp.xrrl.i2)=0.48
+.nodeset v(xdut.xamp.xrrl.h1)=0.48 v(xdut.xamp.xrrl.h2)=0.48 v(xdut.xamp.xrrl.vref)=0.48 v(xdut.xamp.xrrl.cmp)=0.69
 
 .control
 set num_threads=1
