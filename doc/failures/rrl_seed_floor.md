@@ -86,3 +86,15 @@ periods before the flip, against 0.446 mVpp before the fix, so the loop now sett
 square_mvpp was 0.283 mVpp, set by the window after the flip, where the square wave was still
 falling (0.696 mVpp in the first period, 0.048 mVpp in the fifth before the end). The chip bench
 was not rerun on the other nine seeds.
+
+## The switches on the cascode gates
+
+The cascode gates sit near 0.65 V at ss_cold, where an NMOS switch with 1.14 V on its gate
+barely conducts. In the first CI run with the boost chopper the loop bench and the model bench
+found no operating point at ss_cold (every gmin and source step failed and hp_hz found
+nothing), and chip_range at ss_cold did not get past its operating point in 30 minutes, because
+the cascode gates were held only by their capacitors. The four switches on the cascode gates are
+now PMOS, each on while the other phase is low. The loop bench then read 97.5 deg and 10.1 Hz at
+ss_cold, the loop bench of the loop 0.022 mVpp, 36.5 and 41.3 us and a gain of 2017 there, and
+chip_range at ss_cold ran through once its loop-cell nodes were given starting values near the
+chip bench's operating point.
