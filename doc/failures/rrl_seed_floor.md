@@ -95,6 +95,6 @@ found no operating point at ss_cold (every gmin and source step failed and hp_hz
 nothing), and chip_range at ss_cold did not get past its operating point in 30 minutes, because
 the cascode gates were held only by their capacitors. The four switches on the cascode gates are
 now PMOS, each on while the other phase is low. The loop bench then read 97.5 deg and 10.1 Hz at
-ss_cold, the loop bench of the loop 0.022 mVpp, 36.5 and 41.3 us and a gain of 2017 there, and
+ss_cold, the rrl bench 0.022 mVpp, 36.5 and 41.3 us and a loop gain of 2017 there, and
 chip_range at ss_cold ran through once its loop-cell nodes were given starting values near the
 chip bench's operating point.
