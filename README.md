@@ -60,100 +60,111 @@ replica of the input pair with 40 mV between its gates, so the step, 2 I_unit/g_
 
 ## Results
 
-Every figure below comes from one whole CI run (`.ci/run` on a clean clone of commit 16ca129,
+Every figure below comes from one whole CI run (`.ci/run` on a clean clone of commit 204d078,
 2026-12-25), in its `signoff run signoff/vouchop.toml` at tt (1.2 V, 27 C), ss_cold (1.14 V,
 -40 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). In that run the first
 stage, the chopper and the trim DAC are simulated from their extracted layouts (devices and wire
-capacitance); the other blocks (bias, phases, feedback network, second stage, CMFB, latch and
-the ripple-reduction loop) from their schematics with estimated wire loads, so signoff prints
-"met on the schematic" for every row that holds one of them. "Worst" is the value nearest its
-limit. signoff notes that the operating points of the chip, trim and chip_ramp benches converged
-only through ngspice's transient fallback, so a node there may start unsettled; those benches are
-transients that run tens to hundreds of microseconds before they measure. The chip benches run
-with rrl high, the product's main mode.
+capacitance); the other blocks (bias, phases, feedback network, second stage, CMFB, latch, the
+ripple-reduction loop and the supply check) from their schematics with estimated wire loads, so
+signoff prints "met on the schematic" for every row that holds one of them. "Worst" is the value
+nearest its limit. The chip benches run with rrl high, the product's main mode. The verdict of
+that run is SIGNOFF OPEN for vouchop, because the rows and faults listed in `signoff/pending`
+still fail, and SIGNOFF PASS for the drawn core.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| OTA DC open-loop gain, choppers held | at least 66 dB | 82.9 dB | ff_hot | met |
+| OTA DC open-loop gain, choppers held | at least 66 dB | 82.98 dB | ff_hot | met |
 | Loop phase margin, choppers held | at least 55 deg | 93.1 deg | ff_hot | met |
-| High-pass corner | at most 100 Hz | 67.5 Hz | ff_hot | met |
-| Common-mode overshoot, 50 mV step on vocm | at most 25 % | 16.4 % | ss_cold | met |
-| Gain at typical, choppers clocked (main function) | 15.68 to 16.32 V/V | 16.014 V/V | tt | met |
+| High-pass corner | at most 100 Hz | 69.0 Hz | ff_hot | met |
+| Common-mode overshoot, 50 mV step on vocm | at most 25 % | 10.8 % | ss_cold | met |
+| Gain at typical, choppers clocked (main function) | 15.68 to 16.32 V/V | 16.013 V/V | tt | met |
 | Gain, choppers clocked | 15.68 to 16.32 V/V | 16.051 V/V | ss_cold | met |
 | Output common mode after a supply ramp | 580 to 620 mV | 609.1 mV | ff_hot | met |
-| Supply current | at most 200 uA | 147.7 uA | tt | met |
-| Offset after trim, 10 seeds at each corner | within 0.5 mV | +0.194 mV | ss_cold seed 1 | met |
+| Supply current | at most 200 uA | 147.6 uA | tt | met |
+| Offset after trim, 10 seeds at each corner | within 0.5 mV | +0.225 mV | ss_cold seed 1 | met |
 | Calibration cycles to ready, 10 seeds at each corner | at most 120 | 106 | every seed | met |
 | Trim step referred to the input, largest of the 63 | at most 0.4 mV | 0.357 mV | ss_cold | met |
-| Model's chopped gain against the transistors', loop held | within 0.5 % | -0.012 % | ff_hot | met |
+| Model's chopped gain against the transistors', loop running | within 0.5 % | +0.274 % | ff_hot | met |
 | Failed checks of the logic's testbench | none | 0 | tt | met |
 | Unknown logic outputs after reset, Icarus | none | 0 | tt | met |
 | Routing violations, OpenROAD on sg13g2_stdcell | none | 0 | tt | met |
 | Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 499.50 ns | slow | met |
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.141 ns | fast | met |
-| Noise at 50 kHz, .noise estimate (stretch) | at most 45 nV/rtHz | 42.4 nV/rtHz | ff_hot | met at ss_cold and ff_hot; the tt run lost its operating point |
-| Residual clocked offset, 10 seeds (stretch) | within 20 uV | -11.8 uV | tt seed 8 | met |
+| Noise at 50 kHz, .noise estimate, loop at its null (stretch) | at most 45 nV/rtHz | 42.4 nV/rtHz | ff_hot | met (37.6 at tt, 32.1 at ss_cold) |
+| Residual clocked offset, 10 seeds (stretch) | within 20 uV | -11.7 uV | tt | met |
 
 The project's own rows, in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Edge ripple at +-2 mV, loop running | at most 1 mVpp | 2.88 mVpp | ff_hot | missed (1.65 at tt, 1.61 at ss_cold), pending |
-| Loop's square wave 15 periods after release, +-0.3 mV residual | at most 0.3 mVpp | 0.403 mVpp | ff_hot | missed (0.270 at tt, 0.289 at ss_cold), pending |
-| Loop's correction range referred to the input | at least 1 mV | 1.30 mV | ss_cold | met |
-| Loop's time constant | 32 to 57 us | 33.3 us | ff_hot | met (35.6 at tt, 50.8 at ss_cold) |
-| Square wave 15 periods after the +-12 mV step, loop running | at most 0.3 mVpp | 0.330 mVpp | ff_hot | missed (0.109 at tt, 0.044 at ss_cold), pending |
+| Loop's square wave 15 periods after release, +-0.3 mV residual | at most 0.3 mVpp | 0.115 mVpp | ff_hot | met (0.028 at tt, 0.022 at ss_cold) |
+| Loop's time constant, after the release and after the change | 32 to 57 us | 53.8 us | ff_hot | met (38.6 and 43.5 at tt, 36.5 and 41.3 at ss_cold) |
+| Loop's DC gain | at least 300 | 1154 | tt | met (2017 at ss_cold, 1197 at ff_hot) |
+| Loop's correction range referred to the input | at least 1 mV | 1.215 mV | ss_cold | met |
+| Loop's square wave over a 7.5 mV/ms input ramp | at most 0.3 mVpp | 0.163 mVpp | ff_hot | met (0.101 at tt and ss_cold) |
+| Square wave 15 periods after the +-12 mV steps on a rise and a fall | at most 0.3 mVpp | 0.024 mVpp | ff_hot | met (0.012 at tt, 0.009 at ss_cold) |
+| Square wave, loop running, chip bench's 10 seeds at tt | at most 0.3 mVpp | 0.451 mVpp | seed 5 | missed on 9 of 10 (0.282 to 0.451), pending |
+| Edge ripple at +-2 mV, loop running | at most 1 mVpp | 3.48 mVpp | ff_hot | missed (2.17 at tt, 1.79 at ss_cold), pending |
+| Settling after each edge to 0.3 mV at +-2 mV | at most 1 us | 2.09 us | ff_hot | missed (1.97 at tt, 2.06 at ss_cold), pending |
+| Settling after each edge at +-12 mV (stretch) | at most 3 us | 8.58 us | ff_hot | missed (7.62 at tt, 5.18 at ss_cold) |
 | Gain with rrl low | 15.68 to 16.32 V/V | 16.016 V/V | tt | met |
-| Square wave, loop running, 10 seeds (stretch) | at most 0.3 mVpp | 6.73 mVpp | tt seed 4 | missed, 0.04 to 6.73 mVpp |
 | Gain with +12 mV and -12 mV at the input (input range) | 15.68 to 16.32 V/V | 16.055 V/V | ss_cold | met |
 | Offset after trim with a second-stage device shifted 10 mV | within 0.5 mV | -0.240 mV | ss_cold | met |
-| Output difference at the end of a balance, same shifted device | at most 25 mV | 12.5 mV | ss_cold | met |
-| Square wave with +2 mV held through calibration, less that at zero input | within 2 mVpp | -0.32 mVpp | tt | met |
+| Output difference at the end of a balance, same shifted device | at most 25 mV | 12.6 mV | ss_cold | met |
+| Square wave with +2 mV held through calibration, less that at zero input | within 2 mVpp | -0.96 mVpp | tt | met |
 | The model's gain, choppers clocked, chip bench stimulus | 15.68 to 16.32 V/V | 16.052 V/V | ss_cold | met, model |
 | Servo reading of a +2 mV shift | 1.9 to 2.1 mV | 2.001 mV | ff_hot | met |
 | Servo reading of a -2 mV shift | -2.1 to -1.9 mV | -2.000 mV | ff_hot | met |
-| Gain after a supply ramp with en high and a 100 us disable | 15.68 to 16.32 V/V | 16.051 V/V | ss_cold | met |
+| Gain after a supply ramp with en high and a 100 us disable | 15.68 to 16.32 V/V | 16.048 V/V | ss_cold | met |
 | One chopper switch passing 0.5 V | at most 300 kOhm | 19.3 kOhm | ss_cold | met, extracted |
 | Non-overlap of the chopper phases | at least 2 ns | 7.3 ns | ff_hot | met |
 | CH3 overlap through the dead time | at least 2 ns | 7.4 ns | ff_hot | met |
 | Release order when cal falls | ties, short, then Cfb | in order | every corner | met |
 | Wrong or late latch decisions at 5 mV | none | 0 | every corner | met |
+| Supply check: rising threshold, falling threshold, hysteresis, current, start-up | see `signoff/pending` | | ss_cold | the cell's bench stops at ss_cold, pending |
 
 Output ripple in the same run, the chip bench's last five periods at +2 mV and at -2 mV:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Square wave, loop running (rrl high) | 0.11 mVpp | 0.26 mVpp | 0.31 mVpp |
+| Square wave, loop running (rrl high) | 0.37 mVpp | 0.30 mVpp | 0.67 mVpp |
 | Square wave, loop held (rrl low, tt only) | 3.11 mVpp | | |
-| Edge ripple, loop running | 1.65 mVpp | 1.61 mVpp | 2.88 mVpp |
+| Edge ripple, loop running | 2.17 mVpp | 1.79 mVpp | 3.48 mVpp |
 | Edge ripple, loop held (rrl low, tt only) | 3.85 mVpp | | |
-| Edge ripple at +-12 mV (chip_range), loop running | 9.6 mVpp | 7.8 mVpp | 14.7 mVpp |
+| Edge ripple at +-12 mV (chip_range), loop running | 10.1 mVpp | 8.2 mVpp | 15.1 mVpp |
+| Output error 8 us after each edge, +-2 mV | 0.009 mV | 0.004 mV | 0.022 mV |
+| Output error 8 us after each edge, +-12 mV (chip_range) | 0.24 mV | 0.09 mV | 0.49 mV |
 
-Before the edge work the whole ripple at +-2 mV was 16.0 mVpp at tt on the same bench
-([doc/failures/edge_spikes.md](doc/failures/edge_spikes.md)). The loop takes the nominal part's
-square wave from 3.1 to 0.1 mVpp at tt, but with mismatch it settles to a square wave of its own
-(0.04 to 6.7 mVpp over the ten seeds), which stands open in `signoff/pending` with the rows
-that miss at ff_hot. The loop adds 0.9 uA of supply current (147.7 uA against 146.8 before).
+The loop takes the square wave of a settled part far below the ADC's 0.3 mV (0.028 mVpp at tt on
+the loop bench), but the chip bench's windows hold more: the minus window's last five periods
+still carry the loop's settling after the bench's own +-2 mV step at 340 us, which kicks its
+square wave to about 10 mVpp, and that is what the ten seeds read too. Before the boost
+amplifiers of the loop's cascodes were chopped, seed 4 held 0.45 mVpp at the end of the plus
+window as well ([doc/failures/rrl_seed_floor.md](doc/failures/rrl_seed_floor.md)). The edge
+ripple is an overshoot of about 0.55 mV per 2 mV of input near 0.4 us after each edge plus, in
+the minus window, the same settling. An ADC that samples at a fixed delay after each edge sees
+far less (the last two rows, and [doc/sampling_window.md](doc/sampling_window.md)). Before the
+edge work the whole ripple at +-2 mV was 16.0 mVpp at tt
+([doc/failures/edge_spikes.md](doc/failures/edge_spikes.md)).
 
-The drawn core, in `signoff run signoff/vouchop_core.toml` on a clean clone of commit 8117ac6
-(verdict SIGNOFF PASS, with the planted layout fault `tests/faults/layout_pair_swap.patch`
-caught by LVS; its benches and cells are those of 16ca129):
+The drawn core, in the same CI run's `signoff run signoff/vouchop_core.toml` (SIGNOFF PASS, with
+the planted layout fault `tests/faults/layout_pair_swap.patch` caught by LVS):
 
 | Cell | Area | DRC | LVS | Locked row on its extraction, every corner |
 |---|---|---|---|---|
-| vouchop_stage1 | 4654.9 um2 | clean | match | OTA gain 82.9 dB at ff_hot, met |
-| vouchop_trimdac | 12168 um2 | clean | match | trim step 0.357 mV at ss_cold, met |
-| vouchop_chopper | 52.98 um2 | clean | match | loop phase margin 93.1 deg at ff_hot, met |
+| vouchop_stage1 | 4654.9 um2 | clean | match | OTA gain, met |
+| vouchop_trimdac | 12168 um2 | clean | match | trim step, met |
+| vouchop_chopper | 52.98 um2 | clean | match | loop phase margin, met |
 
-The offset before trim spans -1.23 to +1.99 mV over the 30 seeds (sigma 1.1 mV at each corner),
-and the trim range from mid-scale is 10.7 mV at every corner (ota_ac), more than 4 sigma. The
-input range is +-12 mV: chip_range holds +12 mV and then -12 mV (0.7 V on one output) and keeps
-the gain within 2 % at every corner. The crossings of process against temperature and supply
-are in [doc/crossings.md](doc/crossings.md), made by scripts/tables/crossings_table.py from a run of
-`make crossings` on commit 16ca129's circuit. Fast devices at -40 C miss the high-pass corner
-there (181 to 204 Hz against 100 Hz), ota_ac loses its operating point with fast devices at
--40 C and 1.14 V, and the loop's time constant falls to 21.5 to 22.9 us at 1.14 V at both
-crossings. Every unmet row and every part not built yet is listed, with its reason, in
+The offset before trim spans about -1.2 to +2.0 mV over the 30 seeds (sigma 1.1 mV at each
+corner), and the trim range from mid-scale is 10.7 mV at every corner (ota_ac), more than 4
+sigma. The input range is +-12 mV: chip_range holds +12 mV, then -12 mV (0.7 V on one output),
+then +12 mV again, and keeps the gain within 2 % at every corner. The crossings of process
+against temperature and supply are in [doc/crossings.md](doc/crossings.md), made by scripts/tables/crossings_table.py from a run of
+`make crossings` on the circuit of commit 093251c (before the boost chopper). Fast devices at
+-40 C miss the high-pass corner there (210.9 Hz at 1.26 V against 100 Hz), the loop bench found
+no operating point with fast devices at -40 C and 1.14 V, and the loop's time constant spreads
+from 23.8 us (fast, -40 C) to 59.5 us (slow, 85 C) against 32 to 57 us. Every unmet row and every part not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
 
 Planted faults, each a patch in tests/faults that signoff applies to a copy of the project and
@@ -161,18 +172,20 @@ that must turn a passing row into a failing one: swap_cfb (the two Cfb uncrossed
 loop_phase_margin), reverse_trim (trim bits in reverse order, trim_step), balance_gates_only (the
 balance shorts g1 to g2 alone, balance_residue), cfb_large (Cfb drawn 3 % large, which moves the
 model's gain to about 15.45 V/V and fails model_gain), swap_ch4 (CH4's outputs swapped, so the
-loop is positive, rrl_ripple), early_decision (the search decides a cycle early, logic_bench) and,
-in the core's configuration, layout_pair_swap (two fingers of the input pair on the wrong gate,
-LVS). In that run five of the seven circuit and logic faults were caught. short_chopper (every
-chopper switch at 0.13 um) is not caught, and swap_ch4 read 62 mVpp at tt on a patched copy but
-cannot be counted while rrl_ripple misses at ff_hot without it; both stand in signoff/pending.
+loop is positive and rrl_range reads about -1.2 mV), early_decision (the search decides a cycle
+early, logic_bench), supply_hysteresis_sign (the supply check's hysteresis fed back with the wrong
+sign, supply_hysteresis) and, in the core's configuration, layout_pair_swap (two fingers of the
+input pair on the wrong gate, LVS). short_chopper (every chopper switch at 0.13 um) is not caught,
+and supply_hysteresis_sign cannot be counted while its row fails at ss_cold without it; both stand
+in signoff/pending.
 
 The model's own records: over 200 seeds at each corner every part calibrates to within 0.5 mV
 (worst 0.259 mV at ff_hot, [doc/model_calibration.md](doc/model_calibration.md)), the ripple
 spectra are in [doc/model_ripple.md](doc/model_ripple.md), and the loop's square wave after ready
 with the loop on and off over 200 seeds is in [doc/model_rrl.md](doc/model_rrl.md), with a part
 trimmed at 27 C and moved to -40 C and 85 C in [doc/model_rrl_drift.md](doc/model_rrl_drift.md).
-Those two loop records come from a draft of the loop cell, as doc/model.md says. A trimmed part
+Those two loop records were made with the model's values from block runs of the loop cell before
+its boost amplifiers were chopped, and the model carries no mismatch of the loop's own devices. A trimmed part
 keeps its 27 C code within -0.274 to +0.165 mV at -40 C and 85 C over 10 seeds on the
 transistors ([doc/drift.md](doc/drift.md), from before the loop).
 
@@ -212,18 +225,38 @@ window on the schematic), `make crossings` (doc/crossings.md), `make drift` (doc
 `make ripple` (doc/model_ripple.md), `make calibration200` (doc/model_calibration.md), `make rrl200`
 (doc/model_rrl.md) and `make rrl_drift` (doc/model_rrl_drift.md).
 
-The whole CI run above (`.ci/run` on a clean clone of commit 16ca129, 8 cores) took 2968 s,
-about 49 minutes, and stopped with SIGNOFF FAIL at the faults check (1950 s for the rows, 978 s
-for the seven faults), because swap_ch4 was not yet listed as pending; signoff/vouchop_core.toml
-was therefore not reached in that run. Its simulations added up to about 285 run-minutes (from the
-start and end times of each run's files, the model, logic and flow commands not counted), with
-`make crossings` at two jobs on the same machine for its first twenty minutes. The loop cell
-roughly doubles the time of every transient of the whole amplifier (the first 200 us of the chip
-bench at tt took 38 s without it and 68 s with it, one thread on a lightly loaded machine), so CI
-is now well over its 30-minute and 150-CPU-minute budgets, and that stands in signoff/pending. After the pending line was added,
-signoff/vouchop_core.toml was run on a clean clone of commit 8117ac6 and gave SIGNOFF PASS (140 s
-of rows). The chip and trim benches stop clk_cal once ready is high, because its edges force
-short time steps.
+The whole CI run above (`.ci/run` on a clean clone of commit 204d078, with an empty environment
+and nothing else on the machine, 8 cores) took 1764 s, about 29 minutes: 1269 s for the rows of
+signoff/vouchop.toml, 327 s for its eight faults and about 140 s for signoff/vouchop_core.toml,
+the rest for installing, building and the unit tests. Its simulations added up to about 200
+run-minutes, each run timed from its deck to the last line of its log with eight at a time, so
+CI is within its 30 minutes on 8 cores but over its 150 CPU-minutes, and that stands in
+signoff/pending (ci_time). On a 2-core machine the same run needs about 100 minutes of
+simulation. The budget per bench, from that run:
+
+| Bench | Simulated per run | Runs | Run-minutes |
+|---|---|---|---|
+| chip | 562 us | 14 (3 corners, 10 seeds at tt, rrl low at tt) | 53.7 |
+| trim | 166 us | 30 (10 seeds at each corner) | 39.2 |
+| chip_range | 992 us | 3 | 19.6 |
+| chip_ramp | 622 us | 3 | 12.6 |
+| ota_ac | two DC sweeps of the code, AC | 3, and 3 for reverse_trim, 3 in the core | 18.5 |
+| rrl | 661 us | 3 | 8.2 |
+| trim_vos2 | 166 us | 3, and 3 for balance_gates_only | 8.5 |
+| rrl_range | 281 us | 3, and 3 for swap_ch4 | 8.8 |
+| model | block runs and the model | 3, and 3 for cfb_large | about 9 |
+| rrl_ramp | 401 us | 3 | 5.0 |
+| chip_stored | 522 us | 1 | 3.5 |
+| supply | 4.4 ms of the supply check alone | 33, and 3 for supply_hysteresis_sign | 3.9 |
+| loop, op, cm_step, servo, noise, phases, latch, chopper | AC, op or up to 170 us | 3 each, loop 9 | 4.7 |
+| logic, flow | | 1 each | about 2 |
+
+The loop cell costs 1.17 times a whole-amplifier transient without it (the first 100 us of the
+loop bench at tt, 22.9 s against 19.6 s, one thread), against 2 for the first loop cell. The
+chip and trim benches stop clk_cal once ready is high, because its edges force short time
+steps, and the chip_ramp and chip_stored windows are six periods long. What is left over 150 is
+mostly the chip bench's fourteen runs and the trim bench's thirty seeds, which the specification's
+rows need.
 
 ## Tools
 

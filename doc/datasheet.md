@@ -69,7 +69,7 @@ The supply current row is held at tt only. The o1 window (a run of `make headroo
 loop and the edge work, schematic only) kept at least 111 mV above V_DSAT on the fold source, the
 PMOS cascode, the NMOS cascode and the sink at ss_cold, tt and ff_hot; it was not rerun. The
 crossings of process against temperature and supply are in [crossings.md](crossings.md), made
-before the boost chopper and the last edge changes. Fast devices at -40 C miss the high-pass
+on the circuit of commit 093251c, before the boost chopper. Fast devices at -40 C miss the high-pass
 corner there (210.9 Hz at 1.26 V), the loop bench found no operating point with fast devices at
 -40 C and 1.14 V, and the loop's time constant spreads from 23.8 us (fast, -40 C) to 59.5 us
 (slow, 85 C) against 32 to 57 us, because Gm4's own g_m falls with temperature on top of its
