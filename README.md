@@ -248,10 +248,10 @@ simulation. The budget per bench, from that run:
 | rrl_ramp | 401 us | 3 | 5.0 |
 | chip_stored | 522 us | 1 | 3.5 |
 | supply | 4.4 ms of the supply check alone | 33, and 3 for supply_hysteresis_sign | 3.9 |
-| loop, op, cm_step, servo, noise, phases, latch, chopper | AC, op or up to 170 us | 3 each, loop 9 | 4.7 |
+| loop, op, cm_step, servo, noise, phases, latch, chopper | AC, op or up to 170 us | 3 each, loop 9 | 5.7 |
 | logic, flow | | 1 each | about 2 |
 
-The loop cell costs 1.17 times a whole-amplifier transient without it (the first 100 us of the
+The loop cell cost 1.17 times a whole-amplifier transient without it before its boost chopper (the first 100 us of the
 loop bench at tt, 22.9 s against 19.6 s, one thread), against 2 for the first loop cell. The
 chip and trim benches stop clk_cal once ready is high, because its edges force short time
 steps, and the chip_ramp and chip_stored windows are six periods long. What is left over 150 is
