@@ -5,7 +5,7 @@ chops at 50 kHz, and it trims its own first-stage offset once after each enable 
 current DAC and a half unit, driven by a successive-approximation search at 1 MHz.
 
 Unless a figure says otherwise, it comes from one whole CI run (`.ci/run` on a clean clone of
-commit 16ca129, 2026-12-25): its `signoff run signoff/vouchop.toml` at the corners tt (1.2 V,
+commit 204d078, 2026-12-25): its `signoff run signoff/vouchop.toml` at the corners tt (1.2 V,
 27 C), ss_cold (1.14 V, -40 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case
 passives), with 10 mismatch seeds at each corner for the calibration rows. In that run the
 first stage, the chopper and the trim DAC are simulated from their extracted layouts (devices
@@ -47,20 +47,20 @@ pok, which run between it and the calibration logic (rtl/vouchop_cal.sv).
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Gain, choppers clocked, 2 mV input (V/V) | 16.014 | 16.051 | 15.986 | 15.68 to 16.32 | transistors |
+| Gain, choppers clocked, 2 mV input (V/V) | 16.013 | 16.051 | 15.985 | 15.68 to 16.32 | transistors |
 | Gain with rrl low (V/V) | 16.016 | | | 15.68 to 16.32 at tt (own row) | transistors |
-| Gain with +-12 mV input (V/V) | 16.019 | 16.055 | 15.990 | 15.68 to 16.32 (own row) | transistors |
-| Gain after a supply ramp and a 100 us disable (V/V) | 16.014 | 16.051 | 15.986 | 15.68 to 16.32 (own row) | transistors |
-| Gain, choppers clocked, chip bench stimulus (V/V) | 16.015 | 16.052 | 15.986 | 15.68 to 16.32 (own row) | model |
-| Model gain against the transistors', loop held (%) | 0.003 | 0.006 | -0.012 | within 0.5 | model and transistors |
-| OTA DC gain, choppers held (dB) | 83.8 | 85.1 | 82.9 | at least 66 | transistors |
-| Loop phase margin (deg) | 95.0 | 97.6 | 93.1 | at least 55 | transistors |
-| High-pass corner (Hz) | 25.1 | 9.7 | 67.5 | at most 100 | transistors |
-| Common-mode overshoot (%) | 4.3 | 16.4 | 0.0 | at most 25 | transistors |
+| Gain with +-12 mV input (V/V) | 16.018 | 16.055 | 15.991 | 15.68 to 16.32 (own row) | transistors |
+| Gain after a supply ramp and a 100 us disable (V/V) | 16.010 | 16.048 | 15.981 | 15.68 to 16.32 (own row) | transistors |
+| Gain, choppers clocked, chip bench stimulus (V/V) | 16.014 | 16.052 | 15.985 | 15.68 to 16.32 (own row) | model |
+| Model gain against the transistors', loop running (%) | -0.075 | -0.089 | 0.274 | within 0.5 | model and transistors |
+| OTA DC gain, choppers held (dB) | 83.8 | 85.2 | 83.0 | at least 66 | transistors |
+| Loop phase margin (deg) | 95.0 | 97.5 | 93.1 | at least 55 | transistors |
+| High-pass corner (Hz) | 25.8 | 10.1 | 69.0 | at most 100 | transistors |
+| Common-mode overshoot (%) | 4.4 | 10.8 | 0.0 | at most 25 | transistors |
 | Output common mode after start-up (mV) | 601.4 | 594.5 | 609.1 | 580 to 620 | transistors |
 | Trim step at the input, largest of 63 (mV) | 0.353 | 0.357 | 0.346 | at most 0.4 | transistors |
-| Input noise at 50 kHz, .noise estimate, loop running (nV/rtHz) | not measured | 32.1 | 42.4 | at most 45 (stretch) | transistors |
-| Supply current, loop running (uA) | 147.7 | | | at most 200 at tt | transistors |
+| Input noise at 50 kHz, .noise estimate, loop at its null (nV/rtHz) | 37.6 | 32.1 | 42.4 | at most 45 (stretch) | transistors |
+| Supply current, loop running (uA) | 147.6 | | | at most 200 at tt | transistors |
 | Chopper switch at 0.5 V (kOhm) | 14.9 | 19.3 | 14.0 | at most 300 (own row) | transistors, extracted |
 | Non-overlap of the chopper phases (ns) | 8.6 | 10.3 | 7.3 | at least 2 (own row) | transistors |
 | CH3 overlap through the dead time (ns) | 8.7 | 10.3 | 7.4 | at least 2 (own row) | transistors |
@@ -100,13 +100,13 @@ outputs swing during the six trials, ready rises 106 cycles after en, and the ou
 
 | Parameter | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Offset before trim, 10 seeds (mV) | -1.18 to +1.94 | -1.23 to +1.89 | -1.14 to +1.99 | transistors |
-| Offset after trim, 10 seeds (mV) | -0.105 to +0.155 | -0.128 to +0.194 | -0.150 to +0.137 | transistors |
+| Offset before trim, 10 seeds (mV) | -1.16 to +1.94 | -1.21 to +1.89 | -1.12 to +1.99 | transistors |
+| Offset after trim, 10 seeds (mV) | -0.142 to +0.190 | -0.114 to +0.225 | -0.188 to +0.169 | transistors |
 | Offset after trim, 200 seeds, sigma (mV) | 0.107 | 0.102 | 0.101 | model |
 | Offset after trim, 200 seeds, worst (mV) | 0.230 | 0.258 | 0.259 | model |
 | Parts within 0.5 mV, 200 seeds | 200 | 200 | 200 | model |
-| Output difference at the end of a balance, 10 seeds (mV) | 1.0 to 4.4 | 9.5 to 20.7 | 0.5 to 2.6 | transistors |
-| Residual clocked offset, 10 seeds, rrl high (uV) | -11.8 to +10.4 | | | transistors |
+| Output difference at the end of a balance, 10 seeds (mV) | 1.0 to 4.4 | 9.7 to 20.6 | 0.5 to 2.6 | transistors |
+| Residual clocked offset, 10 seeds, rrl high (uV) | -11.7 to +10.5 | | | transistors |
 
 The search keeps a bit while outp is still above outn. A half unit sits on one side while cal is
 high and moves to the other when cal falls, so the offset after trim is centred on zero within
@@ -154,17 +154,21 @@ the two sense capacitors.
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Square wave 15 periods after release, +-0.3 mV residual (mVpp) | 0.270 | 0.289 | 0.403 | at most 0.3 (own row, missed at ff_hot) | transistors, loop bench |
-| Loop time constant (us) | 35.6 | 50.8 | 33.3 | 32 to 57 (own row) | transistors, loop bench |
-| Correction range referred to the input (mV) | 1.38 | 1.30 | 1.43 | at least 1 (own row) | transistors, loop bench |
-| Square wave 15 periods after a +-12 mV step (mVpp) | 0.109 | 0.044 | 0.330 | at most 0.3 (own row, missed at ff_hot) | transistors, chip_range |
-| Square wave at +-2 mV, rrl high (mVpp) | 0.11 | 0.26 | 0.31 | | transistors, chip bench |
+| Square wave 15 periods after release, +-0.3 mV residual (mVpp) | 0.028 | 0.022 | 0.115 | at most 0.3 (own row) | transistors, loop bench |
+| Loop time constant, after the release and after the change (us) | 38.6, 43.5 | 36.5, 41.3 | 50.1, 53.8 | 32 to 57 (own row) | transistors, loop bench |
+| Loop DC gain | 1154 | 2017 | 1197 | at least 300 (own row) | transistors, loop bench |
+| Correction range referred to the input (mV) | 1.28 | 1.22 | 1.26 | at least 1 (own row) | transistors, rrl_range |
+| Square wave over a 7.5 mV/ms input ramp (mVpp) | 0.101 | 0.101 | 0.163 | at most 0.3 (own row) | transistors, rrl_ramp |
+| Square wave 15 periods after the +-12 mV steps, rise and fall (mVpp) | 0.012 | 0.009 | 0.024 | at most 0.3 (own row) | transistors, chip_range |
+| Square wave at +-2 mV, rrl high (mVpp) | 0.37 | 0.30 | 0.67 | | transistors, chip bench |
 | Square wave at +-2 mV, rrl low (mVpp) | 3.11 | | | | transistors, chip bench |
-| Square wave at +-2 mV, rrl high, 10 seeds (mVpp) | 0.04 to 6.73 | | | at most 0.3 (stretch, missed) | transistors, chip bench |
-| Edge ripple at +-2 mV, rrl high (mVpp) | 1.65 | 1.61 | 2.88 | at most 1 (own row, missed) | transistors, chip bench |
+| Square wave at +-2 mV, rrl high, 10 seeds (mVpp) | 0.28 to 0.45 | | | at most 0.3 (own row, missed) | transistors, chip bench |
+| Edge ripple at +-2 mV, rrl high (mVpp) | 2.17 | 1.79 | 3.48 | at most 1 (own row, missed) | transistors, chip bench |
 | Edge ripple at +-2 mV, rrl low (mVpp) | 3.85 | | | | transistors, chip bench |
-| Edge ripple at +-12 mV, rrl high (mVpp) | 9.6 | 7.8 | 14.7 | | transistors, chip_range |
-| Square wave, +2 mV held through calibration, less that at zero input (mVpp) | -0.32 | | | within 2 (own row) | transistors, chip_stored |
+| Settling after each edge to 0.3 mV, +-2 mV (us) | 1.97 | 2.06 | 2.09 | at most 1 (own row, missed) | transistors, chip bench |
+| Edge ripple at +-12 mV, rrl high (mVpp) | 10.1 | 8.2 | 15.1 | | transistors, chip_range |
+| Settling after each edge to 0.3 mV, +-12 mV (us) | 7.62 | 5.18 | 8.58 | at most 3 (stretch, missed) | transistors, chip_range |
+| Square wave, +2 mV held through calibration, less that at zero input (mVpp) | -0.96 | | | within 2 (own row) | transistors, chip_stored |
 
 The edge ripple is the deviation of outp - outn from its own chopping-period average over the
 last five periods at +2 mV and at -2 mV, which is what an ADC sampling at an arbitrary time sees
@@ -211,11 +215,11 @@ from before the edge work, are in [model_ripple.md](model_ripple.md).
 | vouchop_capnet | 16817 | | estimated |
 | vouchop_stage2 | 20995 | | estimated |
 | vouchop_bias | 11408 | | estimated |
-| vouchop_rrl | 10172 | | estimated |
+| vouchop_rrl | 11516 | | estimated |
 | vouchop_cmfb | 3129 | | estimated |
 | vouchop_phases | 1141 | | estimated |
 | vouchop_latch | 320 | | estimated |
-| Whole amplifier, without the logic | about 81200 | | estimated |
+| Whole amplifier, without the logic | about 82500 | | estimated |
 | Calibration logic, routed (98 cells, 2010 um2 of them) | 11686 | 110.4 x 105.8 core | OpenROAD |
 
 The drawn areas are the CELL.area_um2 figures of `signoff run signoff/vouchop_core.toml` in the
