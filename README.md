@@ -228,7 +228,9 @@ window on the schematic), `make crossings` (doc/crossings.md), `make drift` (doc
 The whole CI run above (`.ci/run` on a clean clone of commit 204d078, with an empty environment
 and nothing else on the machine, 8 cores) took 1764 s, about 29 minutes: 1269 s for the rows of
 signoff/vouchop.toml, 327 s for its eight faults and about 140 s for signoff/vouchop_core.toml,
-the rest for installing, building and the unit tests. Its simulations added up to about 200
+the rest for installing, building and the unit tests. A second whole run, on commit 5ba659b
+(documents and pending text only since 204d078), gave the same verdicts in 1812 s, just over 30
+minutes. Its simulations added up to about 200
 run-minutes, each run timed from its deck to the last line of its log with eight at a time, so
 CI is within its 30 minutes on 8 cores but over its 150 CPU-minutes, and that stands in
 signoff/pending (ci_time). On a 2-core machine the same run needs about 100 minutes of
