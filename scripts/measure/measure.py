@@ -394,6 +394,22 @@ def format_figure(value):
     return f"{value:.7g}"
 
 
+def _pairs(figures):
+    return figures.items() if isinstance(figures, dict) else figures
+
+
+def check_figures(figures):
+    """Refuse a figure that came out as inf or nan; figures is a dict or (name, value) pairs."""
+    for name, value in _pairs(figures):
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} came out as {value}")
+
+
+def print_figures(figures):
+    for name, value in _pairs(figures):
+        print(f"{name} = {format_figure(value)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the vouchop chip and trim benches.")
     modes = parser.add_subparsers(dest="mode", required=True)
@@ -454,15 +470,12 @@ def main(argv=None):
         else:
             waves = read_waves(args.file, TRIM_COLUMNS)
             figures = measure_trim(waves, args.before, args.after, args.vdd)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
+        check_figures(figures)
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {format_figure(value)}")
+    print_figures(figures)
     return 0
 
 

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, edges, mean, read_waves, window
+from measure import MeasureError, check_figures, edges, mean, print_figures, read_waves, window
 
 RUN = "xdut.xrrl.run"
 TOP_RUN = "xdut.xamp.xrrl.run"
@@ -338,17 +338,12 @@ def main(argv=None):
             if args.periods < 1:
                 raise MeasureError("--periods must be at least 1")
             figures = measure_ramp(read_waves(args.record, RAMP_COLUMNS), *args.ramp, args.periods, args.vdd)
-        if isinstance(figures, dict):
-            figures = list(figures.items())
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
+        check_figures(figures)
     except MeasureError as error:
         print(f"measure_rrl.py: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        print(f"{name} = {value:.7g}")
+    print_figures(figures)
     return 0
 
 

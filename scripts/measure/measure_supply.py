@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, format_figure, read_waves
+from measure import MeasureError, check_figures, print_figures, read_waves
 
 COLUMNS = ("vdd", "vok", "xdut.vref", "idd")
 
@@ -90,15 +90,12 @@ def main(argv=None):
                 raise MeasureError(f"--{name} {start} {stop} is not a window")
         waves = read_waves(args.file, COLUMNS)
         figures = measure_supply(waves, args.first, args.down, args.second, args.hold, args.floor)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
+        check_figures(figures)
     except MeasureError as error:
         print(f"measure_supply.py: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {format_figure(value)}")
+    print_figures(figures)
     return 0
 
 

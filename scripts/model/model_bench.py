@@ -419,12 +419,12 @@ def main():
     }
     own = resource.getrusage(resource.RUSAGE_SELF)
     results["cpu_s"] = cpu_seconds() + own.ru_utime + own.ru_stime
-    for name, value in results.items():
-        if not math.isfinite(value):
-            print(f"model_bench.py: {name} came out as {value}", file=sys.stderr)
-            return 1
-    for name, value in results.items():
-        print(f"{name} = {measure.format_figure(value)}")
+    try:
+        measure.check_figures(results)
+    except MeasureError as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
+        return 1
+    measure.print_figures(results)
     return 0
 
 
