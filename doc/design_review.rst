@@ -375,3 +375,8 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
      - The sense ties close at both edges, so a ramp reads the same in both halves and cancels
        in CH4, and the loop no longer follows the signal's movement.
      - Row rrl_ramp, a 300 us input ramp at 7.5 mV/ms on the whole amplifier.
+   * - DR39
+     - At 1.26 V and -40 C, and with fast devices at -40 C, pok stayed low at 5 uA of ib.
+     - A
+     - The detector's pull-down is 40 um long.
+     - Rows pok_bias, pok_threshold (seeds too) and ready_ff_cold.
