@@ -35,6 +35,11 @@ xdut inp inn outp outn vocm ib clk_chop cal bal strobe trim5 trim4 trim3 trim2 t
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* starting point for the operating point, the OTA inputs near their own level
+* Without it the operating point at ss_cold leaves gp and gn near 0.36 V and the pseudo-resistors'
+* gate still falling through the run.
+.nodeset v(xdut.gp)=0.59 v(xdut.gn)=0.59
+
 .control
 set num_threads=1
 save outp outn
