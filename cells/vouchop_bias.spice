@@ -40,11 +40,13 @@ xmnr vbr vbr vss vss sg13_lv_nmos w=32u l=16u ng=32 as=10.88p ad=10.88p ps=85.76
 
 * bias detector
 * The copy wins over the weak pull-down only once ib flows, so pok stays low while the pin is open.
-* The pull-down's current rises by 2.5 times from slow, hot and 1.14 V to fast, cold and 1.26 V,
-* so it is sized for about 0.32 to 0.85 uA against the copy's 1.25 uA, and pok rises between 1.3
-* and 3.4 uA of ib.
+* The pull-down's current rises by 2.7 times from slow, hot and 1.14 V to fast, cold and 1.26 V,
+* so it is sized for about 0.32 to 0.88 uA against the copy's 1.25 uA, and pok rises between 1.3
+* and 3.5 uA of ib. It is two 20 um devices in series, since a single 40 um one left the whole
+* part's operating point at ss_cold to ngspice's transient fallback.
 xmpk pk ib vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=11.36u pd=11.36u
-xmnk pk vdd vss vss sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmnk1 pk vdd pkm vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmnk2 pkm vdd vss vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmi1p pkb pk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmi1n pkb pk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmi2p pok pkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -378,5 +378,5 @@ The "Covered by" column names what runs today. Where that is not yet built, the 
    * - DR39
      - At 1.26 V and -40 C, and with fast devices at -40 C, pok stayed low at 5 uA of ib.
      - A
-     - The detector's pull-down is 40 um long.
+     - The detector's pull-down is two 20 um devices in series.
      - Rows pok_bias, pok_threshold (seeds too) and ready_ff_cold.
