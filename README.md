@@ -60,8 +60,8 @@ replica of the input pair with 40 mV between its gates, so the step, 2 I_unit/g_
 
 ## Results
 
-Every figure below comes from one whole CI run (`.ci/run` on a clean clone of commit 204d078,
-2026-12-25), in its `signoff run signoff/vouchop.toml` at tt (1.2 V, 27 C), ss_cold (1.14 V,
+Every figure below comes from one whole CI run (`.ci/run` on a clean clone of commit 4e1add7,
+2026-12-26), in its `signoff run signoff/vouchop.toml` at tt (1.2 V, 27 C), ss_cold (1.14 V,
 -40 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). In that run the first
 stage, the chopper and the trim DAC are simulated from their extracted layouts (devices and wire
 capacitance); the other blocks (bias, phases, feedback network, second stage, CMFB, latch, the
@@ -76,12 +76,12 @@ still fail, and SIGNOFF PASS for the drawn core.
 | OTA DC open-loop gain, choppers held | at least 66 dB | 82.98 dB | ff_hot | met |
 | Loop phase margin, choppers held | at least 55 deg | 93.1 deg | ff_hot | met |
 | High-pass corner | at most 100 Hz | 69.0 Hz | ff_hot | met |
-| Common-mode overshoot, 50 mV step on vocm | at most 25 % | 10.8 % | ss_cold | met |
+| Common-mode overshoot, 50 mV step on vocm | at most 25 % | 17.7 % | ss_cold | met |
 | Gain at typical, choppers clocked (main function) | 15.68 to 16.32 V/V | 16.013 V/V | tt | met |
 | Gain, choppers clocked | 15.68 to 16.32 V/V | 16.051 V/V | ss_cold | met |
 | Output common mode after a supply ramp | 580 to 620 mV | 609.1 mV | ff_hot | met |
-| Supply current | at most 200 uA | 147.6 uA | tt | met |
-| Offset after trim, 10 seeds at each corner | within 0.5 mV | +0.225 mV | ss_cold seed 1 | met |
+| Supply current | at most 200 uA | 147.0 uA | tt | met |
+| Offset after trim, 10 seeds at each corner | within 0.5 mV | +0.228 mV | tt seed 4 | met |
 | Calibration cycles to ready, 10 seeds at each corner | at most 120 | 106 | every seed | met |
 | Trim step referred to the input, largest of the 63 | at most 0.4 mV | 0.357 mV | ss_cold | met |
 | Model's chopped gain against the transistors', loop running | within 0.5 % | +0.274 % | ff_hot | met |
@@ -91,7 +91,7 @@ still fail, and SIGNOFF PASS for the drawn core.
 | Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 499.50 ns | slow | met |
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.141 ns | fast | met |
 | Noise at 50 kHz, .noise estimate, loop at its null (stretch) | at most 45 nV/rtHz | 42.4 nV/rtHz | ff_hot | met (37.6 at tt, 32.1 at ss_cold) |
-| Residual clocked offset, 10 seeds (stretch) | within 20 uV | -11.7 uV | tt | met |
+| Residual clocked offset, 10 seeds (stretch) | within 20 uV | -17.6 uV | tt seed 2 | met |
 
 The project's own rows, in the same run:
 
@@ -103,7 +103,7 @@ The project's own rows, in the same run:
 | Loop's correction range referred to the input | at least 1 mV | 1.215 mV | ss_cold | met |
 | Loop's square wave over a 7.5 mV/ms input ramp | at most 0.3 mVpp | 0.163 mVpp | ff_hot | met (0.101 at tt and ss_cold) |
 | Square wave 15 periods after the +-12 mV steps on a rise and a fall | at most 0.3 mVpp | 0.024 mVpp | ff_hot | met (0.012 at tt, 0.009 at ss_cold) |
-| Square wave, loop running, chip bench's 10 seeds at tt | at most 0.3 mVpp | 0.451 mVpp | seed 5 | missed on 9 of 10 (0.282 to 0.451), pending |
+| Square wave, loop running, chip bench's 10 seeds at tt | at most 0.3 mVpp | 0.477 mVpp | seed 5 | missed on 10 of 10 (0.345 to 0.477), pending |
 | Edge ripple at +-2 mV, loop running | at most 1 mVpp | 3.48 mVpp | ff_hot | missed (2.17 at tt, 1.79 at ss_cold), pending |
 | Settling after each edge to 0.3 mV at +-2 mV | at most 1 us | 2.09 us | ff_hot | missed (1.97 at tt, 2.06 at ss_cold), pending |
 | Settling after each edge at +-12 mV (stretch) | at most 3 us | 8.58 us | ff_hot | missed (7.62 at tt, 5.18 at ss_cold) |
@@ -115,12 +115,16 @@ The project's own rows, in the same run:
 | The model's gain, choppers clocked, chip bench stimulus | 15.68 to 16.32 V/V | 16.052 V/V | ss_cold | met, model |
 | Servo reading of a +2 mV shift | 1.9 to 2.1 mV | 2.001 mV | ff_hot | met |
 | Servo reading of a -2 mV shift | -2.1 to -1.9 mV | -2.000 mV | ff_hot | met |
-| Gain after a supply ramp with en high and a 100 us disable | 15.68 to 16.32 V/V | 16.048 V/V | ss_cold | met |
+| Gain after a 20 us supply ramp with en high and a 100 us disable | 15.68 to 16.32 V/V | 16.048 V/V | ss_cold | met |
 | One chopper switch passing 0.5 V | at most 300 kOhm | 19.3 kOhm | ss_cold | met, extracted |
 | Non-overlap of the chopper phases | at least 2 ns | 7.3 ns | ff_hot | met |
 | CH3 overlap through the dead time | at least 2 ns | 7.4 ns | ff_hot | met |
 | Release order when cal falls | ties, short, then Cfb | in order | every corner | met |
 | Wrong or late latch decisions at 5 mV | none | 0 | every corner | met |
+| pok with 5 uA drawn out of ib, 1.14 and 1.26 V, -40 and 85 C, each corner and 10 seeds at tt | at least 90 % of the supply | 100 % | every run | met |
+| ib at which pok rises, the same runs | at most 4 uA | 3.41 uA | ff, 1.26 V, -40 C | met (3.19 on the seeds, tt, 1.26 V, -40 C) |
+| pok with the ib pin open, 1.14 and 1.26 V, -40 and 85 C, each corner | at most 10 % of the supply | 0.0005 % | ff, 1.14 V, 85 C | met |
+| Calibration cycles to ready, fast devices at 1.26 V and -40 C | at most 120 | 106 | ff, 1.26 V, -40 C | met |
 | Supply check: rising threshold, falling threshold, hysteresis, current, start-up | see `signoff/pending` | | ss_cold | the cell's bench stops at ss_cold, pending |
 
 Output ripple in the same run, the chip bench's last five periods at +2 mV and at -2 mV:
@@ -156,7 +160,7 @@ the planted layout fault `tests/faults/layout_pair_swap.patch` caught by LVS):
 | vouchop_trimdac | 12168 um2 | clean | match | trim step, met |
 | vouchop_chopper | 52.98 um2 | clean | match | loop phase margin, met |
 
-The offset before trim spans about -1.2 to +2.0 mV over the 30 seeds (sigma 1.1 mV at each
+The offset before trim spans -3.95 to +2.22 mV over the 30 seeds (sigma 2.3 mV at each
 corner), and the trim range from mid-scale is 10.7 mV at every corner (ota_ac), more than 4
 sigma. The input range is +-12 mV: chip_range holds +12 mV, then -12 mV (0.7 V on one output),
 then +12 mV again, and keeps the gain within 2 % at every corner. The crossings of process
@@ -225,40 +229,41 @@ window on the schematic), `make crossings` (doc/crossings.md), `make drift` (doc
 `make ripple` (doc/model_ripple.md), `make calibration200` (doc/model_calibration.md), `make rrl200`
 (doc/model_rrl.md) and `make rrl_drift` (doc/model_rrl_drift.md).
 
-The whole CI run above (`.ci/run` on a clean clone of commit 204d078, with an empty environment
-and nothing else on the machine, 8 cores) took 1764 s, about 29 minutes: 1269 s for the rows of
-signoff/vouchop.toml, 327 s for its eight faults and about 140 s for signoff/vouchop_core.toml,
-the rest for installing, building and the unit tests. A second whole run, on commit 5ba659b
-(documents and pending text only since 204d078), gave the same verdicts in 1812 s, just over 30
-minutes. Its simulations added up to about 200
-run-minutes, each run timed from its deck to the last line of its log with eight at a time, so
-CI is within its 30 minutes on 8 cores but over its 150 CPU-minutes, and that stands in
-signoff/pending (ci_time). On a 2-core machine the same run needs about 100 minutes of
-simulation. The budget per bench, from that run:
+The whole CI run above (`.ci/run` on a clean clone of commit 4e1add7, with an empty environment
+and nothing else on the machine, 8 cores) took 2220 s, about 37 minutes: 1625 s for the rows of
+signoff/vouchop.toml, 400 s for its eight faults and about 160 s for signoff/vouchop_core.toml,
+the rest for installing, building and the unit tests. It used 236 CPU-minutes (the user time of
+the whole run), and its simulations add up to about 250 run-minutes, each run timed from its deck
+to the last line of its log with eight at a time. CI is therefore over its 30 minutes on 8 cores
+and over its 150 CPU-minutes, and on a 2-core machine it would need about two hours, so ci_time
+stands in signoff/pending. The budget per bench, from that run:
 
 | Bench | Simulated per run | Runs | Run-minutes |
 |---|---|---|---|
-| chip | 562 us | 14 (3 corners, 10 seeds at tt, rrl low at tt) | 53.7 |
-| trim | 166 us | 30 (10 seeds at each corner) | 39.2 |
-| chip_range | 992 us | 3 | 19.6 |
-| chip_ramp | 622 us | 3 | 12.6 |
-| ota_ac | two DC sweeps of the code, AC | 3, and 3 for reverse_trim, 3 in the core | 18.5 |
-| rrl | 661 us | 3 | 8.2 |
-| trim_vos2 | 166 us | 3, and 3 for balance_gates_only | 8.5 |
-| rrl_range | 281 us | 3, and 3 for swap_ch4 | 8.8 |
-| model | block runs and the model | 3, and 3 for cfb_large | about 9 |
-| rrl_ramp | 401 us | 3 | 5.0 |
-| chip_stored | 522 us | 1 | 3.5 |
-| supply | 4.4 ms of the supply check alone | 33, and 3 for supply_hysteresis_sign | 3.9 |
-| loop, op, cm_step, servo, noise, phases, latch, chopper | AC, op or up to 170 us | 3 each, loop 9 | 5.7 |
+| chip | 562 us | 14 (3 corners, 10 seeds at tt, rrl low at tt) | 63.0 |
+| trim | 166 us | 31 (10 seeds at each corner, one with fast devices at 1.26 V and -40 C) | 52.0 |
+| chip_range | 992 us | 3 | 23.7 |
+| chip_ramp | 622 us | 3 | 15.4 |
+| ota_ac | two DC sweeps of the code, AC | 3, and 3 for reverse_trim, 3 in the core | 22.0 |
+| model | block runs and the model | 3, and 3 for cfb_large | about 15 |
+| trim_vos2 | 166 us | 3, and 3 for balance_gates_only | 12.0 |
+| rrl_range | 281 us | 3, and 3 for swap_ch4 | 11.8 |
+| rrl | 661 us | 3 | 10.1 |
+| rrl_ramp | 401 us | 3 | 7.1 |
+| chip_stored | 522 us | 1 | 4.3 |
+| supply | 4.4 ms of the supply check alone | 33, and 3 for supply_hysteresis_sign | 5.1 |
+| loop, op, cm_step, servo, noise, phases, latch, chopper | AC, op or up to 170 us | 3 each, loop 12 | 6.4 |
+| pok | a DC sweep of the bias block | 52 (12 crossings, 40 seeded runs at tt) | 0.4 |
 | logic, flow | | 1 each | about 2 |
 
 The loop cell cost 1.17 times a whole-amplifier transient without it before its boost chopper (the first 100 us of the
 loop bench at tt, 22.9 s against 19.6 s, one thread), against 2 for the first loop cell. The
 chip and trim benches stop clk_cal once ready is high, because its edges force short time
-steps, and the chip_ramp and chip_stored windows are six periods long. What is left over 150 is
-mostly the chip bench's fourteen runs and the trim bench's thirty seeds, which the specification's
-rows need.
+steps, and the chip_ramp and chip_stored windows are six periods long. Most of the time goes to
+the chip bench's fourteen runs and the trim bench's thirty-one, which the specification's rows
+need. At ss_cold the operating point of the whole part often takes ngspice's transient
+fallback, which signoff notes for the chip, op, trim, chip_range, trim_vos2 and chip_ramp
+benches in that run, and each fallback adds about 20 s to a run.
 
 ## Tools
 
@@ -280,7 +285,7 @@ rows need.
 | inp, inn | in | differential input, 350 mV common mode, from a 1 kOhm source |
 | outp, outn | out | outputs at 600 mV common mode, 2 pF each |
 | vocm | in | 600 mV common-mode reference, also the calibration tie level |
-| ib | in | 5 uA bias current, drawn out of the pin |
+| ib | in | 5 uA bias current, drawn out of the pin; pok rises for any ib from 3.6 to 10 uA at every corner and seed (datasheet) |
 | clk_chop | in | 50 kHz chopping clock |
 | cal, bal, strobe, trim5 to trim0 | in | from vouchop_cal |
 | rrl | in | mode: high runs the ripple-reduction loop after calibration, low holds it at its null |

@@ -5,7 +5,7 @@ chops at 50 kHz, and it trims its own first-stage offset once after each enable 
 current DAC and a half unit, driven by a successive-approximation search at 1 MHz.
 
 Unless a figure says otherwise, it comes from one whole CI run (`.ci/run` on a clean clone of
-commit 204d078, 2026-12-25): its `signoff run signoff/vouchop.toml` at the corners tt (1.2 V,
+commit 4e1add7, 2026-12-26): its `signoff run signoff/vouchop.toml` at the corners tt (1.2 V,
 27 C), ss_cold (1.14 V, -40 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case
 passives), with 10 mismatch seeds at each corner for the calibration rows. In that run the
 first stage, the chopper and the trim DAC are simulated from their extracted layouts (devices
@@ -21,10 +21,10 @@ measured at the same corner.
 | inp, inn | in | 350 mV common mode | differential input, from a 1 kOhm source |
 | outp, outn | out | 600 mV common mode | outputs, 2 pF each |
 | vocm | in | 600 mV | output common-mode reference, also the calibration tie level |
-| ib | in | 5 uA | bias current, drawn out of the pin |
+| ib | in | 5 uA | bias current, drawn out of the pin; pok rises for any ib from 3.6 to 10 uA at every corner and seed (Start-up and calibration) |
 | clk_chop | in | 0 to vdd | 50 kHz chopping clock |
 | clk_cal | in | 0 to vdd | 1 MHz calibration clock, may stop once ready is high |
-| en | in | 0 to vdd | enable; each rise starts a calibration |
+| en | in | 0 to vdd | enable; each rise starts a calibration; raise en only once the supply is within 1.14 to 1.26 V |
 | ready | out | 0 to vdd | high once the code is found; the outputs are undefined while it is low |
 | rrl | in | 0 to vdd | mode: high runs the ripple-reduction loop after calibration, low holds it at its null |
 | vdd, vss | supply | 1.14 to 1.26 V, 0 V | supply and ground |
@@ -50,17 +50,17 @@ pok, which run between it and the calibration logic (rtl/vouchop_cal.sv).
 | Gain, choppers clocked, 2 mV input (V/V) | 16.013 | 16.051 | 15.985 | 15.68 to 16.32 | transistors |
 | Gain with rrl low (V/V) | 16.016 | | | 15.68 to 16.32 at tt (own row) | transistors |
 | Gain with +-12 mV input (V/V) | 16.018 | 16.055 | 15.991 | 15.68 to 16.32 (own row) | transistors |
-| Gain after a supply ramp and a 100 us disable (V/V) | 16.010 | 16.048 | 15.981 | 15.68 to 16.32 (own row) | transistors |
+| Gain after a 20 us supply ramp and a 100 us disable (V/V) | 16.010 | 16.048 | 15.981 | 15.68 to 16.32 (own row) | transistors |
 | Gain, choppers clocked, chip bench stimulus (V/V) | 16.014 | 16.052 | 15.985 | 15.68 to 16.32 (own row) | model |
 | Model gain against the transistors', loop running (%) | -0.075 | -0.089 | 0.274 | within 0.5 | model and transistors |
 | OTA DC gain, choppers held (dB) | 83.8 | 85.2 | 83.0 | at least 66 | transistors |
 | Loop phase margin (deg) | 95.0 | 97.5 | 93.1 | at least 55 | transistors |
 | High-pass corner (Hz) | 25.8 | 10.1 | 69.0 | at most 100 | transistors |
-| Common-mode overshoot (%) | 4.4 | 10.8 | 0.0 | at most 25 | transistors |
+| Common-mode overshoot (%) | 4.4 | 17.7 | 0.0 | at most 25 | transistors |
 | Output common mode after start-up (mV) | 601.4 | 594.5 | 609.1 | 580 to 620 | transistors |
 | Trim step at the input, largest of 63 (mV) | 0.353 | 0.357 | 0.346 | at most 0.4 | transistors |
 | Input noise at 50 kHz, .noise estimate, loop at its null (nV/rtHz) | 37.6 | 32.1 | 42.4 | at most 45 (stretch) | transistors |
-| Supply current, loop running (uA) | 147.6 | | | at most 200 at tt | transistors |
+| Supply current, loop running (uA) | 147.0 | | | at most 200 at tt | transistors |
 | Chopper switch at 0.5 V (kOhm) | 14.9 | 19.3 | 14.0 | at most 300 (own row) | transistors, extracted |
 | Non-overlap of the chopper phases (ns) | 8.6 | 10.3 | 7.3 | at least 2 (own row) | transistors |
 | CH3 overlap through the dead time (ns) | 8.7 | 10.3 | 7.4 | at least 2 (own row) | transistors |
@@ -85,10 +85,32 @@ DC path that .noise needs.
 
 After en rises (with pok high), the logic waits two cycles, runs six trials of 16 cycles from the
 MSB down, drops cal after the LSB and raises ready eight cycles later. That is 106 cycles of
-clk_cal, 106 us at 1 MHz, at every corner and seed, against the limit of 120. The outputs settle
-to their common mode within the first chopping periods after a supply ramp (output common mode
-above). clk_cal may stop once ready is high, and the code then holds until the next rise of en.
-Dropping en or pok at any time resets the logic, which restarts the search from mid-scale.
+clk_cal, 106 us at 1 MHz, against the limit of 120, in every run of the trim bench: 10 seeds at
+each corner and one run with fast devices at 1.26 V and -40 C. The outputs settle to their common
+mode within the first chopping periods after a supply ramp (output common mode above). clk_cal
+may stop once ready is high, and the code then holds until the next rise of en. Dropping en or
+pok at any time resets the logic, which restarts the search from mid-scale.
+
+pok shows that the bias current flows. It compares a quarter copy of ib with a long NMOS
+pull-down, so it stays low with the ib pin open and rises once ib passes a threshold. The pok
+bench sweeps ib on the bias block alone at tt, ss and ff, each at 1.14 and 1.26 V and at -40 and
+85 C.
+
+| Parameter | Value | Where |
+|---|---|---|
+| ib at which pok rises, every corner and crossing | 1.31 to 3.41 uA | 3.41 uA with fast devices at 1.26 V and -40 C |
+| The same, 10 seeds at tt at each crossing | 1.45 to 3.19 uA | 3.19 uA at 1.26 V and -40 C |
+| The same, 10 seeds at every corner and crossing | 1.29 to 3.53 uA | 3.53 uA with fast devices at 1.26 V and -40 C |
+| pok with 5 uA and with 10 uA of ib | the supply | every corner, crossing and seed |
+| pok with the ib pin open | below 10 uV | every corner and crossing |
+
+The row with seeds at every corner comes from `signoff sim signoff/vouchop.toml pok --corner
+tt,ss_cold,ff_hot --at temp=-40,85 --at vdd=1.14,1.26 --samples 10` on this circuit, outside CI,
+which runs the seeds at tt alone.
+
+pok does not yet check the supply, so en must rise after the supply has reached its range. With
+en held high through a slow supply ramp the search runs on a low supply and keeps a wrong code
+until the next rise of en.
 
 ![chip bench at tt](chip_tt.png)
 
@@ -100,13 +122,13 @@ outputs swing during the six trials, ready rises 106 cycles after en, and the ou
 
 | Parameter | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Offset before trim, 10 seeds (mV) | -1.16 to +1.94 | -1.21 to +1.89 | -1.12 to +1.99 | transistors |
-| Offset after trim, 10 seeds (mV) | -0.142 to +0.190 | -0.114 to +0.225 | -0.188 to +0.169 | transistors |
+| Offset before trim, 10 seeds (mV) | -3.88 to +2.19 | -3.79 to +2.18 | -3.95 to +2.22 | transistors |
+| Offset after trim, 10 seeds (mV) | -0.168 to +0.228 | -0.093 to +0.207 | -0.129 to +0.175 | transistors |
 | Offset after trim, 200 seeds, sigma (mV) | 0.107 | 0.102 | 0.101 | model |
 | Offset after trim, 200 seeds, worst (mV) | 0.230 | 0.258 | 0.259 | model |
 | Parts within 0.5 mV, 200 seeds | 200 | 200 | 200 | model |
-| Output difference at the end of a balance, 10 seeds (mV) | 1.0 to 4.4 | 9.7 to 20.6 | 0.5 to 2.6 | transistors |
-| Residual clocked offset, 10 seeds, rrl high (uV) | -11.7 to +10.5 | | | transistors |
+| Output difference at the end of a balance, 10 seeds (mV) | 1.0 to 5.2 | 7.5 to 21.4 | 0.5 to 3.3 | transistors |
+| Residual clocked offset, 10 seeds, rrl high (uV) | -17.6 to +15.4 | | | transistors |
 
 The search keeps a bit while outp is still above outn. A half unit sits on one side while cal is
 high and moves to the other when cal falls, so the offset after trim is centred on zero within
@@ -117,9 +139,10 @@ every corner.
 The 200-seed figures come from `make calibration200` ([model_calibration.md](model_calibration.md)),
 which runs the model bench at each corner and then calibrates the model over seeds 1 to 200. Each
 seed draws the untrimmed offset with a 1.7 mV sigma, which the trim bench's seeds showed before
-the loop cell was added (1.1 mV in the run above), and the
-unit matching, unit-current scale, second-stage offset and latch offset with sigmas estimated
-from the kit's matching coefficients (not measured).
+the loop cell was added. The ten seeds of the run above show 2.3 mV, so the 200-seed record
+assumes a smaller spread than they do. The unit matching, unit-current scale, second-stage offset
+and latch offset are drawn with sigmas estimated from the kit's matching coefficients (not
+measured).
 
 ![calibration histogram](model_calibration.png)
 
@@ -162,7 +185,7 @@ the two sense capacitors.
 | Square wave 15 periods after the +-12 mV steps, rise and fall (mVpp) | 0.012 | 0.009 | 0.024 | at most 0.3 (own row) | transistors, chip_range |
 | Square wave at +-2 mV, rrl high (mVpp) | 0.37 | 0.30 | 0.67 | | transistors, chip bench |
 | Square wave at +-2 mV, rrl low (mVpp) | 3.11 | | | | transistors, chip bench |
-| Square wave at +-2 mV, rrl high, 10 seeds (mVpp) | 0.28 to 0.45 | | | at most 0.3 (own row, missed) | transistors, chip bench |
+| Square wave at +-2 mV, rrl high, 10 seeds (mVpp) | 0.34 to 0.48 | | | at most 0.3 (own row, missed) | transistors, chip bench |
 | Edge ripple at +-2 mV, rrl high (mVpp) | 2.17 | 1.79 | 3.48 | at most 1 (own row, missed) | transistors, chip bench |
 | Edge ripple at +-2 mV, rrl low (mVpp) | 3.85 | | | | transistors, chip bench |
 | Settling after each edge to 0.3 mV, +-2 mV (us) | 1.97 | 2.06 | 2.09 | at most 1 (own row, missed) | transistors, chip bench |
@@ -214,12 +237,12 @@ from before the edge work, are in [model_ripple.md](model_ripple.md).
 | vouchop_chopper | 52.98 | 9.94 x 5.33 | drawn, seven used |
 | vouchop_capnet | 16817 | | estimated |
 | vouchop_stage2 | 20995 | | estimated |
-| vouchop_bias | 11408 | | estimated |
+| vouchop_bias | 11474 | | estimated |
 | vouchop_rrl | 11516 | | estimated |
 | vouchop_cmfb | 3129 | | estimated |
 | vouchop_phases | 1141 | | estimated |
 | vouchop_latch | 320 | | estimated |
-| Whole amplifier, without the logic | about 82500 | | estimated |
+| Whole amplifier, without the logic | about 82600 | | estimated |
 | Calibration logic, routed (98 cells, 2010 um2 of them) | 11686 | 110.4 x 105.8 core | OpenROAD |
 
 The drawn areas are the CELL.area_um2 figures of `signoff run signoff/vouchop_core.toml` in the
